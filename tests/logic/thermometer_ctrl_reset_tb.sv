@@ -1,0 +1,217 @@
+// ============================================================================
+// thermometer_ctrl_reset_tb.sv   reset and power-up test of the control logic
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module thermometer_ctrl_reset_tb;
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam real         PERIOD       = 100.0;    // ns, 10 MHz
+    localparam logic [14:0] RESET_VALUES = 15'h4000; // ramp_rst high, rest low
+    localparam int          CROSSING     = 300;      // clocks after the release
+
+    // ------------------------------------------------------------------------
+    // Two instances
+    // ------------------------------------------------------------------------
+
+    // stopped: the clock is unknown until the reset has been applied
+    // running: the clock runs from time 0 while rst_n is still unknown
+    logic        clk_stopped    = 1'bx;
+    logic        clk_running    = 1'b0;
+    logic        rst_n_stopped  = 1'bx;
+    logic        rst_n_running  = 1'bx;
+    logic        enable         = 1'bx;
+    logic        range          = 1'bx;
+    logic        cmp_stopped    = 1'bx;
+    logic        cmp_running    = 1'bx;
+    logic [14:0] outputs_stopped;
+    logic [14:0] outputs_running;
+
+    thermometer_ctrl dut_stopped (
+        .clk       (clk_stopped),
+        .rst_n     (rst_n_stopped),
+        .enable    (enable),
+        .range     (range),
+        .cmp       (cmp_stopped),
+        .ramp_rst  (outputs_stopped[14]),
+        .ramp_fast (outputs_stopped[13]),
+        .code      (outputs_stopped[12:3]),
+        .valid     (outputs_stopped[2]),
+        .overflow  (outputs_stopped[1]),
+        .underflow (outputs_stopped[0])
+    );
+
+    thermometer_ctrl dut_running (
+        .clk       (clk_running),
+        .rst_n     (rst_n_running),
+        .enable    (enable),
+        .range     (range),
+        .cmp       (cmp_running),
+        .ramp_rst  (outputs_running[14]),
+        .ramp_fast (outputs_running[13]),
+        .code      (outputs_running[12:3]),
+        .valid     (outputs_running[2]),
+        .overflow  (outputs_running[1]),
+        .underflow (outputs_running[0])
+    );
+
+    always #(PERIOD / 2.0) clk_running = !clk_running;
+
+    // ------------------------------------------------------------------------
+    // Counting
+    // ------------------------------------------------------------------------
+
+    // An output counts once per scenario and instance when it is unknown at
+    // any sample of that scenario.
+    int          unknowns       = 0;
+    int          wrong_values   = 0;
+    int          samples        = 0;
+    logic [14:0] seen_stopped   = '0;
+    logic [14:0] seen_running   = '0;
+
+    function automatic logic [14:0] unknown_mask(input logic [14:0] bits);
+        for (int i = 0; i < 15; i++)
+            unknown_mask[i] = (bits[i] !== 1'b0 && bits[i] !== 1'b1);
+    endfunction
+
+    function automatic int ones(input logic [14:0] bits);
+        ones = 0;
+        for (int i = 0; i < 15; i++)
+            ones = ones + (bits[i] === 1'b1);
+    endfunction
+
+    task automatic sample(input bit reset_values);
+        samples      = samples + 1;
+        seen_stopped = seen_stopped | unknown_mask(outputs_stopped);
+        seen_running = seen_running | unknown_mask(outputs_running);
+        if (reset_values) begin
+            if (outputs_stopped !== RESET_VALUES)
+                wrong_values = wrong_values + 1;
+            if (outputs_running !== RESET_VALUES)
+                wrong_values = wrong_values + 1;
+        end
+    endtask
+
+    task automatic close_scenario(input string name);
+        int found;
+        found    = ones(seen_stopped) + ones(seen_running);
+        unknowns = unknowns + found;
+        $display("reset test, %s: %0d outputs unknown (stopped %b, running %b)",
+                 name, found, seen_stopped, seen_running);
+        seen_stopped = '0;
+        seen_running = '0;
+    endtask
+
+    // samples at the falling edge of the running clock
+    task automatic sample_clocks(input int clocks, input bit reset_values);
+        repeat (clocks) begin
+            @(negedge clk_running);
+            sample(reset_values);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Comparator
+    // ------------------------------------------------------------------------
+
+    // cmp rises CROSSING clocks into each ramp and falls with its reset; it
+    // stays unknown until the first clock edge
+    int ramp_clocks_stopped = 0;
+    int ramp_clocks_running = 0;
+
+    always @(posedge clk_stopped) begin
+        ramp_clocks_stopped = (outputs_stopped[14] === 1'b0) ? ramp_clocks_stopped + 1 : 0;
+        #37;
+        cmp_stopped = (ramp_clocks_stopped > CROSSING);
+    end
+
+    always @(posedge clk_running) begin
+        ramp_clocks_running = (outputs_running[14] === 1'b0) ? ramp_clocks_running + 1 : 0;
+        #37;
+        cmp_running = (ramp_clocks_running > CROSSING);
+    end
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    initial begin
+        // Power-up: inputs and state unknown, which the test needs to mean
+        // anything. A few outputs of the running instance may already be
+        // known, because Icarus takes the else branch of if (!rst_n) while
+        // rst_n is unknown.
+        #(3.0 * PERIOD + 10.0);
+        if (ones(unknown_mask(outputs_stopped)) != 15 || ones(unknown_mask(outputs_running)) == 0) begin
+            wrong_values = wrong_values + 1;
+            $display("reset test: outputs known before the reset (stopped %b, running %b)",
+                     outputs_stopped, outputs_running);
+        end
+
+        // reset applied; clk_stopped is still unknown
+        rst_n_stopped = 1'b0;
+        rst_n_running = 1'b0;
+        #1;
+        sample(1'b1);
+        close_scenario("reset applied, one clock unknown");
+
+        // reset held with the clocks running and the host not yet driving
+        clk_stopped = 1'b0;
+        fork
+            forever #(PERIOD / 2.0) clk_stopped = !clk_stopped;
+        join_none
+        sample_clocks(6, 1'b1);
+        close_scenario("reset held, host inputs unknown");
+
+        // host drives, reset released 3 ns before a rising edge
+        enable = 1'b0;
+        range  = 1'b1;
+        @(negedge clk_running);
+        #(PERIOD / 2.0 - 3.0);
+        rst_n_stopped = 1'b1;
+        rst_n_running = 1'b1;
+        sample_clocks(40, 1'b1);
+        close_scenario("released with enable low");
+
+        // a conversion on the fast range
+        @(posedge clk_running);
+        #20;
+        enable = 1'b1;
+        sample_clocks(16 + CROSSING + 20, 1'b0);
+        close_scenario("first conversion");
+
+        // reset asserted between edges in the next ramp
+        sample_clocks(100, 1'b0);
+        #13;
+        rst_n_stopped = 1'b0;
+        rst_n_running = 1'b0;
+        #1;
+        sample(1'b1);
+        sample_clocks(4, 1'b1);
+        close_scenario("reset in the ramp");
+
+        // released with enable high, just after a rising edge
+        @(posedge clk_running);
+        #1;
+        rst_n_stopped = 1'b1;
+        rst_n_running = 1'b1;
+        sample_clocks(2 + 16 + CROSSING + 20, 1'b0);
+        close_scenario("released with enable high");
+
+        $display("reset test: %0d outputs unknown, %0d reset values wrong, %0d samples",
+                 unknowns, wrong_values, samples);
+        $display("reset test complete");
+        $finish;
+    end
+
+    // watchdog
+    initial begin
+        #5ms;
+        $display("reset test stopped by its watchdog");
+        $finish;
+    end
+
+endmodule
