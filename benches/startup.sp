@@ -40,6 +40,7 @@ let iramp = (v(vdd_ramp) - v(xramp.s2))
 let izero = (v(vdd_full) - v(xzero.s2))
 
 * source crosses 1.08 V at t0, just below so the slow corner's 1.08 V counts
+* a core settled before t0 counts as 0 us
 meas tran t0 when v(supply_ramp)=1.0799 rise=1
 meas tran final_ramp avg iramp from=35u to=40u
 meas tran final_zero avg izero from=35u to=40u
@@ -49,7 +50,7 @@ let err_ramp = abs(iramp - final_ramp) - band_ramp
 let err_zero = abs(izero - final_zero) - band_zero
 meas tran t_ramp when err_ramp=0 fall=last
 meas tran t_zero when err_zero=0 fall=last
-let settle_ramp_us = (t_ramp - t0)*1e6
+let settle_ramp_us = max((t_ramp - t0)*1e6, 0)
 let settle_zero_us = t_zero*1e6
 let settle_us = max(settle_ramp_us, settle_zero_us)
 

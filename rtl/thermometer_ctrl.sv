@@ -22,9 +22,9 @@ module thermometer_ctrl (
     // Sequence constants
     // ------------------------------------------------------------------------
 
-    localparam logic [9:0] SETTLE_FIRST = 10'd1;
-    localparam logic [9:0] SETTLE_LAST  = 10'd16;
-    localparam logic [9:0] LATENCY_LAST = 10'd18;
+    localparam logic [9:0] SETTLE_FIRST = 10'd1;     // first reset clock
+    localparam logic [9:0] SETTLE_LAST  = 10'd16;    // E0, ramp released
+    localparam logic [9:0] LATENCY_LAST = 10'd18;    // E2, count restarts
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -72,11 +72,11 @@ module thermometer_ctrl (
     logic       early;
     logic       finish;
 
-    // One counter serves the whole sequence. It holds 1 to 16 through the
-    // ramp reset, 17 and 18 through the two synchroniser clocks after the
-    // release (E0 to E2), then restarts at 0 for the measured count, so that
-    // CODE = floor((t_cross - t_E0) / T). sync_cmp seen at E2 holds cmp from
-    // before E0, which is an underflow.
+    // One counter serves the whole sequence: the ramp reset, the clocks from
+    // the release at E0 to E2, and the measured count. The measured count
+    // must restart at 0 on E2, two clocks after the release, so that the two
+    // synchroniser clocks cancel and CODE = floor((t_cross - t_E0) / T).
+    // sync_cmp seen at E2 holds cmp from before E0, which is an underflow.
     assign latency_done = ramp_run & !counting & (count == LATENCY_LAST);
     assign full_scale   = (&count[7:0]) & (ramp_fast | (&count[9:8]));
     assign early        = latency_done & sync_cmp;

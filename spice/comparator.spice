@@ -3,23 +3,38 @@
 * ============================================================================
 *
 * Junction areas are left at 0 so that the models compute them per finger.
-* Current sources use the bias unit, sg13_lv_pmos W=1u L=4u at about 50 nA
-* from VBP, one finger per unit.
+* Current sources use the bias unit, sg13_lv_pmos w=1u l=4u at 50 nA from
+* VBP, one finger per unit.
 
 .subckt comparator VDD VSS INP INM VBP OUT
+
+* ----------------------------------------------------------------------------
+* Bias isolation
+* ----------------------------------------------------------------------------
+
+* VBP is also the gate line of the ramp mirror. When the second stage falls,
+* the load's gate-drain overlap draws about 6 fC from the bias line, which
+* must not reach VBP before the output edge. Two rhigh segments (4.4 MOhm at
+* tt, 2.6 MOhm at bcs and 125 C) against the 1 pF of tail and load gates
+* spread that charge over several microseconds. The same time constant
+* holds the tail current more than 1 % low until about 32 us after the
+* supply settles at ss, -40 C.
+XISOLATE_A   VBP     isolate VSS   rhigh w=0.5u l=680u
+XISOLATE_B   isolate bias    VSS   rhigh w=0.5u l=680u
 
 * ----------------------------------------------------------------------------
 * Input stage
 * ----------------------------------------------------------------------------
 
-* tail, 30 units, about 1.7 uA; leaves 0.3 V across it at ss, -40 C, 1.08 V
-XTAIL        tail    VBP     VDD   VDD   sg13_lv_pmos w=30u  l=4u   ng=30
+* tail, 30 units, 1.5 uA; 0.32 V across it at ss, -40 C, 1.08 V
+XTAIL        tail    bias    VDD   VDD   sg13_lv_pmos w=30u  l=4u   ng=30
 
-* input pair in weak inversion for gm/ID, short L keeps the output node light
+* input pair near weak inversion (gm/ID about 20), short L keeps the
+* output node light
 XINPUT_M     mirror  INM     tail  tail  sg13_lv_pmos w=2u   l=0.5u
 XINPUT_P     first   INP     tail  tail  sg13_lv_pmos w=2u   l=0.5u
 
-* mirror load, L=2u keeps V_DS above saturation at ff, 125 C
+* mirror load, 1 um2 each for matching, V_GS about 0.36 V at tt
 XMIRROR_IN   mirror  mirror  VSS   VSS   sg13_lv_nmos w=0.5u l=2u
 XMIRROR_OUT  first   mirror  VSS   VSS   sg13_lv_nmos w=0.5u l=2u
 
@@ -27,19 +42,23 @@ XMIRROR_OUT  first   mirror  VSS   VSS   sg13_lv_nmos w=0.5u l=2u
 * Gain stage
 * ----------------------------------------------------------------------------
 
-* two copies of the mirror device, so the stage tracks the mirror voltage
-XGAIN_A      second  first   VSS   VSS   sg13_lv_nmos w=0.5u l=2u
-XGAIN_B      second  first   VSS   VSS   sg13_lv_nmos w=0.5u l=2u
+* copy of the mirror device, so the stage trips near the mirror voltage
+XGAIN        second  first   VSS   VSS   sg13_lv_nmos w=0.5u l=2u
 
-* The load is 28 units, two short of the balanced 30. The stage then trips
-* early by an offset that grows with temperature, which cancels the input
-* stage lag that also grows with temperature. Do not round it to 30.
-XLOAD        second  VBP     VDD   VDD   sg13_lv_pmos w=28u  l=4u   ng=28
+* 15 units, 0.75 uA, the mirror device's current at balance. A 14-unit load
+* flattens the raw delay drift at tt and ss, but doubles it at ff and leaves
+* a larger bend after the two-point trim. One unit more or less moves the
+* delay by about 25 ns at 6 mV/us.
+XLOAD        second  bias    VDD   VDD   sg13_lv_pmos w=15u  l=4u   ng=15
 
 * ----------------------------------------------------------------------------
 * Output inverter
 * ----------------------------------------------------------------------------
 
+* Minimum length gives a fast edge into the crossing buffer. While the
+* second stage passes mid-rail the pair conducts up to 42 uA for about
+* 120 ns at ff, 125 C (2.4 pC each conversion), which the 5 uA budget
+* does not show.
 XINVERT_N    OUT     second  VSS   VSS   sg13_lv_nmos w=0.5u l=0.13u
 XINVERT_P    OUT     second  VDD   VDD   sg13_lv_pmos w=1u   l=0.13u
 
@@ -52,5 +71,6 @@ XWIRE_TAIL   tail    VSS     cparasitic c=3f
 XWIRE_SECOND second  VSS     cparasitic c=3f
 XWIRE_FIRST  first   VSS     cparasitic c=1f
 XWIRE_MIRROR mirror  VSS     cparasitic c=1f
+XWIRE_BIAS   bias    VSS     cparasitic c=3f
 
 .ends comparator

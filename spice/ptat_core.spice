@@ -11,8 +11,8 @@
 * PMOS pair, unit sg13_lv_pmos w=2.5u l=2u, each bulk on its own source
 * ----------------------------------------------------------------------------
 * W/L 1.25 puts MP1 near an inversion coefficient of 1 and MP2 in weak
-* inversion. Wider units (W/L 10) left 2.9 C of n_sf curvature after the
-* two-point trim against 1.8 C here, and dropped V_SG to 0.17 V at ff 125 C.
+* inversion. Wider units (W/L 10) left more n_sf curvature after the
+* two-point trim and dropped V_SG to 0.17 V at ff 125 C.
 
 XMP1   a    a    VDD  VDD  sg13_lv_pmos w=2.5u l=2u     ; the diode, 1 unit
 XMP2a  p2   a    s2   s2   sg13_lv_pmos w=2.5u l=2u     ; N = 8 units
@@ -93,11 +93,13 @@ XMNN1  nr   nr   VSS  VSS  sg13_lv_nmos w=1u l=20u
 XMPO   po   a    VDD  VDD  sg13_lv_pmos w=2.5u l=2u
 XMPCO  VTEMP vcp po   po   sg13_lv_pmos w=2.5u l=2u
 
-* R_L: 36 units of the core resistor and an rhigh segment of 12 % of R_L.
-* rhigh runs at -2300 ppm/K against rppd's small positive coefficient, so
-* R_L/R falls with temperature and cancels most of the upward bend of
-* n_sf. The 12 % came from a DC temperature sweep of this core at tt, ss
-* and ff (least worst residual after a 0 and 85 C trim, 0.6 C).
+* R_L: 35 units of the core resistor and an rhigh segment of 167 kOhm,
+* about 15 % of R_L at 27 C. rhigh runs at -2300 ppm/K against rppd's small
+* positive coefficient, so R_L/R falls with temperature and cancels most of
+* the upward bend of n_sf. The split came from core_dc runs at tt, slow and
+* fast, for the least worst residual after a 0 and 85 C trim. It leaves
+* VTEMP about 1 mV under its nominal 0.362 V at 27 C, which takes up the
+* comparator delay at tt.
 
 XRL1   VTEMP l1   VSS  rppd w=1u l=105u
 XRL2   l1   l2   VSS  rppd w=1u l=105u
@@ -133,9 +135,8 @@ XRL31  l30  l31  VSS  rppd w=1u l=105u
 XRL32  l31  l32  VSS  rppd w=1u l=105u
 XRL33  l32  l33  VSS  rppd w=1u l=105u
 XRL34  l33  l34  VSS  rppd w=1u l=105u
-XRL35  l34  l35  VSS  rppd w=1u l=105u
-XRL36  l35  lh   VSS  rppd w=1u l=105u
-XRLH   lh   VSS  VSS  rhigh w=1u l=93u                  ; curvature segment
+XRL35  l34  lh   VSS  rppd w=1u l=105u
+XRLH   lh   VSS  VSS  rhigh w=1u l=113u                  ; curvature segment
 
 * VTEMP filter, 2 pF
 * R_L times 2 pF is about 2.2 us. It narrows the noise bandwidth of the
@@ -145,7 +146,7 @@ XCF    VTEMP VSS cap_cmim w=36.5u l=36.5u
 * ----------------------------------------------------------------------------
 * Start-up on its own supply VDDSU
 * ----------------------------------------------------------------------------
-* MS1 senses the NMOS gate b. With the loop running it holds x at VSS, so
+* MS1 senses the cascode bias vcn. With the loop running it holds x at VSS, so
 * MS3 is off and MS2 (off, gate on VDDSU) leaks only picoamperes. With the
 * loop dead, MS2's leakage wins and x rises, or x follows VDDSU up through
 * CS at power-up. MS3 then pulls the PMOS gate a down and MS4 pulls vcp

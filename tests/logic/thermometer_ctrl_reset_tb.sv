@@ -67,11 +67,15 @@ module thermometer_ctrl_reset_tb;
 
     // An output counts once per scenario and instance when it is unknown at
     // any sample of that scenario.
-    int          unknowns       = 0;
-    int          wrong_values   = 0;
-    int          samples        = 0;
-    logic [14:0] seen_stopped   = '0;
-    logic [14:0] seen_running   = '0;
+    int          unknowns      = 0;
+    int          failed        = 0;
+    int          samples       = 0;
+    logic [14:0] seen_stopped  = '0;
+    logic [14:0] seen_running  = '0;
+    int          codes_stopped = 0;
+    int          codes_running = 0;
+    int          codes_before_stopped;
+    int          codes_before_running;
 
     function automatic logic [14:0] unknown_mask(input logic [14:0] bits);
         for (int i = 0; i < 15; i++)
@@ -88,11 +92,13 @@ module thermometer_ctrl_reset_tb;
         samples      = samples + 1;
         seen_stopped = seen_stopped | unknown_mask(outputs_stopped);
         seen_running = seen_running | unknown_mask(outputs_running);
+        codes_stopped = codes_stopped + (outputs_stopped[2] === 1'b1);
+        codes_running = codes_running + (outputs_running[2] === 1'b1);
         if (reset_values) begin
             if (outputs_stopped !== RESET_VALUES)
-                wrong_values = wrong_values + 1;
+                failed = failed + 1;
             if (outputs_running !== RESET_VALUES)
-                wrong_values = wrong_values + 1;
+                failed = failed + 1;
         end
     endtask
 
@@ -104,6 +110,14 @@ module thermometer_ctrl_reset_tb;
                  name, found, seen_stopped, seen_running);
         seen_stopped = '0;
         seen_running = '0;
+    endtask
+
+    // the scenario must have produced a code on both instances
+    task automatic expect_codes(input int stopped_before, input int running_before);
+        if (codes_stopped == stopped_before || codes_running == running_before) begin
+            failed = failed + 1;
+            $display("reset test: no code after the reset");
+        end
     endtask
 
     // samples at the falling edge of the running clock
@@ -146,7 +160,7 @@ module thermometer_ctrl_reset_tb;
         // rst_n is unknown.
         #(3.0 * PERIOD + 10.0);
         if (ones(unknown_mask(outputs_stopped)) != 15 || ones(unknown_mask(outputs_running)) == 0) begin
-            wrong_values = wrong_values + 1;
+            failed = failed + 1;
             $display("reset test: outputs known before the reset (stopped %b, running %b)",
                      outputs_stopped, outputs_running);
         end
@@ -181,6 +195,7 @@ module thermometer_ctrl_reset_tb;
         #20;
         enable = 1'b1;
         sample_clocks(16 + CROSSING + 20, 1'b0);
+        expect_codes(0, 0);
         close_scenario("first conversion");
 
         // reset asserted between edges in the next ramp
@@ -198,11 +213,14 @@ module thermometer_ctrl_reset_tb;
         #1;
         rst_n_stopped = 1'b1;
         rst_n_running = 1'b1;
+        codes_before_stopped = codes_stopped;
+        codes_before_running = codes_running;
         sample_clocks(2 + 16 + CROSSING + 20, 1'b0);
+        expect_codes(codes_before_stopped, codes_before_running);
         close_scenario("released with enable high");
 
-        $display("reset test: %0d outputs unknown, %0d reset values wrong, %0d samples",
-                 unknowns, wrong_values, samples);
+        $display("reset test: %0d outputs unknown, %0d checks failed, %0d samples",
+                 unknowns, failed, samples);
         $display("reset test complete");
         $finish;
     end

@@ -1,0 +1,73 @@
+* ============================================================================
+* bench_top.inc   whole thermometer with host, clock and logic
+* ============================================================================
+* Included by the whole-circuit decks, which add their own enable_src and
+* range_src sources. The control logic runs in d_cosim and draws no current.
+
+.include $ROOT/spice/thermometer_analog.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and reference current
+* ----------------------------------------------------------------------------
+
+Vsupply      supply      0 {vdd}
+Rsupply      supply      vdd_pin 1
+Vmeter_vdd   vdd_pin     vdd 0
+Vsupply_d    supply_d    0 {vddd}
+Rsupply_d    supply_d    vddd_pin 1
+Vmeter_vddd  vddd_pin    vddd 0
+
+* host sink of 200 nA with its 10 GOhm and 0.5 pF
+Iref         iref        0 200n
+Rref         iref        0 10G
+Cref         iref        0 0.5p
+
+* ----------------------------------------------------------------------------
+* Host inputs, 1 ns edges through 50 Ohm
+* ----------------------------------------------------------------------------
+
+Vclock       clock_src   0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)
+Vreset       reset_src   0 PWL(0 0 0.3u 0 0.301u {vddd})
+Rclock       clock_src   clock_a  50
+Renable      enable_src  enable_a 50
+Rrange       range_src   range_a  50
+Rreset       reset_src   reset_a  50
+
+* ----------------------------------------------------------------------------
+* Analog part
+* ----------------------------------------------------------------------------
+
+Xanalog vdd 0 vddd iref ramp_rst_pin ramp_fast_pin cmp_pin vtemp ramp thermometer_analog
+
+* ----------------------------------------------------------------------------
+* Control logic in d_cosim
+* ----------------------------------------------------------------------------
+
+a_in  [clock_a reset_a enable_a range_a cmp_pin] [clk rst_n enable range cmp] to_digital
+.model to_digital adc_bridge in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p
+
+a_ctrl [clk rst_n enable range cmp]
++      [ramp_rst ramp_fast valid overflow underflow
++       code9 code8 code7 code6 code5 code4 code3 code2 code1 code0] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/thermometer_ctrl.vvp"] delay=300p
+
+a_out [ramp_rst ramp_fast valid overflow underflow
++      code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
++     [ramp_rst_a ramp_fast_a valid_a overflow_a underflow_a
++      code9_a code8_a code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=200p t_fall=200p
+
+* flop outputs into the crossing cells, about a flop's output resistance
+Rdrive_reset ramp_rst_a  ramp_rst_pin  2k
+Rdrive_fast  ramp_fast_a ramp_fast_pin 2k
+Cload_reset  ramp_rst_pin  0 2f
+Cload_fast   ramp_fast_pin 0 2f
+
+* ----------------------------------------------------------------------------
+* Readout nodes
+* ----------------------------------------------------------------------------
+
+Bcode code_a 0 V = (v(code9_a)*512 + v(code8_a)*256 + v(code7_a)*128 + v(code6_a)*64
++                 + v(code5_a)*32 + v(code4_a)*16 + v(code3_a)*8 + v(code2_a)*4
++                 + v(code1_a)*2 + v(code0_a)) / {vddd}
+Btemper temper_node 0 V = temper

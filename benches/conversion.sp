@@ -1,0 +1,67 @@
+conversion: one fast and one fine conversion of the whole thermometer
+* ============================================================================
+* conversion.sp   whole thermometer, fast then fine conversion
+* ============================================================================
+* Rows conversion_typical, supply_current and untrimmed_spread. The analog
+* blocks and the crossing cells are transistors; the control logic runs in
+* d_cosim and draws no current, so supply_ua leaves the logic's own share
+* out. One run takes about RUNTIME s at tt on one core.
+
+.include $ROOT/benches/bench_top.inc
+
+* fast conversion from 1 us, range changed while enable is low, fine
+* conversion from 30 us; the fine one ends by 134.5 us even on overflow
+Venable      enable_src  0 PWL(0 0 1u 0 1.001u {vddd} 29u {vddd} 29.001u 0 30u 0 30.001u {vddd})
+Vrange       range_src   0 PWL(0 {vddd} 29.5u {vddd} 29.501u 0)
+
+* parameter that the control block reads as a vector
+.csparam vddd = {vddd}
+
+.control
+set num_threads=1
+save v(temper_node) v(code_a) v(valid_a) v(ramp_rst_a) i(vmeter_vdd) i(vmeter_vddd) v(ramp) v(vtemp) v(cmp_pin) v(overflow_a) v(underflow_a)
+tran 5n 134.5u
+
+* ----------------------------------------------------------------------------
+* Codes, read at the falling edge of valid
+* ----------------------------------------------------------------------------
+
+meas tran code_fast find v(code_a) when v(valid_a)={0.5*vddd} fall=1
+meas tran code_fine find v(code_a) when v(valid_a)={0.5*vddd} fall=2
+meas tran overflow_fine  find v(overflow_a)  when v(valid_a)={0.5*vddd} fall=2
+meas tran underflow_fine find v(underflow_a) when v(valid_a)={0.5*vddd} fall=2
+let flag_fine = (overflow_fine + underflow_fine)/{vddd}
+
+* untrimmed reading against the nominal transfer
+* code = 1024 * 0.480 V * (T + 273.15) / 398.15 / 0.620 V
+let reading_c = code_fine/1024*0.620/0.480*398.15 - 273.15
+meas tran die_c find v(temper_node) at=1u
+let reading_error_c = abs(reading_c - die_c)
+
+* ----------------------------------------------------------------------------
+* Supply current, averaged over each conversion's ramp
+* ----------------------------------------------------------------------------
+
+* The logic starts a second fast conversion after the first VALID, and the
+* low ENABLE at 29 us aborts it, so the fine ramp is the third release.
+
+meas tran start_fast when v(ramp_rst_a)={0.5*vddd} fall=1
+meas tran end_fast   when v(valid_a)={0.5*vddd} rise=1
+meas tran start_fine when v(ramp_rst_a)={0.5*vddd} fall=3
+meas tran end_fine   when v(valid_a)={0.5*vddd} rise=2
+meas tran ivdd_fast  avg i(vmeter_vdd)  from=start_fast to=end_fast
+meas tran ivddd_fast avg i(vmeter_vddd) from=start_fast to=end_fast
+meas tran ivdd_fine  avg i(vmeter_vdd)  from=start_fine to=end_fine
+meas tran ivddd_fine avg i(vmeter_vddd) from=start_fine to=end_fine
+let supply_fast = (ivdd_fast + ivddd_fast)*1e6
+let supply_fine = (ivdd_fine + ivddd_fine)*1e6
+let supply_ua = max(supply_fast, supply_fine)
+
+echo "code_fast = $&code_fast"
+echo "code_fine = $&code_fine"
+echo "fine_flags = $&flag_fine"
+echo "reading_error_c = $&reading_error_c"
+echo "supply_ua = $&supply_ua"
+.endc
+
+.end

@@ -1,0 +1,90 @@
+line: fine ramp crossing moved by a VDD step from 1.08 to 1.32 V
+* ============================================================================
+* line.sp   supply step against the fine ramp crossing time
+* ============================================================================
+* Row supply_shift. Analog blocks and crossing cells on transistors, VDDD
+* held at the corner's value, ramp released by a 1 ns edge. The crossing
+* time per degree comes from a second run 10 C away. One run takes about
+* RUNTIME s at tt on one core.
+
+.include $ROOT/spice/thermometer_analog.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and inputs
+* ----------------------------------------------------------------------------
+
+Vsupply      supply      0 {vdd}
+Rsupply      supply      vdd 1
+Vsupply_d    supply_d    0 {vddd}
+Rsupply_d    supply_d    vddd 1
+
+Iref         iref        0 200n
+Rref         iref        0 10G
+Cref         iref        0 0.5p
+
+* reset released at 2 us, fine range
+Vreset       reset_src   0 PWL(0 {vddd} 2u {vddd} 2.001u 0)
+Rreset       reset_src   reset_pin 2k
+Cload_reset  reset_pin   0 2f
+Rfast        fast_pin    0 2k
+
+Xanalog vdd 0 vddd iref reset_pin fast_pin cmp_pin vtemp ramp thermometer_analog
+
+Btemper temper_node 0 V = temper
+
+* parameters that the control block reads as vectors
+.csparam vddd = {vddd}
+.csparam vdd = {vdd}
+
+.control
+set num_threads=1
+save v(cmp_pin) v(temper_node) v(ramp) v(vtemp)
+
+* ----------------------------------------------------------------------------
+* Crossing time per degree at the corner supply
+* ----------------------------------------------------------------------------
+
+tran 10n 108u
+meas tran t_corner when v(cmp_pin)={0.5*vddd} rise=1
+meas tran die_c find v(temper_node) at=1u
+
+* second temperature 10 C inward; option takes only a shell variable
+if die_c > 100
+  let second_c = die_c - 10
+else
+  let second_c = die_c + 10
+end
+set second_value = "$&second_c"
+set corner_value = "$&die_c"
+set corner_time = "$&t_corner"
+option temp = $second_value
+tran 10n 108u
+meas tran t_second when v(cmp_pin)={0.5*vddd} rise=1
+set per_degree_value = "$&t_second"
+option temp = $corner_value
+
+* ----------------------------------------------------------------------------
+* Supply step at the corner temperature, VDDD held
+* ----------------------------------------------------------------------------
+
+alter vsupply dc = 1.08
+tran 10n 108u
+meas tran t_low when v(cmp_pin)={0.5*vddd} rise=1
+set low_time = "$&t_low"
+alter vsupply dc = 1.32
+tran 10n 108u
+meas tran t_high when v(cmp_pin)={0.5*vddd} rise=1
+
+let t_low_value = $low_time
+let per_degree = ($per_degree_value - $corner_time)/($second_value - $corner_value)
+let shift_c = abs(t_high - t_low_value)/abs(per_degree)
+let per_degree_ns = per_degree*1e9
+let t_low_us = t_low_value*1e6
+let t_high_us = t_high*1e6
+echo "crossing_low_us = $&t_low_us"
+echo "crossing_high_us = $&t_high_us"
+echo "per_degree_ns = $&per_degree_ns"
+echo "shift_c = $&shift_c"
+.endc
+
+.end

@@ -1,0 +1,36 @@
+single_conversion: one conversion of the whole thermometer
+* ============================================================================
+* single_conversion.sp   whole thermometer, one conversion
+* ============================================================================
+* Run at each temperature of the fast_sweep and fine_span benches by
+* benches/sweep.py, which sets the die temperature and the parameter fast.
+* One fine run takes about RUNTIME s on one core, one fast run RUNTIME s.
+
+.param fast = 0
+
+.include $ROOT/benches/bench_top.inc
+
+* parameters that the control block reads as vectors
+.csparam fast = {fast}
+.csparam vddd = {vddd}
+
+Venable      enable_src  0 PWL(0 0 1u 0 1.001u {vddd})
+Vrange       range_src   0 {fast*vddd}
+
+.control
+set num_threads=1
+save v(code_a) v(valid_a) v(overflow_a) v(underflow_a)
+
+* the fast conversion ends by 29 us, the fine one by 106 us
+let stop_time = 106u - 77u*fast
+tran 5n $&stop_time
+
+meas tran code find v(code_a) when v(valid_a)={0.5*vddd} fall=1
+meas tran overflow_flag  find v(overflow_a)  when v(valid_a)={0.5*vddd} fall=1
+meas tran underflow_flag find v(underflow_a) when v(valid_a)={0.5*vddd} fall=1
+let flags = (overflow_flag + underflow_flag)/{vddd}
+echo "code = $&code"
+echo "flags = $&flags"
+.endc
+
+.end

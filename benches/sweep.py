@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sweep.py   whole-thermometer conversions across die temperature
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT     = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "single_conversion.sp"
+
+# hang guard only, far above a fine conversion's run time
+RUN_TIMEOUT_S = 1800
+
+RANGES = {
+    "fast": {"fast": 1, "temperatures": list(range(-40, 126, 15))},
+    "fine": {"fast": 0, "temperatures": [-40, -10, 20, 50, 80, 105, 125]},
+}
+
+CODE_LIMIT        = 1023
+INTEGER_TOLERANCE = 0.05
+
+
+class SweepError(Exception):
+    pass
+
+
+class RunTimeout(SweepError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Deck assembly
+# ----------------------------------------------------------------------------
+
+TEMP_LINE    = re.compile(r"^[ \t]*\.temp\b.*$", re.I | re.M)
+FAST_PARAM   = re.compile(r"^\s*\.param\s+fast\s*=\s*\S+\s*$", re.I)
+PARAM_LINE   = re.compile(r"^\s*\.param\b", re.I)
+FAST_NAME    = re.compile(r"\bfast\s*=", re.I)
+INCLUDE_LINE = re.compile(r"""^\s*\.inc(?:lude)?\s+(['"]?)(\S+?)\1\s*$""", re.I)
+ROOT_WORD    = re.compile(r"\$ROOT\b|\$\{ROOT\}")
+COSIM_IMAGE  = re.compile(r"""sim_args\s*=\s*\[\s*"([^"]+)""", re.I)
+
+
+def temperature_label(temperature):
+    return f"m{-temperature}c" if temperature < 0 else f"{temperature}c"
+
+
+def with_temperature(header, temperature):
+    found = TEMP_LINE.findall(header)
+    if len(found) != 1:
+        raise SweepError(f"the header holds {len(found)} .temp lines, not exactly one")
+    return TEMP_LINE.sub(f".temp {temperature}", header)
+
+
+def conversion_body(template):
+    lines = template.split("\n")[1:]
+    body  = []
+    for line in lines:
+        if FAST_PARAM.match(line):
+            continue
+        if PARAM_LINE.match(line) and FAST_NAME.search(line):
+            raise SweepError(f"the conversion deck sets fast among other parameters: '{line.strip()}'")
+        body.append(line)
+    return "\n".join(body)
+
+
+# ngspice expands no $ROOT inside an included file's d_cosim arguments, so the
+# project's own files are read into the deck with $ROOT replaced in each.
+def inline_project_files(text, root, parents=()):
+    text  = ROOT_WORD.sub(str(root), text)
+    lines = []
+    for line in text.split("\n"):
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+
+        path = Path(match[2])
+        if not path.is_absolute():
+            path = (parents[-1].parent if parents else Path(root)) / path
+        path = path.resolve()
+        if not path.is_relative_to(Path(root).resolve()):
+            lines.append(line)
+            continue
+
+        if path in parents:
+            raise SweepError(f"{path} includes itself")
+        if not path.is_file():
+            raise SweepError(f"included file {path} is missing")
+        lines.append(f"* included from {path}")
+        lines.append(inline_project_files(path.read_text(errors="replace"), root, (*parents, path)))
+    return "\n".join(lines)
+
+
+def build_deck(title, header, temperature, netlist, fast, body):
+    return "\n".join([
+        title,
+        with_temperature(header, temperature).rstrip("\n"),
+        f'.include "{netlist}"',
+        f".param fast = {fast}",
+        body,
+    ]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Output parsing
+# ----------------------------------------------------------------------------
+
+# ngspice's own measure report pads the name to a column ("code     =  1.2e+02"),
+# so only the bench's echo matches these single-spaced patterns.
+CODE_LINE  = re.compile(r"^code = (.*)$", re.M)
+FLAGS_LINE = re.compile(r"^flags = (.*)$", re.M)
+
+NGSPICE_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|\berror:|unable to open|timestep too small|"
+    r"simulation\(s\) aborted|^\s*Message: .*(failed|cannot|mismatched)", re.I | re.M)
+
+
+def ngspice_errors(output):
+    return [line.strip() for line in output.split("\n") if NGSPICE_ERROR.search(line)]
+
+
+def whole_number(name, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SweepError(f"{name} is not a number: '{text.strip()}'")
+    if not math.isfinite(value):
+        raise SweepError(f"{name} is {text.strip()}")
+    if abs(value - round(value)) > INTEGER_TOLERANCE:
+        raise SweepError(f"{name} is not a whole number: {value}")
+    return int(round(value))
+
+
+# code, and flags as overflow plus underflow
+def parse_conversion(output):
+    codes = CODE_LINE.findall(output)
+    flags = FLAGS_LINE.findall(output)
+    if len(codes) != 1:
+        raise SweepError(f"the run printed {len(codes)} code lines, not exactly one")
+    if len(flags) != 1:
+        raise SweepError(f"the run printed {len(flags)} flags lines, not exactly one")
+
+    code = whole_number("code", codes[0])
+    if not 0 <= code <= CODE_LIMIT:
+        raise SweepError(f"code {code} is outside 0 to {CODE_LIMIT}")
+    return code, whole_number("flags", flags[0])
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def min_step(codes):
+    if len(codes) < 2:
+        raise SweepError("a step needs two codes or more")
+    return min(later - earlier for earlier, later in zip(codes, codes[1:]))
+
+
+# least codes per degree between neighbours
+def sensitivity(temperatures, codes):
+    if len(codes) != len(temperatures) or len(codes) < 2:
+        raise SweepError(f"{len(codes)} codes for {len(temperatures)} temperatures")
+    slopes = []
+    for (cold, code_cold), (hot, code_hot) in zip(zip(temperatures, codes), zip(temperatures[1:], codes[1:])):
+        if hot <= cold:
+            raise SweepError(f"temperatures do not rise at {cold} and {hot} C")
+        slopes.append((code_hot - code_cold) / (hot - cold))
+    return min(slopes)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SweepError(f"${name} is not set")
+    return value
+
+
+# ngspice waits forever, rather than stopping, when a d_cosim image is
+# missing, so the images are checked before the first run.
+def check_cosim_images(deck):
+    for image in COSIM_IMAGE.findall(deck):
+        if not Path(image).is_file():
+            raise SweepError(f"the d_cosim image {image} is missing (make rtl)")
+
+
+def convert(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+
+    # stdout and stderr are read apart, because a pipe shared by both can
+    # split a printed line
+    environment = os.environ | {"PDK_ROOT": str(pdk_root), "PDK": "ihp-sg13g2"}
+    log = folder / "run.log"
+    try:
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, text=True,
+                             errors="replace", capture_output=True, timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired as expired:
+        log.write_text("\n".join(text.decode(errors="replace") if isinstance(text, bytes) else text
+                                 for text in (expired.stdout or "", expired.stderr or "")))
+        raise RunTimeout(f"ngspice ran past {RUN_TIMEOUT_S} s, log in {log}") from None
+
+    log.write_text(f"{run.stdout}\n* ---- stderr\n{run.stderr}")
+    errors = ngspice_errors(run.stdout + "\n" + run.stderr)
+    if run.returncode != 0 or errors:
+        first = f", first error '{errors[0]}'" if errors else ""
+        raise SweepError(f"ngspice exit status {run.returncode}{first}, log in {log}")
+    return parse_conversion(run.stdout)
+
+
+def sweep(range_name):
+    setting = RANGES[range_name]
+    header  = Path(environment_value("SIGNOFF_HEADER")).read_text()
+    netlist = Path(environment_value("SIGNOFF_NETLIST")).resolve()
+    work    = Path(environment_value("SIGNOFF_DIR")).resolve()
+    corner  = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    body    = inline_project_files(conversion_body(TEMPLATE.read_text()), ROOT)
+    check_cosim_images(body)
+
+    decks = {}
+    for temperature in setting["temperatures"]:
+        title = f"{range_name} conversion at {temperature} C, corner {corner}"
+        decks[temperature] = build_deck(title, header, temperature, netlist, setting["fast"], body)
+
+    codes, failed = {}, False
+    for temperature, deck in decks.items():
+        folder = work / f"{range_name}_{temperature_label(temperature)}"
+        try:
+            code, flags = convert(folder, deck)
+        except SweepError as error:
+            print(f"sweep {range_name}: {temperature} C: {error}", file=sys.stderr)
+            failed = True
+
+            # a hung run would likely hang again at every other temperature
+            if isinstance(error, RunTimeout):
+                break
+            continue
+
+        codes[temperature] = code
+        if flags != 0:
+            print(f"sweep {range_name}: {temperature} C: code {code} came with flags {flags} "
+                  f"(overflow or underflow)", file=sys.stderr)
+            failed = True
+    return codes, failed
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Convert at each temperature of one range.")
+    parser.add_argument("range", choices=sorted(RANGES))
+    range_name = parser.parse_args().range
+
+    try:
+        codes, failed = sweep(range_name)
+    except (SweepError, OSError) as error:
+        print(f"sweep {range_name}: {error}", file=sys.stderr)
+        return 1
+
+    # figures of the range only from a complete sweep
+    if not failed:
+        temperatures = RANGES[range_name]["temperatures"]
+        ordered      = [codes[temperature] for temperature in temperatures]
+        if range_name == "fast":
+            print(f"min_step_codes = {min_step(ordered)}")
+        else:
+            print(f"sensitivity_codes_per_c = {sensitivity(temperatures, ordered):.4f}")
+            print(f"code_min = {min(ordered)}")
+            print(f"code_max = {max(ordered)}")
+
+    # every code obtained, even when the sweep fails
+    for temperature, code in codes.items():
+        print(f"code_{temperature_label(temperature)} = {code}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

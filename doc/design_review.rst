@@ -1,0 +1,139 @@
+.. ===========================================================================
+.. design_review.rst   findings against the plan and their cover
+.. ===========================================================================
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below was shown with a failing case. The table gives the case,
+its severity, the fix now in the design and the bench or run that covers it.
+Severity is high where a row of the specification fails without the fix and
+medium where only margin is lost. A state of open means that the covering
+bench or model does not exist yet or that the row is not met, and the item
+stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - R1
+     - Unbalanced loop drains in the PTAT core raise n_eff to about 1.45,
+       which reads 35 C high at 27 C and leaves 5.7 C after trim.
+     - high
+     - MP2's drain held by an 8-unit cascode from a replica bias (vcp), MN1's
+       drain by a cascode from a second replica (vcn). R_L/R set from the
+       built core's DC sweep (core_dc).
+     - conversion, reading_error_c at tt, met. The model part
+       (model_error) is open.
+   * - R2
+     - A plain or singly cascoded core moves its current by 0.45 to 8 % for
+       a supply step of 0.24 V.
+     - high
+     - All loop drains cascoded, cascode gates referred to VDD (PMOS) and
+       to VSS (NMOS), NMOS mirror L of 20 um.
+     - core_dc (core-only line at every corner, design notes section 4) and
+       line (shift_c at every corner). Open: supply_shift is not met.
+   * - R3
+     - A VDD-referred PMOS gate driven from VDDD leaks 0.28 uA when VDD is
+       1.32 V and VDDD 1.08 V.
+     - high
+     - RAMP_RST and RAMP_FAST drive NMOS gates only in ramp_gen. Any PMOS
+       switch is driven through a level shifter inside the VDD domain.
+     - line, with VDD stepped and VDDD held at the corner's value.
+   * - R4
+     - A lv reset switch and fast-range units gated off at V_SG = 0 leak
+       about 2.5 nA at ff and 125 C, 6 to 8 C after trim.
+     - high
+     - sg13_hv_nmos reset switch, fast-range units opened by a series hv
+       switch in their own leg.
+     - fine_span at the fast corner. The model part (ramp slope at five
+       temperatures) is open.
+   * - R5
+     - Start-up with lv off devices leaks 2.2 to 2.8 nA and cannot be read
+       apart from the core.
+     - high
+     - hv start-up devices on their own supply pin VDDSU.
+     - startup at every corner, from a 10 us supply ramp and from the
+       loop's zero state, met. Planted fault startup_lv_pullup.
+   * - R6
+     - The curvature of n_sf alone leaves up to 2.9 C after the two-point
+       trim.
+     - high
+     - rhigh segment of about 16 % of R_L, sized from core_dc at three
+       corners.
+     - core_dc residual at every corner and fine_span codes at seven
+       temperatures (design notes section 3). The model row is open.
+   * - R7
+     - The ramp starts from I times R_on of the reset switch, 1.65 fast
+       codes that vary with corner.
+     - medium
+     - Output current steered into a dump leg while RAMP_RST is high.
+     - ramp_start, start_mv at every corner (design notes section 2).
+       model_fit is open.
+   * - R8
+     - The trimmed-error budget left out quantisation at the trim points.
+     - medium
+     - Budget rewritten, sensitivity near 1.9 codes/C.
+     - fine_span, least sensitivity at every corner. model_error is open.
+   * - R9
+     - Untrimmed offsets at tt all push the code upward.
+     - medium
+     - cap_cmim sized for 0.620 V at full count, count started two clocks
+       after the release, R_L/R from whole units.
+     - conversion, reading_error_c at tt, met.
+   * - R10
+     - The supply figure cannot see the logic, which runs in d_cosim.
+     - medium
+     - The README states that supply_ua leaves the logic out.
+     - Open: pending row until the mapped netlist is simulated.
+
+2 Second review of the plan
+===========================
+
+Three further cases were found by reading the plan. Each was checked with
+the shortest run that shows it, and the table gives the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - S1
+     - Thermal noise at VTEMP is missing from the error budget. Transient
+       runs are silent, so every row passes while single readings scatter.
+     - high
+     - 2 pF cap_cmim filter at VTEMP (R_L times C about 2.2 us). The
+       noise of VTEMP is estimated from .noise in core_dc.
+     - core_dc noise_c_rms at every corner (design notes section 5). Open:
+       the model does not yet carry the noise into trimmed_error.
+   * - S2
+     - RAMP_RST low while idle lets the ramp charge to VDD, so the first
+       conversion after a long idle starts from a charged capacitor.
+     - high
+     - RAMP_RST is high whenever no ramp runs, in reset and while ENABLE
+       is low.
+     - logic_sim (RAMP_RST checked through idle and aborts) and ramp_start
+       (reset from a ramp charged to VDD, every corner), met.
+   * - S3
+     - The host cannot tell which range a VALID code belongs to when RANGE
+       changes during a conversion.
+     - medium
+     - ENABLE low aborts the conversion at the next clock without VALID.
+       RANGE is registered at the start of the reset phase and may change
+       only while ENABLE is low.
+     - logic_sim (aborts, range changed in the ramp and in the reset
+       phase), met. The rule is in the README, section 3.

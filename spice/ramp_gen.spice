@@ -1,0 +1,126 @@
+* ============================================================================
+* ramp_gen.spice   ramp current mirror, reset switch and capacitor
+* ============================================================================
+*
+* Junction areas are left at 0 so that the models compute them per finger.
+* The mirror unit is sg13_lv_pmos w=1u l=4u at 50 nA, as in the comparator.
+
+.subckt ramp_gen VDD VSS IREF RST FAST RAMP VBP
+
+* ----------------------------------------------------------------------------
+* Input diode and cascode bias
+* ----------------------------------------------------------------------------
+
+* 4 units at 200 nA; VBP is this gate and nothing else
+XDIODE       diode_s  VBP      VDD      VDD      sg13_lv_pmos w=4u   l=4u   ng=4
+
+* hv cascode unit w=2.5u l=0.5u per 50 nA, the same density in every leg,
+* so all mirror drains sit at one V_SD in either range
+XDIODE_CASC  VBP      IREF     diode_s  VDD      sg13_hv_pmos w=10u  l=0.5u ng=4
+
+* IREF itself flows through this string, so the cascode gates (the IREF
+* pin) sit I*R, about 0.42 V, below VBP. A mirror V_SD is then I*R less
+* the hv-lv V_SG difference, 0.17 to 0.21 V at every corner and never
+* following VDD. The hv-lv difference is larger on ss and cold than on ff
+* and hot, so two fifths of the string is rhigh (-2300 ppm/K, +-25 %) and
+* the rest rppd. rhigh alone gave ff, 125 C only 0.14 V of V_SD, too
+* little for 0.1 % linearity, with the ss, -40 C IREF pin already at 0.1 V.
+XBIAS_RH     VBP      bias_a   VSS      rhigh w=0.5u l=300u
+XBIAS_RP1    bias_a   bias_b   VSS      rppd  w=0.5u l=550u
+XBIAS_RP2    bias_b   bias_c   VSS      rppd  w=0.5u l=550u
+XBIAS_RP3    bias_c   bias_d   VSS      rppd  w=0.5u l=550u
+XBIAS_RP4    bias_d   IREF     VSS      rppd  w=0.5u l=550u
+
+* ----------------------------------------------------------------------------
+* Output units, cascodes and dump switches
+* ----------------------------------------------------------------------------
+
+XFINE        fine_s   VBP      VDD      VDD      sg13_lv_pmos w=1u   l=4u          ; 1 unit, fine range
+XFAST        fast_s   VBP      VDD      VDD      sg13_lv_pmos w=3u   l=4u   ng=3   ; 3 more, fast range
+
+* hv cascodes keep thin oxide and lv junctions off RAMP: an lv cascode
+* drain there leaked 0.6 to 1.2 nA into the ramp at ff, 125 C, changing
+* with the ramp voltage. Bulks on VDD keep well capacitance off the
+* mirror drains, which swing at every reset.
+XFINE_CASC   RAMP     IREF     fine_s   VDD      sg13_hv_pmos w=2.5u l=0.5u
+XFAST_CASC   RAMP     IREF     fast_s   VDD      sg13_hv_pmos w=7.5u l=0.5u ng=3
+
+* A dump switch turned on pulls its mirror drain down to its own V_SG,
+* well below IREF + V_SG of the cascode, so the cascode is cut off and the
+* whole leg current runs into VSS. Off, it sees V_SG = -0.2 V and leaks a
+* few pA. No switch is in series with a cascode: a series switch left the
+* cascode source floating, and its slow discharge reached the ramp.
+
+* W/L about 4 per unit leaves the cascode 0.2 V short of turning on at
+* ss, -40 C, where IREF is lowest
+XFINE_DUMP   VSS      reset_bar fine_s  fine_s   sg13_hv_pmos w=2u   l=0.45u
+XFAST_DUMP   VSS      fast_dump fast_s  fast_s   sg13_hv_pmos w=6u   l=0.45u ng=3
+
+* ----------------------------------------------------------------------------
+* Level shifters into VDD
+* ----------------------------------------------------------------------------
+
+* RST and FAST come from VDDD and reach NMOS gates only, so that no
+* VDD-referred PMOS has its gate on VDDD, which may be 0.24 V lower.
+
+* reset_bar: about 0.6 uA of pull-up, drawn only while RST is high; the
+* hv pull-down is some 50 times stronger and leaks pA when off
+XRESET_DOWN  reset_bar RST     VSS      VSS      sg13_hv_nmos w=0.5u l=0.45u
+XRESET_UP    reset_bar VSS     VDD      VDD      sg13_lv_pmos w=0.15u l=8u
+
+* fast_bar: a quarter unit (l=16u) from VBP, drawn only in the fast range
+XFAST_DOWN   fast_bar FAST     VSS      VSS      sg13_hv_nmos w=0.5u l=0.45u
+XFAST_UP     fast_bar VBP      VDD      VDD      sg13_lv_pmos w=1u   l=16u
+
+* ----------------------------------------------------------------------------
+* Switch gates, VDD logic
+* ----------------------------------------------------------------------------
+
+* minimum gates, they drive only hv switch gates
+
+* fast_v = not fast_bar
+XFAST_N      fast_v   fast_bar VSS      VSS      sg13_lv_nmos w=0.3u l=0.13u
+XFAST_P      fast_v   fast_bar VDD      VDD      sg13_lv_pmos w=0.3u l=0.13u
+
+* fast_ramp, low only in a fast ramp: not (fast_v and reset_bar)
+XNAND_NA     fast_ramp fast_v  nand_m   VSS      sg13_lv_nmos w=0.3u l=0.13u
+XNAND_NB     nand_m   reset_bar VSS     VSS      sg13_lv_nmos w=0.3u l=0.13u
+XNAND_PA     fast_ramp fast_v  VDD      VDD      sg13_lv_pmos w=0.3u l=0.13u
+XNAND_PB     fast_ramp reset_bar VDD    VDD      sg13_lv_pmos w=0.3u l=0.13u
+
+* fast_dump = not fast_ramp
+XDUMP_N      fast_dump fast_ramp VSS    VSS      sg13_lv_nmos w=0.3u l=0.13u
+XDUMP_P      fast_dump fast_ramp VDD    VDD      sg13_lv_pmos w=0.3u l=0.13u
+
+* ----------------------------------------------------------------------------
+* Reset switch
+* ----------------------------------------------------------------------------
+
+* A 0.3u/0.45u switch, current-limited while the ramp is high, could not
+* discharge it from VDD to 0.1 mV within the 1.6 us reset (2.2 us at ff,
+* beyond 2.5 us at ss). At l=1u the leakage per width is a third as
+* large, so 1.5u/1u gives about 9 kOhm at ss, -40 C and about 20 pA off
+* at ff, 125 C. Every hv drain on RAMP leaks about 1.3 pA/um more at the
+* bottom of the ramp than at the top, so it stays no wider.
+XRESET       RAMP     RST      VSS      VSS      sg13_hv_nmos w=1.5u l=1u
+
+* ----------------------------------------------------------------------------
+* Ramp capacitor
+* ----------------------------------------------------------------------------
+
+* two plates of 52.23 um, 8.20 pF; with the comparator input and routes
+* the fine ramp reaches 0.620 V at full count at tt
+XRAMP_CAP_A  RAMP     VSS      cap_cmim w=52.23u l=52.23u
+XRAMP_CAP_B  RAMP     VSS      cap_cmim w=52.23u l=52.23u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+* gate rows across the mirror and cascodes, about 30 um each
+XWIRE_VBP    VBP      VSS      cparasitic c=4f
+XWIRE_IREF   IREF     VSS      cparasitic c=6f
+XWIRE_RESET  reset_bar VSS     cparasitic c=2f
+XWIRE_RAMP   RAMP     VSS      cparasitic c=5f
+
+.ends ramp_gen

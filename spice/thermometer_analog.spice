@@ -1,0 +1,38 @@
+* ============================================================================
+* thermometer_analog.spice   analog top with logic crossing cells
+* ============================================================================
+* Every net between the logic (VDDD) and the analog blocks (VDD) passes a
+* kit sg13g2_buf_1 on transistors, powered from VDDD. Wire loads are the
+* kit's cparasitic, estimated from the planned floorplan.
+
+.subckt thermometer_analog VDD VSS VDDD IREF RAMP_RST RAMP_FAST CMP VTEMP RAMP
+
+* ----------------------------------------------------------------------------
+* Analog blocks
+* ----------------------------------------------------------------------------
+
+* start-up supply joined to VDD here; the startup bench reads it apart
+Xcore     VDD VDD VSS VTEMP ptat_core
+Xramp     VDD VSS IREF reset_drive fast_drive RAMP VBP ramp_gen
+Xcompare  VDD VSS VTEMP RAMP VBP compare_out comparator
+
+* ----------------------------------------------------------------------------
+* Crossing cells, VDDD domain
+* ----------------------------------------------------------------------------
+
+Xbuf_reset    reset_drive RAMP_RST    VDDD VSS sg13g2_buf_1
+Xbuf_fast     fast_drive  RAMP_FAST   VDDD VSS sg13g2_buf_1
+Xbuf_compare  CMP         compare_out VDDD VSS sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+XW_ramp     RAMP        VSS cparasitic c=20f         ; ramp cap to comparator
+XW_vtemp    VTEMP       VSS cparasitic c=15f         ; core to comparator
+XW_vbp      VBP         VSS cparasitic c=15f
+XW_reset    reset_drive VSS cparasitic c=10f
+XW_fast     fast_drive  VSS cparasitic c=10f
+XW_compare  compare_out VSS cparasitic c=5f
+
+.ends thermometer_analog
