@@ -10,7 +10,7 @@ CONFIG    = signoff/thermometer.toml
 RTL_DIR   = rtl
 BUILD_RTL = build/rtl
 
-.PHONY: all rtl conversion unit logic-sim test clean
+.PHONY: all rtl conversion blocks unit logic-sim test plots clean
 
 # ----------------------------------------------------------------------------
 # Main job, one conversion of each range at tt
@@ -20,6 +20,18 @@ all: conversion
 
 conversion: rtl
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+
+# ----------------------------------------------------------------------------
+# Block benches without a row, recorded in the design notes
+# ----------------------------------------------------------------------------
+
+CORNERS = tt slow fast
+
+blocks:
+	for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(CONFIG) core_dc --corner $$corner || exit 1; \
+	    $(SIGNOFF) sim $(CONFIG) ramp_start --corner $$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Control logic
@@ -45,6 +57,10 @@ unit:
 # signoff runs every bench at every corner and ends with its verdict
 test: rtl unit
 	$(SIGNOFF) run $(CONFIG)
+
+# datasheet curves from the codes of the last make test
+plots:
+	$(PYTHON) doc/plot_transfer.py
 
 clean:
 	rm -rf build spec

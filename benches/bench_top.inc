@@ -55,7 +55,10 @@ a_out [ramp_rst ramp_fast valid overflow underflow
 +      code9 code8 code7 code6 code5 code4 code3 code2 code1 code0]
 +     [ramp_rst_a ramp_fast_a valid_a overflow_a underflow_a
 +      code9_a code8_a code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=200p t_fall=200p
+* The logic's outputs reach the crossing cells through a long route, with
+* edges of about 1 ns. Edges of 200 ps stopped one mismatch sample at tt
+* with 'timestep too small' at the first reset edge.
+.model to_analog dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd} t_rise=1n t_fall=1n
 
 * flop outputs into the crossing cells, about a flop's output resistance
 Rdrive_reset ramp_rst_a  ramp_rst_pin  2k

@@ -5,7 +5,7 @@ conversion: one fast and one fine conversion of the whole thermometer
 * Rows conversion_typical, supply_current and untrimmed_spread. The analog
 * blocks and the crossing cells are transistors; the control logic runs in
 * d_cosim and draws no current, so supply_ua leaves the logic's own share
-* out. One run takes about RUNTIME s at tt on one core.
+* out. One run takes about 44 s at tt on one core.
 
 .include $ROOT/benches/bench_top.inc
 

@@ -5,7 +5,7 @@ line: fine ramp crossing moved by a VDD step from 1.08 to 1.32 V
 * Row supply_shift. Analog blocks and crossing cells on transistors, VDDD
 * held at the corner's value, ramp released by a 1 ns edge. The crossing
 * time per degree comes from a second run 10 C away. One run takes about
-* RUNTIME s at tt on one core.
+* 28 s at tt on one core.
 
 .include $ROOT/spice/thermometer_analog.spice
 

@@ -4,7 +4,7 @@ single_conversion: one conversion of the whole thermometer
 * ============================================================================
 * Run at each temperature of the fast_sweep and fine_span benches by
 * benches/sweep.py, which sets the die temperature and the parameter fast.
-* One fine run takes about RUNTIME s on one core, one fast run RUNTIME s.
+* One fine run takes about 37 s at tt on one core, one fast run 12 s.
 
 .param fast = 0
 

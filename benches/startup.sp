@@ -4,7 +4,7 @@ startup: PTAT core settling and start-up idle current
 * ============================================================================
 * Rows core_settling and startup_idle_current. Two cores run side by side:
 * one powered by a 10 us ramp, one at full supply from the loop's zero state.
-* One run takes about RUNTIME s at tt on one core.
+* One run takes about 7 s at tt on one core.
 
 * ----------------------------------------------------------------------------
 * Supplies, 10 Ohm source impedance

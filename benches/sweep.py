@@ -2,6 +2,9 @@
 # ============================================================================
 # sweep.py   whole-thermometer conversions across die temperature
 # ============================================================================
+# Benches fast_sweep (row fast_monotonic) and fine_span (rows fine_sensitivity,
+# fine_code_min and fine_code_max). A fast sweep takes about 140 s at tt on
+# one core, a fine sweep about 260 s.
 
 import argparse
 import math
@@ -20,8 +23,10 @@ RUN_TIMEOUT_S = 1800
 
 RANGES = {
     "fast": {"fast": 1, "temperatures": list(range(-40, 126, 15))},
-    "fine": {"fast": 0, "temperatures": [-40, -10, 20, 50, 80, 105, 125]},
+    "fine": {"fast": 0, "temperatures": [-40, 0, 25, 50, 85, 105, 125]},
 }
+
+TRIM_POINTS = (0, 85)
 
 CODE_LIMIT        = 1023
 INTEGER_TOLERANCE = 0.05
@@ -176,6 +181,22 @@ def sensitivity(temperatures, codes):
     return min(slopes)
 
 
+# largest departure from the line through the two trim points, in C
+def trim_residual(temperatures, codes, trim_points=TRIM_POINTS):
+    if len(codes) != len(temperatures):
+        raise SweepError(f"{len(codes)} codes for {len(temperatures)} temperatures")
+    by_temperature = dict(zip(temperatures, codes))
+    cold, hot = trim_points
+    if cold not in by_temperature or hot not in by_temperature:
+        raise SweepError(f"no code at the trim points {cold} and {hot} C")
+
+    gain = (by_temperature[hot] - by_temperature[cold]) / (hot - cold)
+    if gain <= 0:
+        raise SweepError(f"the code does not rise from {cold} to {hot} C")
+    readings = [cold + (code - by_temperature[cold]) / gain for code in codes]
+    return max(abs(reading - temperature) for reading, temperature in zip(readings, temperatures))
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -282,6 +303,7 @@ def main():
             print(f"sensitivity_codes_per_c = {sensitivity(temperatures, ordered):.4f}")
             print(f"code_min = {min(ordered)}")
             print(f"code_max = {max(ordered)}")
+            print(f"trim_residual_c = {trim_residual(temperatures, ordered):.3f}")
 
     # every code obtained, even when the sweep fails
     for temperature, code in codes.items():

@@ -76,3 +76,198 @@ The first startup bench measured its start time where the supply pin crossed
 1.08 V. At the slow corner the supply is exactly 1.08 V and the pin, behind its
 10 Ohm source, never reaches it, so the measure failed. The bench now takes
 the time where the source node crosses 1.0799 V.
+
+2 Ramp generator
+================
+
+2.1 Reset switch too slow
+-------------------------
+
+An sg13_hv_nmos reset switch of w=0.3u l=0.45u is current-limited while the
+ramp is high and needed 2.2 us at ff and more than 2.5 us at ss to clear a
+ramp charged to VDD, against 1.6 us of reset phase. The switch is now
+w=1.5u l=1u. At l=1u the hv leakage per micrometre of width is about a third
+of that at l=0.45u, so the larger switch still leaks about 20 pA at ff and
+125 C with the ramp at 0.45 V. Scratch runs of the block give 8.7 kOhm on at
+ss and -40 C with a 1.08 V gate, and a discharge from 1.32 V to 0.1 mV in
+1.14 us (ss) and 1.20 us (ff).
+
+2.2 Thin oxide on the ramp node
+-------------------------------
+
+An lv NMOS switch on RAMP put 310 pA of gate and junction leakage into the
+ramp at ff and 125 C, falling to 11 pA at 0.56 V, which bent the ramp by
+0.7 %. An lv PMOS cascode on RAMP injected 1.16 nA through its drain junction
+in the same case. RAMP now carries only hv devices, and the cascodes are
+kept narrow (10 um in all).
+
+2.3 Series switches in the fast leg
+-----------------------------------
+
+The plan opened the fast-range units with a series hv switch. While open,
+the cascode sources floated and discharged slowly through the IREF pin into
+the ramp, which bent the first fine window by 0.4 to 0.7 % and left about
+0.5 mV in the first conversion after a long idle. The fast units now always
+run, and a shunt hv PMOS switch at each mirror drain steers their current
+into the dump leg outside a fast ramp. The same switches form the dump leg
+of the reset phase.
+
+2.4 Cascode gates switched between IREF and VDD
+-----------------------------------------------
+
+Switching the cascode gates to turn legs off dumped gate charge onto IREF in
+steps of 10 to 50 mV and bent the fast ramp by 13 %. The cascode gates are
+now tied to the IREF pin for good.
+
+2.5 Line error of the fast range
+--------------------------------
+
+An earlier variant moved the fast ramp slope by 0.16 % (tt) to 0.40 % (ss) for
+the supply step, because the bias sink sat in triode at 0.10 V at ss and
+-40 C and the drop of the series fast switch changed with VDD. Each leg now
+has its own cascode at equal current per unit, and the cascode bias comes
+from IREF itself through a resistor string (rhigh and rppd), which sets every
+mirror V_SD to 0.17 to 0.21 V below VDD at all corners. An rhigh-only string
+left 0.14 V at ff and bent the ramp by 0.2 %.
+
+2.6 Ramp start value
+--------------------
+
+The ramp_start bench releases the reset from a ramp charged to VDD and reads
+the ramp 100 ns after the release. The schematic run at tt gives start_mv of
+0.32 mV, and the reset floor is below 1 uV, so the dump leg keeps the
+mirror current out of the switch as intended.
+
+2.7 IREF pin voltage
+--------------------
+
+The resistor string that biases the cascodes hangs from the diode gate, so
+the IREF pin sits 0.42 V below VBP. Scratch runs put the pin at 0.098 V at
+the slow corner, 0.41 V at tt and 0.75 V at the fast corner. The host's
+200 nA sink must therefore work down to 0.1 V, which the datasheet states.
+
+3 Comparator
+============
+
+3.1 Ramp kicked through VBP
+---------------------------
+
+The first comparator disturbed the ramp by 0.127 mV before its output edge on
+the fine range and 0.163 mV on the fast range (ff, 125 C, scratch bench with
+the ramp unloaded for reference). When the second stage left the rail, the
+gate-drain overlap of its 28-unit load pulled about 12 fC from the bias line,
+and a single rhigh of 2.2 MOhm against about 1.3 pF of gates passed it to
+VBP within about 1 us. VBP is the gate of the ramp mirror. The second stage
+is now halved (one gain device and a 15-unit load), and the isolation is two
+rhigh segments (4.4 MOhm). The kick is now at most 0.055 mV.
+
+3.2 Rejected fixes of the kick
+------------------------------
+
+A 1.2 to 4 pF bias capacitor raised the delay spread at ff to about 18 ns.
+Three rhigh segments on the full-size stage worked but left the bias 73 us to
+settle after power-up at ss and -40 C. A 0.5 um output inverter cut the
+current peak only to 24 uA and raised the delay spread at ss to 16.6 ns.
+
+3.3 Second-stage load
+---------------------
+
+The first comparator used a load two units short of balance so that its
+offset would cancel the input stage's lag over temperature. After the second
+stage was halved, a load one unit short gave a delay spread of 15.4 ns at ff,
+while the balanced 15-unit load gives 10.8, 12.9 and 8.0 ns at tt, ss and ff
+over -40 to 125 C at 6 mV/us (scratch benches), against 25 ns allowed.
+
+3.4 Bias settling after power-up
+--------------------------------
+
+The two-segment isolation slows the comparator's bias after power-up to
+6.6 us (ff), 13.5 us (tt) and 31.8 us (ss, -40 C) for 1 % (scratch runs). The
+first conversion after power-up can therefore read offset at the slow
+corner, and the datasheet asks for 40 us between power-up and the first
+conversion.
+
+4 Line regulation of the core
+=============================
+
+The core_dc bench steps the supply of the core alone from 1.08 to 1.32 V at
+the corner temperature. VTEMP moves by 0.22 % at tt, 0.24 % at the slow corner
+and 0.27 % at the fast corner, which is 0.70, 0.60 and 1.13 C at the core's
+gain. The plan gave VTEMP 0.06 % of the line budget. Operating points at ff
+and 125 C trace most of it to MN1. Its cascode MNC1 has a gain of about 70,
+so its drain, which follows VDD through node a, moves MN1's V_DS by 3.4 mV,
+and the lv NMOS at w=1u l=20u changes its current by about 0.04 % per mV
+there. The rest comes from the vcp replica, whose sink drain follows VDD and
+shifts vcp by about 2 mV.
+
+Three attempts were made, each run with core_dc and startup on a scratch
+copy of the core.
+
+1. NMOS mirror units of w=4u l=80u (section 1.6) halved the line error to
+   about 0.11 % at tt, but the core took 16 us to settle.
+2. A cascode on the vcn replica's PMOS source (gate vcp) held vcn, but
+   moved the line error only from 0.219 to 0.213 % at tt and from 0.270 to
+   0.259 % at the fast corner.
+3. A regulated cascode on MN1 (an NMOS unit sensing MN1's drain and driving
+   MNC1's gate, fed by a PMOS copy of the diode current) brought the line
+   error to 0.138 % at tt and 0.203 % at the fast corner, but the settling
+   time at the slow corner grew to 6.1 us against the 5 us allowed.
+
+None of the three went into the circuit. The whole analog path meets the
+specification's line row at every corner in the line bench nevertheless
+(0.46 to 0.52 C in the first CI run), because the ramp's own small supply
+coefficient partly offsets the core's. The margin rests on that offset and
+is recorded here so that a change of the ramp generator is checked against it.
+
+5 Noise at VTEMP
+================
+
+The core_dc bench runs .noise at VTEMP from 1 Hz to 100 MHz at the corner
+temperature. ngspice has no periodic noise analysis and its devices are silent
+in transient, so this is an estimate and no transient run carries it. The
+schematic gives 0.59 mV rms at tt (0.52 C at the core's gain), 0.54 mV at the
+slow corner and 0.66 mV at the fast corner, with the 2 pF VTEMP filter in
+place.
+
+Flicker noise of the diode MP1 and of the output device MPO dominates the
+spectrum below about 10 kHz (41 and 23 uV per root hertz of VTEMP at 10 Hz,
+tt). The MP1 part passes through the loop with the gain R_L/R. A pair unit
+of w=5u l=4u (four times the area, same W/L) lowered the total to 0.41 mV at
+tt but slowed the core's settling to 6.0 us at the slow corner, so it was not
+taken. Above the flicker corner the white part, about 0.6 uV per root hertz
+at 100 kHz, is limited by the 2 pF filter (R_L times C about 2.2 us). The
+noise is not yet in the trimmed-error figure and stands in signoff/pending.
+
+6 Benches
+=========
+
+6.1 Parameters in control blocks
+--------------------------------
+
+The whole-circuit decks first used {vddd} and the parameter fast inside
+their control blocks, where ngspice reads no .param value, so no transient
+ran. The decks now pass them with .csparam.
+
+6.2 Measure names equal to node names
+-------------------------------------
+
+Measures named overflow and underflow shared their names with d_cosim nodes,
+and the expression that added them read the node vectors instead. The
+measures are now overflow_flag and underflow_flag.
+
+6.3 Missing d_cosim image
+-------------------------
+
+ngspice does not stop when the compiled logic is missing. It reports the
+missing file and then hangs in the transient. The sweep runner checks the
+image before its first run, and signoff's own decks copy it into each run
+folder.
+
+6.4 Timestep too small at the first reset edge
+----------------------------------------------
+
+In the first CI run one mismatch sample of the conversion bench at tt stopped
+with 'timestep too small' at 1.151 us, on the first edge of the logic's
+outputs. The bridge edges of 200 ps into the crossing cells were replaced by
+1 ns edges, which a flop driving the long route to the analog blocks gives,
+and the same sample then converted (fast 150, fine 597).

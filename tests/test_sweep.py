@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import sweep                                    # noqa: E402
 from sweep import SweepError                    # noqa: E402
 
-FINE_TEMPERATURES = [-40, -10, 20, 50, 80, 105, 125]
+FINE_TEMPERATURES = [-40, 0, 25, 50, 85, 105, 125]
 
 
 # ----------------------------------------------------------------------------
@@ -54,15 +54,42 @@ class SensitivityTest(unittest.TestCase):
         self.assertAlmostEqual(sweep.sensitivity(temperatures, [0, 60, 120, 150]), 1.0, places=12)
 
     def test_unequal_spacing_uses_each_interval(self):
-        # 105 to 125 C is the only 20 C interval, 30 codes in it
-        codes = [0, 60, 120, 180, 240, 290, 320]
-        self.assertAlmostEqual(sweep.sensitivity(FINE_TEMPERATURES, codes), 1.5, places=12)
+        # 40 codes over 20 C from -40 C, 40 over the 40 C to 0 C
+        temperatures = [-60, -40, 0]
+        self.assertAlmostEqual(sweep.sensitivity(temperatures, [0, 40, 80]), 1.0, places=12)
 
     def test_bad_lists_fail(self):
         with self.assertRaises(SweepError):
             sweep.sensitivity([-40, -10, 20], [400, 460])
         with self.assertRaises(SweepError):
             sweep.sensitivity([-40, 20, -10], [400, 460, 520])
+
+
+class TrimResidualTest(unittest.TestCase):
+
+    def test_straight_line_leaves_nothing(self):
+        codes = [2 * temperature + 600 for temperature in FINE_TEMPERATURES]
+        self.assertAlmostEqual(sweep.trim_residual(FINE_TEMPERATURES, codes), 0.0, places=12)
+
+    def test_known_bend(self):
+        # 2 codes/C through the trim points, 4 codes high at 125 C reads 2 C hot
+        codes = [2 * temperature + 600 for temperature in FINE_TEMPERATURES]
+        codes[-1] += 4
+        self.assertAlmostEqual(sweep.trim_residual(FINE_TEMPERATURES, codes), 2.0, places=12)
+
+    def test_largest_departure_first_or_last(self):
+        codes = [2 * temperature + 600 for temperature in FINE_TEMPERATURES]
+        low, high = list(codes), list(codes)
+        low[0], low[-1] = low[0] - 6, low[-1] + 2
+        high[0], high[-1] = high[0] - 2, high[-1] + 6
+        self.assertAlmostEqual(sweep.trim_residual(FINE_TEMPERATURES, low), 3.0, places=12)
+        self.assertAlmostEqual(sweep.trim_residual(FINE_TEMPERATURES, high), 3.0, places=12)
+
+    def test_trim_points_are_needed(self):
+        with self.assertRaises(SweepError):
+            sweep.trim_residual([-40, 20, 125], [500, 600, 800])
+        with self.assertRaises(SweepError):
+            sweep.trim_residual(FINE_TEMPERATURES, [600] * len(FINE_TEMPERATURES))
 
 
 # ----------------------------------------------------------------------------
