@@ -271,3 +271,42 @@ with 'timestep too small' at 1.151 us, on the first edge of the logic's
 outputs. The bridge edges of 200 ps into the crossing cells were replaced by
 1 ns edges, which a flop driving the long route to the analog blocks gives,
 and the same sample then converted (fast 150, fine 597).
+
+7 Whole circuit
+===============
+
+7.1 Centring the transfer
+-------------------------
+
+The first whole-circuit conversion at tt read code 607 at 27 C against the
+nominal 598.6, 4.7 C high with 5 C allowed. VTEMP was 2 mV above its nominal
+0.362 V, and the ramp and the comparator delay added the rest. The rhigh
+segment was shortened from 120 um to 113 um, which puts VTEMP 1.3 mV under
+nominal at 27 C and leaves the curvature correction almost as it was. With the
+final comparator the conversion bench reads 598 at tt (0.18 C) in CI.
+
+7.2 Residual curvature
+----------------------
+
+The fine_span bench converts at -40, 0, 25, 50, 85, 105 and 125 C and prints
+the largest departure of the codes from the line through the 0 and 85 C codes.
+The CI run gives 0.63 C at tt, 0.31 C at the slow corner and 0.42 C at the fast
+corner. These include the quantisation of the integer codes, and no other
+error source of the budget, since the run has no mismatch and no noise.
+
+7.3 Least fine sensitivity
+--------------------------
+
+The least fine sensitivity seen in CI is 1.68 codes/C, at the fast corner
+between 105 and 125 C. The ramp is fastest there (cap_cmim at bcs), and the
+curvature correction lowers the slope at the hot end. The slow corner gives
+2.04 codes/C and tt 1.86 codes/C.
+
+7.4 Untrimmed spread
+--------------------
+
+Twelve mismatch samples of the conversion bench at tt give a standard
+deviation of 17.8 fine codes at 27 C, about 9 C before trim. The comparator's
+input offset (about 4.6 mV sigma in scratch runs of the comparator alone,
+7.6 codes) and the core's mirror mismatch make most of it. The two-point trim
+removes the offset part.

@@ -33,7 +33,7 @@ stands in signoff/pending.
      - MP2's drain held by an 8-unit cascode from a replica bias (vcp), MN1's
        drain by a cascode from a second replica (vcn). R_L/R set from the
        built core's DC sweep (core_dc).
-     - conversion, reading_error_c at tt, met. The model part
+     - conversion, reading_error_c 0.18 C at tt, met. The model part
        (model_error) is open.
    * - R2
      - A plain or singly cascoded core moves its current by 0.45 to 8 % for
@@ -42,22 +42,27 @@ stands in signoff/pending.
      - All loop drains cascoded, cascode gates referred to VDD (PMOS) and
        to VSS (NMOS), NMOS mirror L of 20 um.
      - core_dc (core-only line at every corner, design notes section 4) and
-       line (shift_c at every corner). Open: supply_shift is not met.
+       line (shift_c 0.46 to 0.52 C at the three corners), met. The core
+       alone takes 0.22 to 0.27 % against its 0.06 % share.
    * - R3
      - A VDD-referred PMOS gate driven from VDDD leaks 0.28 uA when VDD is
        1.32 V and VDDD 1.08 V.
      - high
      - RAMP_RST and RAMP_FAST drive NMOS gates only in ramp_gen. Any PMOS
        switch is driven through a level shifter inside the VDD domain.
-     - line, with VDD stepped and VDDD held at the corner's value.
+     - line, with VDD stepped and VDDD held at the corner's value, met at
+       every corner. The crossing of VDD 1.32 V with VDDD 1.08 V was run
+       once on ramp_gen alone at ff and 125 C (design notes section 2).
    * - R4
      - A lv reset switch and fast-range units gated off at V_SG = 0 leak
        about 2.5 nA at ff and 125 C, 6 to 8 C after trim.
      - high
-     - sg13_hv_nmos reset switch, fast-range units opened by a series hv
-       switch in their own leg.
-     - fine_span at the fast corner. The model part (ramp slope at five
-       temperatures) is open.
+     - sg13_hv_nmos reset switch (w=1.5u l=1u, about 20 pA off at ff and
+       125 C). The fast-range units always run and are steered into the
+       dump leg by an hv switch outside a fast ramp, because a series
+       switch left their cascodes floating (design notes section 2.3).
+     - fine_span at the fast corner, met. The model part (ramp slope at
+       five temperatures) is open.
    * - R5
      - Start-up with lv off devices leaks 2.2 to 2.8 nA and cannot be read
        apart from the core.
@@ -72,25 +77,27 @@ stands in signoff/pending.
      - rhigh segment of about 16 % of R_L, sized from core_dc at three
        corners.
      - core_dc residual at every corner and fine_span codes at seven
-       temperatures (design notes section 3). The model row is open.
+       temperatures, 0.31 to 0.63 C after the trim in CI (design notes
+       section 7.2). The model row is open.
    * - R7
      - The ramp starts from I times R_on of the reset switch, 1.65 fast
        codes that vary with corner.
      - medium
      - Output current steered into a dump leg while RAMP_RST is high.
-     - ramp_start, start_mv at every corner (design notes section 2).
-       model_fit is open.
+     - ramp_start, start_mv 0.10 to 0.48 mV at the three corners (design
+       notes section 2.6). model_fit is open.
    * - R8
      - The trimmed-error budget left out quantisation at the trim points.
      - medium
      - Budget rewritten, sensitivity near 1.9 codes/C.
-     - fine_span, least sensitivity at every corner. model_error is open.
+     - fine_span, least sensitivity 1.68 codes/C at the fast corner (design
+       notes section 7.3). model_error is open.
    * - R9
      - Untrimmed offsets at tt all push the code upward.
      - medium
      - cap_cmim sized for 0.620 V at full count, count started two clocks
        after the release, R_L/R from whole units.
-     - conversion, reading_error_c at tt, met.
+     - conversion, reading_error_c 0.18 C at tt, met.
    * - R10
      - The supply figure cannot see the logic, which runs in d_cosim.
      - medium
@@ -126,8 +133,9 @@ the shortest run that shows it, and the table gives the result.
      - high
      - RAMP_RST is high whenever no ramp runs, in reset and while ENABLE
        is low.
-     - logic_sim (RAMP_RST checked through idle and aborts) and ramp_start
-       (reset from a ramp charged to VDD, every corner), met.
+     - logic_sim (RAMP_RST checked high on every clock in reset and while
+       ENABLE is low) and ramp_start (16-clock reset of a ramp charged to
+       VDD, floor below 1 uV at the three corners with make blocks), met.
    * - S3
      - The host cannot tell which range a VALID code belongs to when RANGE
        changes during a conversion.
@@ -136,4 +144,4 @@ the shortest run that shows it, and the table gives the result.
        RANGE is registered at the start of the reset phase and may change
        only while ENABLE is low.
      - logic_sim (aborts, range changed in the ramp and in the reset
-       phase), met. The rule is in the README, section 3.
+       phase), met. The rules are in the datasheet, section 3.

@@ -1,0 +1,228 @@
+.. ===========================================================================
+.. datasheet.rst   SG13G2 slope thermometer, first cut
+.. ===========================================================================
+
+=============================
+SG13G2 slope thermometer
+=============================
+
+1 Description
+=============
+
+The thermometer converts die temperature to a code by timing a linear ramp
+against a voltage proportional to absolute temperature. A subthreshold MOS
+PTAT core sets a current of n_sf·Vt·ln(8)/R, and a cascoded copy into an rppd
+load with a series rhigh segment gives V_TEMP. A cascoded PMOS mirror from the
+host's 200 nA reference charges an 8.2 pF MIM capacitor from the level of its
+reset switch. A PMOS-input two-stage comparator flips when the ramp passes
+V_TEMP, and the control logic counts 10 MHz clock edges until then. No bipolar
+device is used. Every figure in this datasheet comes from schematics with
+estimated wire loads. The PTAT core is not drawn yet.
+
+2 Pins
+======
+
+The IP has the following pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - analog supply, 1.08 to 1.32 V
+   * - VDDD, VSSD
+     - supply
+     - logic supply, 1.08 to 1.32 V, independent of VDD
+   * - IREF
+     - current
+     - 200 nA drawn out of the pin by the host, output resistance at least
+       10 GOhm, pin voltage 0.1 to 0.75 V
+   * - CLK
+     - input
+     - 10 MHz conversion clock
+   * - RST_N
+     - input
+     - asynchronous reset of the logic, active low
+   * - ENABLE
+     - input
+     - converts continuously while high
+   * - RANGE
+     - input
+     - 0 fine (10 bit, 102.4 us), 1 fast (8 bit, 25.6 us)
+   * - CODE[9:0]
+     - output
+     - last code, the fast range in CODE[7:0]
+   * - VALID
+     - output
+     - one-clock pulse with each new code
+   * - OVERFLOW, UNDERFLOW
+     - output
+     - flags of the last code
+   * - VTEMP
+     - analog out
+     - test point, high-impedance load only
+
+3 Operation
+===========
+
+While ENABLE is high the logic repeats conversions. Each conversion starts
+with RAMP_RST high for 16 clocks, and RANGE is registered on the first of
+them. RAMP_RST then falls on a clock edge, and the count starts at 0 two
+clocks later, so that the two-flop synchroniser of the comparator output
+cancels. The counter advances on every clock while the synchronised
+comparator output is low. Its first high latches the count into CODE and
+pulses VALID for one clock, and the next conversion starts on the same edge.
+
+A count that reaches full scale (256 or 1024) without a crossing gives
+CODE = full scale - 1 and OVERFLOW. A comparator output that is already high
+at the first counted clock gives CODE = 0 and UNDERFLOW.
+
+The code follows the nominal transfer below, which defines the untrimmed
+reading. Trim is a gain and an offset applied to the code off-chip, from
+readings at 0 and 85 C.
+
+    code = full_count · 0.480 V · (T + 273.15) / 398.15 / 0.620 V
+
+The host must keep to these rules.
+
+1. ENABLE low aborts the running conversion at the next clock, and no VALID
+   follows the aborted conversion. A host that pulses ENABLE for a single
+   reading must hold it high until VALID.
+2. RANGE may change only while ENABLE is low. Every VALID code then belongs
+   to the range that was set when ENABLE last rose.
+3. The first conversion should start at least 40 us after the supply reaches
+   1.08 V, because the comparator's bias settles within about 32 us at the
+   slow corner.
+
+RAMP_RST is held high whenever no ramp runs, in reset and while ENABLE is
+low, so a long idle never leaves the ramp charged.
+
+4 Characteristics
+=================
+
+The rows of the specification are given with their figures in the README
+(section 1), from the CI run of signoff. The table below adds the
+characteristics of the blocks, from ``make blocks`` (benches core_dc and
+ramp_start) and from the startup and conversion benches of the same CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (bench)
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - V_TEMP at -40 C (core_dc)
+     - 0.286
+     - 0.286
+     - 0.285
+     - V
+   * - V_TEMP at 27 C (core_dc)
+     - 0.361
+     - 0.361
+     - 0.359
+     - V
+   * - V_TEMP at 125 C (core_dc)
+     - 0.475
+     - 0.475
+     - 0.473
+     - V
+   * - V_TEMP gain through the trim points (core_dc)
+     - 1.134
+     - 1.134
+     - 1.132
+     - mV/C
+   * - V_TEMP residual after the 0 and 85 C trim (core_dc)
+     - 0.66
+     - 0.53
+     - 0.75
+     - C
+   * - V_TEMP noise, 1 Hz to 100 MHz, .noise estimate (core_dc)
+     - 0.59
+     - 0.54
+     - 0.66
+     - mV rms
+   * - V_TEMP change for VDD 1.08 to 1.32 V, core alone (core_dc)
+     - 0.22
+     - 0.24
+     - 0.27
+     - %
+   * - Fine ramp slope (ramp_start)
+     - 6.08
+     - 5.53
+     - 6.76
+     - mV/us
+   * - Fast ramp slope (ramp_start)
+     - 24.2
+     - 22.0
+     - 26.9
+     - mV/us
+   * - Fine ramp at full count (ramp_start)
+     - 0.620
+     - 0.565
+     - 0.689
+     - V
+   * - Ramp 100 ns after the release (ramp_start)
+     - 0.32
+     - 0.48
+     - 0.10
+     - mV
+   * - Ramp generator current with IREF, fine range (ramp_start)
+     - 404
+     - 403
+     - 419
+     - nA
+   * - Core settling from a 10 us supply ramp (startup)
+     - 3.88
+     - 4.40
+     - 3.84
+     - us
+   * - Fine code range over -40 to 125 C (fine_span)
+     - 472 to 782
+     - 519 to 860
+     - 422 to 701
+     - codes
+   * - Fine-code residual after the 0 and 85 C trim, seven points (fine_span)
+     - 0.63
+     - 0.31
+     - 0.42
+     - C
+   * - Supply current while converting, logic left out (conversion)
+     - 3.42
+     -
+     -
+     - uA
+
+The fine ramp and the capacitor move with the cap_cmim corner (plus and minus
+10 %), so the fine code range shifts between corners. The two-point trim
+removes that shift, and the fine code stays within 1 to 1022 at every corner.
+The noise figure is an estimate from .noise, since ngspice devices are silent
+in transient. It is not yet part of any row, and it stands in the pending list
+until the model carries it into the trimmed error.
+
+5 Transfer curves
+=================
+
+The curves below are the codes of the fine_span and fast_sweep benches of the
+CI run at the three corners, with the nominal transfer dotted. They are drawn
+by doc/plot_transfer.py.
+
+.. image:: fine_transfer.png
+
+.. image:: fast_transfer.png
+
+6 Open items
+============
+
+The first cut leaves these items open, each with a row in signoff/pending.
+The behavioural model and its rows (trimmed_error under corners and mismatch,
+model_agreement) are not built. The logic's stock OpenROAD flow is not run, so
+its routing and slack rows are not measured, and its supply current is not in
+supply_ua. The PTAT core is not drawn, so fine_sensitivity is judged on the
+schematic. The noise estimate of section 4 is not in the trimmed error.

@@ -1,0 +1,106 @@
+# SG13G2 slope thermometer
+
+A bipolar-free on-die thermometer for IHP SG13G2, small enough to place at several hotspots of
+a dense digital chip. A subthreshold MOS PTAT core (two sg13_lv_pmos with a width ratio of 8 in
+a self-biased loop, the gate-source difference across an rppd resistor) sets a current
+proportional to absolute temperature, and a cascoded copy of it into an rppd load with an rhigh
+curvature segment gives V_TEMP. A PMOS mirror from the host's reference current charges a MIM
+capacitor, a two-stage comparator flips when the ramp passes V_TEMP, and the control logic
+counts 10 MHz clock edges until then. The fine range gives a 10-bit code in 102.4 us, the fast
+range an 8-bit code in 25.6 us. It runs from 1.08 to 1.32 V over -40 to 125 C.
+
+```
+            +-----------+  VTEMP   +------------+  CMP   +-------------------+
+            | ptat_core |--------->| comparator |------->| thermometer_ctrl  |--> CODE[9:0]
+            +-----------+      +-->|  (INP,INM) |        |  sync, counter,   |--> VALID, OVERFLOW,
+                               |   +------------+        |  range, sequence  |    UNDERFLOW
+ IREF  +----------+  RAMP      |         ^ VBP           +-------------------+
+ ----->| ramp_gen |------------+         |                 |RAMP_RST |RAMP_FAST     <-- CLK, RST_N,
+       |  (cmim)  |----------------------+                 v         v                  ENABLE, RANGE
+       +----------+<-------------------------------------------------+
+```
+
+The design is a first cut on schematics. Every analog block is transistors with estimated
+wire loads, and the PTAT core is not drawn yet. The datasheet, `doc/datasheet.rst`, gives the
+pins, the operation, the host's rules and the characteristics of each block.
+
+## 1 Results
+
+The table gives each row of the specification at each corner, from the CI run of
+`signoff run signoff/thermometer.toml` (`make test`) on the commit that added this table. All
+figures come from schematics (kit devices, junction areas from the models, cparasitic wire
+loads) with the control logic in d_cosim. No figure comes from the model or from an extracted
+layout yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast
+(ff, 1.32 V, 125 C, passives bcs).
+
+| Row | Limit | tt | slow | fast | Source | State |
+|---|---|---|---|---|---|---|
+| fast_monotonic, least fast code step per 15 C | at least 1 | 7 | 7 | 6 | fast_sweep, schematic | met |
+| conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 0.18 C | | | conversion, schematic | met |
+| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.86 | 2.04 | 1.68 | fine_span, schematic | met on the schematic; the row asks for the extracted core, which is pending |
+| fine_code_min | at least 1 | 472 | 519 | 422 | fine_span, schematic | met |
+| fine_code_max | at most 1022 | 782 | 860 | 701 | fine_span, schematic | met |
+| trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
+| trimmed_error_mismatch | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
+| trimmed_error_stretch | at most 1.5 C | | | | model | not measured (stretch) |
+| model_agreement | at most 1 code | | | | model_fit | **unmet, pending**: the model is not built |
+| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 17.8 codes | | | conversion, schematic | printed (stretch) |
+| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.46 C | 0.52 C | 0.47 C | line, schematic | met |
+| supply_current, larger of the two ranges | at most 40 uA | 3.42 uA | | | conversion, schematic | met, logic left out (see below) |
+| core_settling | at most 5 us | 3.88 us | 4.40 us | 3.84 us | startup, schematic | met |
+| startup_idle_current | at most 1 nA | 0.00015 nA | 0.000001 nA | 0.27 nA | startup, schematic | met |
+| logic_bench, failed checks | 0 | 0 | | | logic_sim, RTL in Icarus | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | logic_sim, RTL in Icarus | met |
+| logic_routed, logic_setup_slack, logic_hold_slack | 0 | | | | logic_flow | **unmet, pending**: the flow script is not built |
+
+The supply current leaves out the control logic. The logic runs in d_cosim and draws no
+current in ngspice, so supply_ua holds the analog blocks and the crossing cells only. The
+logic's share, estimated at 6 to 8 uA at 10 MHz, stays a pending row until its mapped sg13g2
+netlist is simulated on transistors.
+
+Every item not yet met or not yet built stands in `signoff/pending`, which CI prints. The
+transfer curves of both ranges are in `doc/fine_transfer.png` and `doc/fast_transfer.png`, drawn
+by `make plots` from the codes of the CI run above.
+
+## 2 Tools and commands
+
+The project needs these tools on the PATH: `signoff` (the project's sign-off, which judges every
+row of the specification), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
+under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and matplotlib. `.ci/run` installs the
+Debian and Python packages and stops if a tool is missing.
+
+`signoff` ends its report with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, and this first cut ends there.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the logic for d_cosim and runs one fast and one fine conversion at tt, printing the codes |
+| `make test` | the test command of CI: builds the logic, runs the unit tests and then `signoff run signoff/thermometer.toml` whole |
+| `make blocks` | runs the block benches core_dc and ramp_start at the three corners (no rows, recorded in the design notes) |
+| `make plots` | draws the datasheet curves from the codes of the last `make test` |
+
+The whole `.ci/run` took 3 minutes 57 seconds on 8 cores, with the package installation.
+
+## 3 Files
+
+The files of the project are laid out as follows.
+
+| Path | Contents |
+|---|---|
+| `spice/` | hand-written subcircuits: ptat_core, ramp_gen, comparator and the analog top thermometer_analog |
+| `rtl/` | the control logic thermometer_ctrl and its d_cosim wrapper |
+| `benches/` | ngspice decks (conversion, line, startup, core_dc, ramp_start, single_conversion) and the temperature-sweep runner sweep.py |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the sweep runner, the logic benches, planted faults and hand-written test cases |
+| `doc/` | datasheet, design review table, design notes, and the datasheet curves with their generator |
+
+## 4 References
+
+The design started from two published papers, cited here in translation from Korean.
+
+- A Study on the Temperature Sensing Circuit Using MOS Applicable for IC Internal Temperature
+  Measurement, section II (main body), for MOS devices below threshold used in place of a
+  bipolar junction to sense temperature.
+- A Design of Temperature Sensor Circuit Using CMOS Process, section 2-2 (temperature sensor
+  control circuit), for comparing the sensor voltage with a ramp and counting clock edges over
+  the resulting pulse width.
