@@ -9,7 +9,7 @@ core_dc: PTAT core over temperature and supply, DC
 Vsupply   supply 0 {vdd} ac 1
 Rsupply   supply vdd 1
 Xcore     vdd vdd 0 vtemp ptat_core
-Xload     vdd vtemp vdd vdd sg13_lv_pmos w=4u l=2u      ; comparator input
+Xload     vdd vtemp vdd vdd sg13_lv_pmos w=2u l=0.5u    ; comparator input device
 
 .control
 set num_threads=1

@@ -310,3 +310,31 @@ deviation of 17.8 fine codes at 27 C, about 9 C before trim. The comparator's
 input offset (about 4.6 mV sigma in scratch runs of the comparator alone,
 7.6 codes) and the core's mirror mismatch make most of it. The two-point trim
 removes the offset part.
+
+8 Crossing runs
+===============
+
+The shortest benches were run once outside CI at the crossings of the
+specification's ranges, with ``signoff sim ... --at vdd=...``, which moves VDD
+and leaves VDDD at the corner's value. No block stopped working and no row
+was missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Run
+     - Result (schematic)
+   * - startup, fast corner (ff, 125 C) at VDD 1.08 V
+     - settle_us 3.90, idle_current_na 0.27
+   * - startup, slow corner (ss, -40 C) at VDD 1.32 V
+     - settle_us 4.56, idle_current_na 1.3e-6
+   * - conversion, fast corner at VDD 1.08 V, VDDD 1.32 V
+     - fast code 175, fine code 700 (701 at 1.32 V in fine_span), no flag
+   * - conversion, slow corner at VDD 1.32 V, VDDD 1.08 V
+     - fast code 130, fine code 520 (519 at 1.08 V in fine_span), no flag
+
+The ramp generator was run alone at ff and 125 C with VDD 1.08 V and VDDD
+1.32 V, and the comparator at the process corners with the other supply end
+and with crossed passives (sections 2 and 3). The core was not run with its
+passives crossed against its transistors.
