@@ -334,7 +334,12 @@ was missed.
    * - conversion, slow corner at VDD 1.32 V, VDDD 1.08 V
      - fast code 130, fine code 520 (519 at 1.08 V in fine_span), no flag
 
-The ramp generator was run alone at ff and 125 C with VDD 1.08 V and VDDD
-1.32 V, and the comparator at the process corners with the other supply end
-and with crossed passives (sections 2 and 3). The core was not run with its
-passives crossed against its transistors.
+The core_dc bench was also run by hand with the passives crossed against the
+transistors, from the deck that signoff wrote for the fast corner with its
+model sections changed. With ff transistors at 125 C and 1.32 V and wcs
+passives, VTEMP is 0.467 V at 125 C, the gain 1.097 mV/C and the residual
+after the trim 0.64 C. With ss transistors at -40 C and 1.08 V and bcs
+passives, they are 0.480 V, 1.166 mV/C and 0.47 C. The ramp generator was run
+alone at ff and 125 C with VDD 1.08 V and VDDD 1.32 V, and the comparator at
+the process corners with the other supply end and with crossed passives
+(sections 2 and 3).
