@@ -79,7 +79,7 @@ means that everything that failed is on the pending list, and this first cut end
 | `make blocks` | runs the block benches core_dc and ramp_start at the three corners (no rows, recorded in the design notes) |
 | `make plots` | draws the datasheet curves from the codes of the last `make test` |
 
-The whole `.ci/run` took 3 minutes 57 seconds on 8 cores, with the package installation.
+The whole `.ci/run` took 4 minutes 4 seconds on 8 cores in its last run on a clean clone, with the package installation.
 
 ## 3 Files
 
