@@ -2,6 +2,9 @@ ramp_start: ramp_gen start, slopes and reset floor on both ranges
 * ============================================================================
 * ramp_start.sp   ramp start, slope and reset floor
 * ============================================================================
+* No row of its own. It records the ramp's start value after a real reset
+* release (findings R7 and S2) and its slopes in the design notes, and is run
+* by make blocks. One run takes about 5 s at tt on one core.
 
 * ----------------------------------------------------------------------------
 * Supplies and reference current
@@ -150,6 +153,10 @@ let below = mean(span lt 0.56)*length(span)
 let last = begin + below - 1
 let slopes = ramp[begin + 125, last] - ramp[begin, last - 125]
 let worst_fast = vecmax(abs(slopes/slopes[0] - 1))*100
+
+* The windows run past the comparator's crossing at 0.36 V, so the
+* linearity figures include the bend of the output edge's kick on VBP.
+* Before the crossing the fine ramp stays within about 0.1 %.
 let linearity_pct = max(worst_fine, worst_fast)
 
 echo "start_mv = $&start_mv"
