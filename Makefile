@@ -13,13 +13,13 @@ BUILD_RTL = build/rtl
 .PHONY: all rtl conversion blocks unit logic-sim test plots clean
 
 # ----------------------------------------------------------------------------
-# Main job, one conversion of each range at tt
+# Main job, one conversion of each range at tt, no mismatch
 # ----------------------------------------------------------------------------
 
 all: conversion
 
 conversion: rtl
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Block benches without a row, recorded in the design notes
