@@ -10,6 +10,7 @@ Vsupply   supply 0 {vdd} ac 1
 Rsupply   supply vdd 1
 Xcore     vdd vdd 0 vtemp ptat_core
 Xload     vdd vtemp vdd vdd sg13_lv_pmos w=2u l=0.5u    ; comparator input device
+Xroute    vtemp 0 cparasitic c=15f                       ; route to the comparator
 
 .control
 set num_threads=1

@@ -26,6 +26,8 @@ Xramp   vdd_ramp vdd_su_ramp 0 vtemp_ramp ptat_core
 Xzero   vdd_full vdd_su_full 0 vtemp_zero ptat_core
 Xload1  vdd_ramp vtemp_ramp vdd_ramp vdd_ramp sg13_lv_pmos w=2u l=0.5u
 Xload2  vdd_full vtemp_zero vdd_full vdd_full sg13_lv_pmos w=2u l=0.5u
+Xroute1 vtemp_ramp 0 cparasitic c=15f
+Xroute2 vtemp_zero 0 cparasitic c=15f
 
 * Zero state: both loop gates off, detector settled with the loop dead.
 .ic v(xzero.a)={vdd} v(xzero.b)=0 v(xzero.x)={vdd} v(xzero.vcp)=0 v(xzero.vcn)=0

@@ -124,7 +124,7 @@ ramp_start) and from the startup and conversion benches of the same CI run.
      - 0.285
      - V
    * - V_TEMP at 27 C (core_dc)
-     - 0.361
+     - 0.360
      - 0.361
      - 0.359
      - V
@@ -141,17 +141,17 @@ ramp_start) and from the startup and conversion benches of the same CI run.
    * - V_TEMP residual after the 0 and 85 C trim (core_dc)
      - 0.66
      - 0.53
-     - 0.75
+     - 0.77
      - C
    * - V_TEMP noise, 1 Hz to 100 MHz, .noise estimate (core_dc)
-     - 0.59
+     - 0.60
      - 0.54
      - 0.66
      - mV rms
    * - V_TEMP change for VDD 1.08 to 1.32 V, core alone (core_dc)
-     - 0.22
-     - 0.24
-     - 0.27
+     - 0.17
+     - 0.21
+     - 0.18
      - %
    * - Fine ramp slope (ramp_start)
      - 6.08

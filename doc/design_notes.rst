@@ -191,14 +191,22 @@ conversion.
 =============================
 
 The core_dc bench steps the supply of the core alone from 1.08 to 1.32 V at
-the corner temperature. VTEMP moves by 0.22 % at tt, 0.24 % at the slow corner
-and 0.27 % at the fast corner, which is 0.70, 0.60 and 1.13 C at the core's
-gain. The plan gave VTEMP 0.06 % of the line budget. Operating points at ff
-and 125 C trace most of it to MN1. Its cascode MNC1 has a gain of about 70,
-so its drain, which follows VDD through node a, moves MN1's V_DS by 3.4 mV,
-and the lv NMOS at w=1u l=20u changes its current by about 0.04 % per mV
-there. The rest comes from the vcp replica, whose sink drain follows VDD and
-shifts vcp by about 2 mV.
+the corner temperature, with the core loaded by the comparator's input device
+and a 15 fF route. VTEMP moves by 0.17 % at tt, 0.21 % at the slow corner and
+0.18 % at the fast corner, which is 0.55, 0.54 and 0.76 C at the core's gain.
+The plan gave VTEMP 0.06 % of the line budget. Operating points at ff and
+125 C trace most of it to MN1. Its cascode MNC1 has a gain of about 70, so its
+drain, which follows VDD through node a, moves MN1's V_DS by 3.4 mV, and the
+lv NMOS at w=1u l=20u changes its current by about 0.04 % per mV there. The
+rest comes from the vcp replica, whose sink drain follows VDD and shifts vcp
+by about 2 mV.
+
+The gate of the load on VTEMP takes part as well. The first core_dc bench
+loaded VTEMP with a PMOS of w=4u l=2u, eight times the gate area of the
+comparator's input device, and read 0.22, 0.24 and 0.27 %. Its gate leakage
+to VDD changes with the supply, so the bench now carries the comparator's own
+input device (w=2u l=0.5u), and the attempts below were run with the larger
+load.
 
 Three attempts were made, each run with core_dc and startup on a scratch
 copy of the core.
@@ -225,7 +233,7 @@ is recorded here so that a change of the ramp generator is checked against it.
 The core_dc bench runs .noise at VTEMP from 1 Hz to 100 MHz at the corner
 temperature. ngspice has no periodic noise analysis and its devices are silent
 in transient, so this is an estimate and no transient run carries it. The
-schematic gives 0.59 mV rms at tt (0.52 C at the core's gain), 0.54 mV at the
+schematic gives 0.60 mV rms at tt (0.53 C at the core's gain), 0.54 mV at the
 slow corner and 0.66 mV at the fast corner, with the 2 pF VTEMP filter in
 place.
 
@@ -334,8 +342,8 @@ was missed.
    * - conversion, slow corner at VDD 1.32 V, VDDD 1.08 V
      - fast code 130, fine code 520 (519 at 1.08 V in fine_span), no flag
 
-The core_dc bench was also run by hand with the passives crossed against the
-transistors, from the deck that signoff wrote for the fast corner with its
+The core_dc bench (with its first, larger load) was also run by hand with
+the passives crossed against the transistors, from the deck that signoff wrote for the fast corner with its
 model sections changed. With ff transistors at 125 C and 1.32 V and wcs
 passives, VTEMP is 0.467 V at 125 C, the gain 1.097 mV/C and the residual
 after the trim 0.64 C. With ss transistors at -40 C and 1.08 V and bcs

@@ -43,7 +43,7 @@ stands in signoff/pending.
        to VSS (NMOS), NMOS mirror L of 20 um.
      - core_dc (core-only line at every corner, design notes section 4) and
        line (shift_c 0.46 to 0.52 C at the three corners), met. The core
-       alone takes 0.22 to 0.27 % against its 0.06 % share.
+       alone takes 0.17 to 0.21 % against its 0.06 % share.
    * - R3
      - A VDD-referred PMOS gate driven from VDDD leaks 0.28 uA when VDD is
        1.32 V and VDDD 1.08 V.

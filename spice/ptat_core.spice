@@ -167,6 +167,6 @@ XCS    x    VDDSU cap_cmim w=4u l=4u                    ; power-up coupling
 XWA    a     VSS cparasitic c=8f                        ; gate line over 18 units
 XWB    b     VSS cparasitic c=4f
 XWV    vcp   VSS cparasitic c=4f
-XWT    VTEMP VSS cparasitic c=10f                       ; route to the comparator
+XWT    VTEMP VSS cparasitic c=10f                       ; to R_L head and filter
 
 .ends ptat_core
