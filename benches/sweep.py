@@ -10,16 +10,15 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from spice_run import RunError, RunTimeout, environment_value, run_ngspice  # noqa: E402
+
 ROOT     = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "single_conversion.sp"
-
-# hang guard only, far above a fine conversion's run time
-RUN_TIMEOUT_S = 1800
 
 RANGES = {
     "fast": {"fast": 1, "temperatures": list(range(-40, 126, 15))},
@@ -32,11 +31,7 @@ CODE_LIMIT        = 1023
 INTEGER_TOLERANCE = 0.05
 
 
-class SweepError(Exception):
-    pass
-
-
-class RunTimeout(SweepError):
+class SweepError(RunError):
     pass
 
 
@@ -123,15 +118,6 @@ def build_deck(title, header, temperature, netlist, fast, body):
 CODE_LINE  = re.compile(r"^code = (.*)$", re.M)
 FLAGS_LINE = re.compile(r"^flags = (.*)$", re.M)
 
-NGSPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|\berror:|unable to open|timestep too small|"
-    r"simulation\(s\) aborted|^\s*Message: .*(failed|cannot|mismatched)", re.I | re.M)
-
-
-def ngspice_errors(output):
-    return [line.strip() for line in output.split("\n") if NGSPICE_ERROR.search(line)]
-
-
 def whole_number(name, text):
     try:
         value = float(text)
@@ -201,13 +187,6 @@ def trim_residual(temperatures, codes, trim_points=TRIM_POINTS):
 # Runs
 # ----------------------------------------------------------------------------
 
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SweepError(f"${name} is not set")
-    return value
-
-
 # ngspice waits forever, rather than stopping, when a d_cosim image is
 # missing, so the images are checked before the first run.
 def check_cosim_images(deck):
@@ -217,29 +196,7 @@ def check_cosim_images(deck):
 
 
 def convert(folder, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
-
-    # stdout and stderr are read apart, because a pipe shared by both can
-    # split a printed line
-    environment = os.environ | {"PDK_ROOT": str(pdk_root), "PDK": "ihp-sg13g2"}
-    log = folder / "run.log"
-    try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, text=True,
-                             errors="replace", capture_output=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired as expired:
-        log.write_text("\n".join(text.decode(errors="replace") if isinstance(text, bytes) else text
-                                 for text in (expired.stdout or "", expired.stderr or "")))
-        raise RunTimeout(f"ngspice ran past {RUN_TIMEOUT_S} s, log in {log}") from None
-
-    log.write_text(f"{run.stdout}\n* ---- stderr\n{run.stderr}")
-    errors = ngspice_errors(run.stdout + "\n" + run.stderr)
-    if run.returncode != 0 or errors:
-        first = f", first error '{errors[0]}'" if errors else ""
-        raise SweepError(f"ngspice exit status {run.returncode}{first}, log in {log}")
-    return parse_conversion(run.stdout)
+    return parse_conversion(run_ngspice(folder, deck))
 
 
 def sweep(range_name):
@@ -261,7 +218,7 @@ def sweep(range_name):
         folder = work / f"{range_name}_{temperature_label(temperature)}"
         try:
             code, flags = convert(folder, deck)
-        except SweepError as error:
+        except RunError as error:
             print(f"sweep {range_name}: {temperature} C: {error}", file=sys.stderr)
             failed = True
 
@@ -289,7 +246,7 @@ def main():
 
     try:
         codes, failed = sweep(range_name)
-    except (SweepError, OSError) as error:
+    except (RunError, OSError) as error:
         print(f"sweep {range_name}: {error}", file=sys.stderr)
         return 1
 

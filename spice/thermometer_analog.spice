@@ -28,11 +28,27 @@ Xbuf_compare  CMP         compare_out VDDD VSS sg13g2_buf_1
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 
+Xroutes   RAMP VTEMP VBP reset_drive fast_drive compare_out VSS analog_routes
+
+.ends thermometer_analog
+
+* ============================================================================
+* Routes between the blocks, shared with the benches that place them apart
+* ============================================================================
+
+.subckt analog_routes RAMP VTEMP VBP RESET FAST COMPARE VSS
 XW_ramp     RAMP        VSS cparasitic c=20f         ; ramp cap to comparator
 XW_vtemp    VTEMP       VSS cparasitic c=15f         ; core to comparator
 XW_vbp      VBP         VSS cparasitic c=15f
-XW_reset    reset_drive VSS cparasitic c=10f
-XW_fast     fast_drive  VSS cparasitic c=10f
-XW_compare  compare_out VSS cparasitic c=5f
+XW_reset    RESET       VSS cparasitic c=10f
+XW_fast     FAST        VSS cparasitic c=10f
+XW_compare  COMPARE     VSS cparasitic c=5f
+.ends analog_routes
 
-.ends thermometer_analog
+* ============================================================================
+* Comparator input device, the core's load in the core benches
+* ============================================================================
+
+.subckt comparator_input VDD VTEMP
+Xinput      VDD VTEMP VDD VDD sg13_lv_pmos w=2u l=0.5u
+.ends comparator_input

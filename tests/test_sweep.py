@@ -11,6 +11,7 @@ ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sweep"
 sys.path.insert(0, str(ROOT / "benches"))
 
+import spice_run                                # noqa: E402
 import sweep                                    # noqa: E402
 from sweep import SweepError                    # noqa: E402
 
@@ -107,7 +108,7 @@ class ParseTest(unittest.TestCase):
 
     def test_good_output(self):
         self.assertEqual(sweep.parse_conversion(self.output), (123, 0))
-        self.assertEqual(sweep.ngspice_errors(self.output), [])
+        self.assertEqual(spice_run.ngspice_errors(self.output), [])
 
     def test_flags_are_returned(self):
         output = self.garbled("flags = 0", "flags = 1")
@@ -130,11 +131,11 @@ class ParseTest(unittest.TestCase):
 
     def test_failed_measure_is_an_error(self):
         output = self.garbled("code = 123", "Error: measure  code  find(AT) : out of interval\ncode = 123")
-        self.assertEqual(len(sweep.ngspice_errors(output)), 1)
+        self.assertEqual(len(spice_run.ngspice_errors(output)), 1)
 
     def test_missing_cosim_image_is_an_error(self):
         output = self.garbled("Note: No", "/x/thermometer_ctrl.vvp: Unable to open input file.\n\nNote: No")
-        self.assertEqual(len(sweep.ngspice_errors(output)), 1)
+        self.assertEqual(len(spice_run.ngspice_errors(output)), 1)
 
 
 # ----------------------------------------------------------------------------
