@@ -3,7 +3,6 @@
 * ============================================================================
 *
 * Junction areas are left at 0 so that the models compute them per finger.
-* The mirror unit is sg13_lv_pmos w=1u l=4u at 50 nA, as in the comparator.
 
 .subckt ramp_gen VDD VSS IREF RST FAST RAMP VBP
 
@@ -11,39 +10,60 @@
 * Input diode and cascode bias
 * ----------------------------------------------------------------------------
 
-* 4 units at 200 nA; VBP is this gate and nothing else
-XDIODE       diode_s  VBP      VDD      VDD      sg13_lv_pmos w=4u   l=4u   ng=4
+* Mirror unit sg13_lv_pmos w=2u l=64u at 50 nA, gm/I about 9 at tt. The
+* 1u/4u unit ran at gm/I 20 with 4 um2 of gate, and its flicker noise was
+* 0.08 % of the ramp current. The long unit has 32 times the gate area and
+* half the gm/I. Its V_SG is 0.13 V higher, which the cascode bias takes
+* from the resistor string.
+XDIODE       diode_s  mirror_g VDD      VDD      sg13_lv_pmos w=8u   l=64u  ng=4   ; 4 units at 200 nA
 
-* hv cascode unit w=2.5u l=0.5u per 50 nA, the same density in every leg,
+* hv cascode unit w=5u l=0.5u per 50 nA, the same density in every leg,
 * so all mirror drains sit at one V_SD in either range
-XDIODE_CASC  VBP      IREF     diode_s  VDD      sg13_hv_pmos w=10u  l=0.5u ng=4
+XDIODE_CASC  mirror_g IREF     diode_s  VDD      sg13_hv_pmos w=20u  l=0.5u ng=4
 
 * IREF itself flows through this string, so the cascode gates (the IREF
-* pin) sit I*R, about 0.42 V, below VBP. A mirror V_SD is then I*R less
-* the hv-lv V_SG difference, 0.17 to 0.21 V at every corner and never
-* following VDD. The hv-lv difference is larger on ss and cold than on ff
-* and hot, so two fifths of the string is rhigh (-2300 ppm/K, +-25 %) and
-* the rest rppd. rhigh alone gave ff, 125 C only 0.14 V of V_SD, too
-* little for 0.1 % linearity, with the ss, -40 C IREF pin already at 0.1 V.
-XBIAS_RH     VBP      bias_a   VSS      rhigh w=0.5u l=300u
-XBIAS_RP1    bias_a   bias_b   VSS      rppd  w=0.5u l=550u
-XBIAS_RP2    bias_b   bias_c   VSS      rppd  w=0.5u l=550u
-XBIAS_RP3    bias_c   bias_d   VSS      rppd  w=0.5u l=550u
-XBIAS_RP4    bias_d   IREF     VSS      rppd  w=0.5u l=550u
+* pin) sit I*R below the mirror gate. A mirror V_SD is then I*R less the
+* hv-lv V_SG difference and never follows VDD. The IREF pin must stay at
+* 0.1 V or above at ss, -40 C, which limits the mirror V_SD there.
+XBIAS_RH     mirror_g bias_a   VSS      rhigh w=0.5u l=103u
+XBIAS_RP1    bias_a   bias_b   VSS      rppd  w=0.5u l=633u
+XBIAS_RP2    bias_b   bias_c   VSS      rppd  w=0.5u l=633u
+XBIAS_RP3    bias_c   bias_d   VSS      rppd  w=0.5u l=633u
+XBIAS_RP4    bias_d   IREF     VSS      rppd  w=0.5u l=633u
+
+* ----------------------------------------------------------------------------
+* Comparator bias VBP
+* ----------------------------------------------------------------------------
+
+* VBP keeps its meaning, the gate voltage that gives 50 nA in a
+* sg13_lv_pmos w=1u l=4u. Four such units in series, each in its own well,
+* carry 12.5 nA from a half leg of the mirror through a 2:1 NMOS mirror,
+* at 37.5 nA of supply. VBP no longer touches the ramp mirror, so the
+* comparator's output edge cannot kick the ramp through it.
+XHALF_A      half_m   mirror_g VDD      VDD      sg13_lv_pmos w=2u   l=60u         ; two units in series, 25 nA
+XHALF_B      half_c   mirror_g half_m   VDD      sg13_lv_pmos w=2u   l=64u
+XHALF_CASC   half_d   IREF     half_c   VDD      sg13_hv_pmos w=2.5u l=0.5u        ; mirror V_SD as in the other legs
+XSINK_IN     half_d   half_d   VSS      VSS      sg13_lv_nmos w=2u   l=128u ng=2   ; long against DIBL
+XSINK_OUT    VBP      half_d   VSS      VSS      sg13_lv_nmos w=1u   l=128u
+
+XVBP_A       vbp_a    VBP      VDD      VDD      sg13_lv_pmos w=1u   l=4u          ; comparator unit
+XVBP_B       vbp_b    VBP      vbp_a    vbp_a     sg13_lv_pmos w=1u   l=4u
+XVBP_C       vbp_c    VBP      vbp_b    vbp_b     sg13_lv_pmos w=1u   l=4u
+XVBP_D       VBP      VBP      vbp_c    vbp_c     sg13_lv_pmos w=1u   l=4u
 
 * ----------------------------------------------------------------------------
 * Output units, cascodes and dump switches
 * ----------------------------------------------------------------------------
 
-XFINE        fine_s   VBP      VDD      VDD      sg13_lv_pmos w=1u   l=4u          ; 1 unit, fine range
-XFAST        fast_s   VBP      VDD      VDD      sg13_lv_pmos w=3u   l=4u   ng=3   ; 3 more, fast range
+XFINE        fine_s   mirror_g VDD      VDD      sg13_lv_pmos w=2u   l=64u         ; 1 unit, fine range
+XFAST        fast_s   mirror_g VDD      VDD      sg13_lv_pmos w=6u   l=64u  ng=3   ; 3 more, fast range
 
 * hv cascodes keep thin oxide and lv junctions off RAMP: an lv cascode
 * drain there leaked 0.6 to 1.2 nA into the ramp at ff, 125 C, changing
 * with the ramp voltage. Bulks on VDD keep well capacitance off the
 * mirror drains, which swing at every reset.
-XFINE_CASC   RAMP     IREF     fine_s   VDD      sg13_hv_pmos w=2.5u l=0.5u
-XFAST_CASC   RAMP     IREF     fast_s   VDD      sg13_hv_pmos w=7.5u l=0.5u ng=3
+XFINE_CASC   RAMP     IREF     fine_s   VDD      sg13_hv_pmos w=5u   l=0.5u
+XFAST_CASC   RAMP     IREF     fast_s   VDD      sg13_hv_pmos w=15u  l=0.5u ng=3
 
 * A dump switch turned on pulls its mirror drain down to its own V_SG,
 * well below IREF + V_SG of the cascode, so the cascode is cut off and the
@@ -108,10 +128,10 @@ XRESET       RAMP     RST      VSS      VSS      sg13_hv_nmos w=1.5u l=1u
 * Ramp capacitor
 * ----------------------------------------------------------------------------
 
-* two plates of 52.23 um, 8.20 pF; with the comparator input and routes
+* two plates of 52.00 um, 8.13 pF; with the comparator input and routes
 * the fine ramp reaches 0.620 V at full count at tt
-XRAMP_CAP_A  RAMP     VSS      cap_cmim w=52.23u l=52.23u
-XRAMP_CAP_B  RAMP     VSS      cap_cmim w=52.23u l=52.23u
+XRAMP_CAP_A  RAMP     VSS      cap_cmim w=52.00u l=52.00u
+XRAMP_CAP_B  RAMP     VSS      cap_cmim w=52.00u l=52.00u
 
 * ----------------------------------------------------------------------------
 * Wire loads
