@@ -6,6 +6,9 @@ ramp_start: ramp_gen start, slopes and reset floor on both ranges
 * release (findings R7 and S2) and its slopes in the design notes, and is run
 * by make blocks. One run takes about 5 s at tt on one core.
 
+* the route loads' own subcircuit
+.include $ROOT/spice/thermometer_analog.spice
+
 * ----------------------------------------------------------------------------
 * Supplies and reference current
 * ----------------------------------------------------------------------------
@@ -52,15 +55,10 @@ Xcompare     vdd 0 vtemp ramp vbp compare_out comparator
 Xbuf_compare compare_cell compare_out vddd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* Routes between the blocks, as in the analog top
+* Routes between the blocks, from the analog top
 * ----------------------------------------------------------------------------
 
-XW_ramp      ramp        0 cparasitic c=20f
-XW_vtemp     vtemp       0 cparasitic c=15f
-XW_vbp       vbp         0 cparasitic c=15f
-XW_reset     reset_drive 0 cparasitic c=10f
-XW_fast      fast_drive  0 cparasitic c=10f
-XW_compare   compare_out 0 cparasitic c=5f
+Xroutes      ramp vtemp vbp reset_drive fast_drive compare_out 0 analog_routes
 
 * long idle: the ramp sits at VDD when the first reset begins
 .ic v(ramp)={vdd}
