@@ -55,15 +55,15 @@ XVBP_D       VBP      VBP      vbp_c    vbp_c     sg13_lv_pmos w=1u   l=4u
 * Output units, cascodes and dump switches
 * ----------------------------------------------------------------------------
 
-XFINE        fine_s   mirror_g VDD      VDD      sg13_lv_pmos w=2u   l=64u         ; 1 unit, fine range
-XFAST        fast_s   mirror_g VDD      VDD      sg13_lv_pmos w=6u   l=64u  ng=3   ; 3 more, fast range
+XFINE        fine_s   mirror_g VDD      VDD      sg13_lv_pmos w=4u   l=64u  ng=2   ; 2 units, fine range
+XFAST        fast_s   mirror_g VDD      VDD      sg13_lv_pmos w=12u  l=64u  ng=6   ; 6 more, fast range
 
 * hv cascodes keep thin oxide and lv junctions off RAMP: an lv cascode
 * drain there leaked 0.6 to 1.2 nA into the ramp at ff, 125 C, changing
 * with the ramp voltage. Bulks on VDD keep well capacitance off the
 * mirror drains, which swing at every reset.
-XFINE_CASC   RAMP     IREF     fine_s   VDD      sg13_hv_pmos w=5u   l=0.5u
-XFAST_CASC   RAMP     IREF     fast_s   VDD      sg13_hv_pmos w=15u  l=0.5u ng=3
+XFINE_CASC   RAMP     IREF     fine_s   VDD      sg13_hv_pmos w=10u  l=0.5u ng=2
+XFAST_CASC   RAMP     IREF     fast_s   VDD      sg13_hv_pmos w=30u  l=0.5u ng=6
 
 * A dump switch turned on pulls its mirror drain down to its own V_SG,
 * well below IREF + V_SG of the cascode, so the cascode is cut off and the
@@ -73,8 +73,8 @@ XFAST_CASC   RAMP     IREF     fast_s   VDD      sg13_hv_pmos w=15u  l=0.5u ng=3
 
 * W/L about 4 per unit leaves the cascode 0.2 V short of turning on at
 * ss, -40 C, where IREF is lowest
-XFINE_DUMP   VSS      reset_bar fine_s  fine_s   sg13_hv_pmos w=2u   l=0.45u
-XFAST_DUMP   VSS      fast_dump fast_s  fast_s   sg13_hv_pmos w=6u   l=0.45u ng=3
+XFINE_DUMP   VSS      reset_bar fine_s  fine_s   sg13_hv_pmos w=4u   l=0.45u ng=2
+XFAST_DUMP   VSS      fast_dump fast_s  fast_s   sg13_hv_pmos w=12u  l=0.45u ng=6
 
 * ----------------------------------------------------------------------------
 * Level shifters into VDD
@@ -122,7 +122,7 @@ XDUMP_P      fast_dump fast_ramp VDD    VDD      sg13_lv_pmos w=0.3u l=0.13u
 * large, so 1.5u/1u gives about 9 kOhm at ss, -40 C and about 20 pA off
 * at ff, 125 C. Every hv drain on RAMP leaks about 1.3 pA/um more at the
 * bottom of the ramp than at the top, so it stays no wider.
-XRESET       RAMP     RST      VSS      VSS      sg13_hv_nmos w=1.5u l=1u
+XRESET       RAMP     RST      VSS      VSS      sg13_hv_nmos w=3u   l=1u
 
 * ----------------------------------------------------------------------------
 * Ramp capacitor
@@ -132,6 +132,8 @@ XRESET       RAMP     RST      VSS      VSS      sg13_hv_nmos w=1.5u l=1u
 * the fine ramp reaches 0.620 V at full count at tt
 XRAMP_CAP_A  RAMP     VSS      cap_cmim w=52.00u l=52.00u
 XRAMP_CAP_B  RAMP     VSS      cap_cmim w=52.00u l=52.00u
+XRAMP_CAP_C  RAMP     VSS      cap_cmim w=52.00u l=52.00u
+XRAMP_CAP_D  RAMP     VSS      cap_cmim w=52.00u l=52.00u
 
 * ----------------------------------------------------------------------------
 * Wire loads
