@@ -1,8 +1,9 @@
 * ============================================================================
 * bench_top.inc   whole thermometer with host, clock and logic
 * ============================================================================
-* Included by the whole-circuit decks, which add their own enable_src and
-* range_src sources. The control logic runs in d_cosim and draws no current.
+* Included by the whole-circuit decks, which add their own supply, supply_d,
+* iref, enable_src and range_src sources. The control logic runs in d_cosim and
+* draws no current.
 
 .include $ROOT/spice/thermometer_analog.spice
 
@@ -10,15 +11,12 @@
 * Supplies and reference current
 * ----------------------------------------------------------------------------
 
-Vsupply      supply      0 {vdd}
 Rsupply      supply      vdd_pin 1
 Vmeter_vdd   vdd_pin     vdd 0
-Vsupply_d    supply_d    0 {vddd}
 Rsupply_d    supply_d    vddd_pin 1
 Vmeter_vddd  vddd_pin    vddd 0
 
-* host sink of 200 nA with its 10 GOhm and 0.5 pF
-Iref         iref        0 200n
+* the host sink's 10 GOhm and 0.5 pF; its 200 nA comes from the deck
 Rref         iref        0 10G
 Cref         iref        0 0.5p
 

@@ -9,6 +9,11 @@ conversion: one fast and one fine conversion of the whole thermometer
 
 .include $ROOT/benches/bench_top.inc
 
+* supplies at their corner values and a steady host sink
+Vsupply      supply      0 {vdd}
+Vsupply_d    supply_d    0 {vddd}
+Iref         iref        0 200n
+
 * fast conversion from 1 us, range changed while enable is low, fine
 * conversion from 30 us; the fine one ends by 134.5 us even on overflow
 Venable      enable_src  0 PWL(0 0 1u 0 1.001u {vddd} 29u {vddd} 29.001u 0 30u 0 30.001u {vddd})

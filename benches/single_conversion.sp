@@ -10,6 +10,11 @@ single_conversion: one conversion of the whole thermometer
 
 .include $ROOT/benches/bench_top.inc
 
+* supplies at their corner values and a steady host sink
+Vsupply      supply      0 {vdd}
+Vsupply_d    supply_d    0 {vddd}
+Iref         iref        0 200n
+
 * parameters that the control block reads as vectors
 .csparam fast = {fast}
 .csparam vddd = {vddd}

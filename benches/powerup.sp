@@ -1,0 +1,59 @@
+powerup: three fine conversions after power-up
+* ============================================================================
+* powerup.sp   codes of the first conversions after power-up
+* ============================================================================
+* Row code_spread. Both supplies and the host's sink rise on a 10 us ramp,
+* ENABLE rises the datasheet's wait after VDD passes 1.08 V, and the logic
+* converts three times on the fine range. One run takes about 3 min at tt
+* on one core.
+
+.include $ROOT/benches/bench_top.inc
+
+* ----------------------------------------------------------------------------
+* Supplies, host sink and enable
+* ----------------------------------------------------------------------------
+
+Vsupply      supply      0 PWL(0 0 1u 0 11u {vdd})
+Vsupply_d    supply_d    0 PWL(0 0 1u 0 11u {vddd})
+Iref         iref        0 PWL(0 0 1u 0 11u 200n)
+
+* datasheet wait from VDD at 1.08 V to ENABLE
+.param wait_us  = 80
+.param ready_us = {1 + 10*1.08/vdd}
+.param enable_us = {ready_us + wait_us}
+Venable      enable_src  0 PWL(0 0 {enable_us*1u} 0 {enable_us*1u + 1n} {vddd})
+Vrange       range_src   0 0
+
+.csparam vddd = {vddd}
+.csparam enable_us = {enable_us}
+
+.control
+set num_threads=1
+save v(code_a) v(valid_a) v(overflow_a) v(underflow_a)
+let stop_s = (enable_us + 330)*1e-6
+tran 10n $&stop_s
+
+* ----------------------------------------------------------------------------
+* Codes at the falling edges of valid
+* ----------------------------------------------------------------------------
+
+meas tran code_1 find v(code_a) when v(valid_a)={0.5*vddd} fall=1
+meas tran code_2 find v(code_a) when v(valid_a)={0.5*vddd} fall=2
+meas tran code_3 find v(code_a) when v(valid_a)={0.5*vddd} fall=3
+meas tran over_1  find v(overflow_a)  when v(valid_a)={0.5*vddd} fall=1
+meas tran over_2  find v(overflow_a)  when v(valid_a)={0.5*vddd} fall=2
+meas tran over_3  find v(overflow_a)  when v(valid_a)={0.5*vddd} fall=3
+meas tran under_1 find v(underflow_a) when v(valid_a)={0.5*vddd} fall=1
+meas tran under_2 find v(underflow_a) when v(valid_a)={0.5*vddd} fall=2
+meas tran under_3 find v(underflow_a) when v(valid_a)={0.5*vddd} fall=3
+let flags = (over_1 + over_2 + over_3 + under_1 + under_2 + under_3)/{vddd}
+let code_spread = max(max(code_1, code_2), code_3) - min(min(code_1, code_2), code_3)
+
+echo "code_1 = $&code_1"
+echo "code_2 = $&code_2"
+echo "code_3 = $&code_3"
+echo "powerup_flags = $&flags"
+echo "code_spread = $&code_spread"
+.endc
+
+.end
