@@ -351,3 +351,31 @@ passives, they are 0.480 V, 1.166 mV/C and 0.47 C. The ramp generator was run
 alone at ff and 125 C with VDD 1.08 V and VDDD 1.32 V, and the comparator at
 the process corners with the other supply end and with crossed passives
 (sections 2 and 3).
+
+9 Layout rule check
+===================
+
+9.1 Facing wide lines hidden by shielding
+-----------------------------------------
+
+The first wide-metal check followed the kit's deck and measured the metal
+against its own wide part (the opening by half the width) with shielding on.
+Two facing Metal1 lines, each 0.5 um wide and 0.21 um apart over 5 um, gave
+no violation. The metal's edge of each line coincides with the edge of its
+wide part and shields the gap from the other line. A scratch run of the kit's
+deck (table metal1, one process) on the same two lines and on a wide line
+with a narrow neighbour at 0.21 um reported M1.e only for the narrow
+neighbour. layout/rule_check.py now checks the wide part against the rest of
+the metal with zero-distance pairs left out (the cut between a line's wide
+and narrow parts touches), and the wide part against itself with a plain
+space check. The test test_two_wide_lines_count_once keeps the case.
+
+9.2 Reach of a guard ring
+-------------------------
+
+The reach of the substrate ties was first built with KLayout's own Minkowski
+sum. On a 60 um P+ guard ring it took 0.2 to 0.36 s a call, and the bisection
+of one LU.b violation took 4 to 5 s (scratch runs). The ties are now cut into
+convex pieces and each is summed with the 256-sided circle by an edge merge.
+The same ring takes 5 ms, and the result equals KLayout's sum (their XOR is empty)
+on the ring, on 200 separate ties and on a triangle.

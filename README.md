@@ -66,8 +66,8 @@ by `make plots` from the codes of the CI run above.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, which judges every
 row of the specification), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
-under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and matplotlib. `.ci/run` installs the
-Debian and Python packages and stops if a tool is missing.
+under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, gdstk and the klayout
+module. `.ci/run` installs the Debian and Python packages and stops if a tool is missing.
 
 `signoff` ends its report with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, and this first cut ends there.
@@ -91,7 +91,8 @@ The files of the project are laid out as follows.
 | `rtl/` | the control logic thermometer_ctrl and its d_cosim wrapper |
 | `benches/` | ngspice decks (conversion, line, startup, core_dc, ramp_start, single_conversion) and the temperature-sweep runner sweep.py |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the sweep runner, the logic benches, planted faults and hand-written test cases |
+| `layout/` | rule_check.py, which measures LU.b and the wide-metal spacing of SG13G2 on a GDS |
+| `tests/` | unit tests of the sweep runner and the rule check, the logic benches, planted faults and hand-written test cases |
 | `doc/` | datasheet, design review table, design notes, and the datasheet curves with their generator |
 
 ## 4 References
