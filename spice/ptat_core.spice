@@ -160,7 +160,7 @@ XCFD   VTEMP VSS cap_cmim w=81.6u l=81.6u
 * ff 125 C. MS2 to MS4 are hv, because an off lv device leaks about 4 nA
 * at ff 125 C into the loop or from VDDSU.
 
-XMS1   x    b     VSS   VSS   sg13_lv_nmos w=0.5u l=2u   ; sense on b
+XMS1   x    b     VSS   VSS   sg13_lv_nmos w=0.3u l=3u   ; sense on b
 XMS2   x    VDDSU VDDSU VDDSU sg13_hv_pmos w=4u   l=0.5u ; leakage pull-up
 XMS3   a    x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; kick the PMOS gates
 XMS4   vcp  x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; open the cascodes
