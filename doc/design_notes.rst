@@ -175,8 +175,14 @@ current peak only to 24 uA and raised the delay spread at ss to 16.6 ns.
 The first comparator used a load two units short of balance so that its
 offset would cancel the input stage's lag over temperature. After the second
 stage was halved, a load one unit short gave a delay spread of 15.4 ns at ff,
-while the balanced 15-unit load gives 10.8, 12.9 and 8.0 ns at tt, ss and ff
+while the balanced 15-unit load gave 10.8, 12.9 and 8.0 ns at tt, ss and ff
 over -40 to 125 C at 6 mV/us (scratch benches), against 25 ns allowed.
+
+With the larger input pair of section 3.5 the balanced load still gives the
+smallest spread. Section 3.8 gives the figures of the resized comparator.
+A 16-unit load flattened the delay measured against the undisturbed V_TEMP
+and ramp to 5.7 to 8.2 ns, but spread the plain delay to 16.7 ns at ff. A
+14-unit load spread that effective delay to 18.5 ns at tt.
 
 3.4 Bias settling after power-up
 --------------------------------
@@ -186,6 +192,169 @@ The two-segment isolation slows the comparator's bias after power-up to
 first conversion after power-up can therefore read offset at the slow
 corner, and the datasheet asks for 40 us between power-up and the first
 conversion.
+
+A later scratch bench takes VBP from ramp_gen itself, with IREF on from the
+start, a 10 us supply ramp and the ramp held in reset. It reads the comparator's supply current, which
+is the tail current while the ramp is low. That current reaches 1 % of its
+final value 29.2 us (tt), 43.9 us (slow) and 17.1 us (fast) after the supply
+reaches 99 % of its value, with the first comparator and with the resized one
+alike (29.1, 43.8 and 17.0 us). The 40 us of the datasheet is therefore short
+at the slow corner when the ramp generator's own bias is counted.
+
+3.5 Offset and flicker noise of the input stage
+-----------------------------------------------
+
+The first comparator (input pair w=2u l=0.5u, mirror w=0.5u l=2u) had an
+input offset of 4.72 mV sigma over 20 mismatch samples at tt, against 2 mV
+allowed, and 107 uV rms of input-referred noise from 1 Hz to 10 kHz, against
+45 uV. Scratch runs that quadrupled the gate area of one pair at a time gave
+3.76 mV with the larger input pair and 3.59 mV with the larger mirror, so the
+input pair and the mirror each set about 3.3 mV. The same runs gave 65 and
+101 uV of noise, so the input pair made nearly all of the flicker (about
+98 uV, against 42 uV from the mirror).
+
+The input pair is now w=10u l=1u and the mirror w=1.5u l=6u. The pair stays
+in weak inversion, where its gm/ID is highest, so the mirror's share reaches
+the input divided by a large ratio of transconductances. At the same gate
+area, an input pair of w=5u l=2u gave 1.7 mV and 37 uV but moved nearly twice
+as much charge onto the ramp before the output edge (0.11 mV against 0.06 mV
+at tt).
+
+3.6 Gain device copied from a larger mirror
+-------------------------------------------
+
+With the mirror at w=1u l=8u, a gain device of the same size loaded node
+first with its gate and raised the delay at tt to 258 to 345 ns, with 87 ns
+of spread from -40 to 125 C. A gain device of w=0.5u l=4u gave 99 to 124 ns.
+The gain device now keeps the mirror's W/L at a ninth of its area, so the
+stage still trips near the mirror voltage, and its own offset and noise are
+divided by the gain of the first stage.
+
+3.7 Kick of the larger pair onto V_TEMP
+---------------------------------------
+
+As the ramp passes V_TEMP, the INP device turns on and its drain (node first)
+rises to the gain device's threshold. The inversion charge of the larger gate
+and its gate-drain overlap both move charge onto INP. With the core's output
+at 150 kOhm and 7 pF, INP moves by 0.11 to 0.21 mV before the output edge on
+the fine range, against 0.016 to 0.028 mV with the first input pair, and by up
+to 0.39 mV on the fast range after the flip. It recovers with the 1 us time
+constant of the filter, long before the next crossing. With the present
+2 pF filter of the core the kick before the edge is about twice as large
+(0.25 to 0.43 mV), and the effective delay spreads by 18 to 24 ns.
+
+The part of the kick that changes with temperature moves the crossing like a
+delay, so the scratch delay bench reports the delay in two ways. The plain
+delay runs from the ramp's crossing of INP as it is to the output edge. The
+effective delay runs from the crossing of the undisturbed ramp line with the
+undisturbed V_TEMP, so it carries both kicks. A cascode on the pair's drains
+would remove the overlap part, but it would stack a second device between
+V_TEMP at -40 C and the mirror voltage at ss and 1.08 V, and it was not
+tried.
+
+3.8 Figures of the resized comparator
+-------------------------------------
+
+The figures below come from scratch benches on the schematic (kit devices,
+estimated wire loads), run with ``signoff sim`` through a configuration kept
+outside the project. The offset is the DC input step that brings the second
+stage to mid-rail, swept in 0.05 mV steps with INP at 0.36 V. The noise is
+the input-referred spectrum of .noise at the second stage's output, with a
+bench servo of a huge time constant holding INM so that the second stage sits
+at mid-rail. The delay benches drive INM from ramp_gen and INP from V_TEMP
+through 150 kOhm and 7 pF, at -40, 0, 27, 85 and 125 C.
+
+The following table gives each figure at each corner for the resized
+comparator, with the first comparator's figure in parentheses where the same
+bench measured both. Delays and kicks are taken over -40 to 125 C at each
+process corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Input offset, sigma of 40 samples (mV)
+     - 1.45 (4.72)
+     -
+     -
+   * - Input noise, 1 Hz to 10 kHz (uV rms)
+     - 33.5 (107)
+     - 30.1 (96.6)
+     - 37.9 (120)
+   * - Input noise density at 1 Hz (uV per root hertz)
+     - 10.9 (35.2)
+     - 9.8 (31.8)
+     - 12.3 (39.5)
+   * - Input noise density at 100 kHz (nV per root hertz)
+     - 64 (128)
+     - 53 (112)
+     - 80 (148)
+   * - Fine delay (6 mV/us), range (ns)
+     - 95.8 to 101.2
+     - 153.2 to 158.7
+     - 47.8 to 59.3
+   * - Fine delay spread, plain (ns)
+     - 5.4 (11.5)
+     - 5.5 (13.3)
+     - 11.5 (6.6)
+   * - Fine delay spread, effective (ns)
+     - 11.3 (6.9)
+     - 12.4 (9.9)
+     - 9.8 (5.5)
+   * - Fast delay (24 mV/us) spread, plain (ns)
+     - 13.1 (13.3)
+     - 14.5 (13.8)
+     - 10.5 (10.8)
+   * - Fast delay spread, effective (ns)
+     - 7.3 (10.9)
+     - 8.9 (12.1)
+     - 4.8 (6.9)
+   * - Supply current, largest (uA)
+     - 2.34
+     - 2.41
+     - 2.30
+   * - INP kick before the fine edge, largest (mV)
+     - 0.20 (0.025)
+     - 0.20 (0.022)
+     - 0.20 (0.028)
+   * - INP kick after a fast-range flip, largest (mV)
+     - 0.39 (0.065)
+     - 0.39 (0.064)
+     - 0.39 (0.066)
+   * - Ramp error from VBP at the fine edge, largest (mV)
+     - 0.019 (0.028)
+     - 0.011 (0.020)
+     - 0.036 (0.044)
+   * - Ramp error from VBP at the fast edge, largest (mV)
+     - 0.028 (0.040)
+     - 0.012 (0.019)
+     - 0.067 (0.088)
+   * - Bias settling to 1 % after the supply (us)
+     - 29.1 (29.2)
+     - 43.8 (43.9)
+     - 17.0 (17.1)
+
+The first comparator's delay spreads in parentheses come from -40, 27 and
+125 C only. The ramp error from VBP is the ramp's departure from its earlier
+line at the output edge with VBP shared, less the same with the comparator
+biased from a replica diode of its own. The white part of the noise
+spectrum, about 53 nV per root hertz at tt after the flicker part is taken
+from the density at 100 kHz, adds about 5 uV to the 1 Hz to 10 kHz figure.
+
+The fine delay bench was also run at the crossed supplies. At ff with VDD at
+1.08 V the plain delay spreads by 11.0 ns and the effective delay by 7.0 ns
+over -40, 27 and 125 C. At ss with VDD at 1.32 V the spreads are 5.1 and
+11.7 ns.
+
+The whole circuit with the resized comparator and the present core reads
+fine code 601 at tt (598 with the first comparator). The input pair adds
+gate capacitance to the ramp and lowers its fine slope by 0.28 % (6.073 to
+6.055 mV/us in the delay bench at tt), the delay is about 37 ns longer, and
+the kick onto the 2 pF filter adds about 0.4 mV to V_TEMP at the edge.
 
 4 Line regulation of the core
 =============================

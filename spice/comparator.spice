@@ -18,7 +18,7 @@
 * tt, 2.6 MOhm at bcs and 125 C) against the 1 pF of tail and load gates
 * spread that charge over several microseconds. The same time constant
 * holds the tail current more than 1 % low until about 32 us after the
-* supply settles at ss, -40 C.
+* supply settles at ss, -40 C, and 44 us with VBP from ramp_gen itself.
 XISOLATE_A   VBP     isolate VSS   rhigh w=0.5u l=680u
 XISOLATE_B   isolate bias    VSS   rhigh w=0.5u l=680u
 
@@ -29,26 +29,30 @@ XISOLATE_B   isolate bias    VSS   rhigh w=0.5u l=680u
 * tail, 30 units, 1.5 uA; 0.32 V across it at ss, -40 C, 1.08 V
 XTAIL        tail    bias    VDD   VDD   sg13_lv_pmos w=30u  l=4u   ng=30
 
-* input pair near weak inversion (gm/ID about 20), short L keeps the
-* output node light
-XINPUT_M     mirror  INM     tail  tail  sg13_lv_pmos w=2u   l=0.5u
-XINPUT_P     first   INP     tail  tail  sg13_lv_pmos w=2u   l=0.5u
+* input pair in weak inversion, 10 um2 each for offset and flicker.
+* A short, wide gate moves less charge onto the ramp as the pair steers:
+* w=5u l=2u put about 0.11 mV on it before the edge at tt, against 0.06.
+XINPUT_M     mirror  INM     tail  tail  sg13_lv_pmos w=10u  l=1u
+XINPUT_P     first   INP     tail  tail  sg13_lv_pmos w=10u  l=1u
 
-* mirror load, 1 um2 each for matching, V_GS about 0.36 V at tt
-XMIRROR_IN   mirror  mirror  VSS   VSS   sg13_lv_nmos w=0.5u l=2u
-XMIRROR_OUT  first   mirror  VSS   VSS   sg13_lv_nmos w=0.5u l=2u
+* mirror load, 9 um2 each; W/L 0.25 keeps gm/ID low, so its offset and
+* flicker reach the input divided by the pair's larger gm
+XMIRROR_IN   mirror  mirror  VSS   VSS   sg13_lv_nmos w=1.5u l=6u
+XMIRROR_OUT  first   mirror  VSS   VSS   sg13_lv_nmos w=1.5u l=6u
 
 * ----------------------------------------------------------------------------
 * Gain stage
 * ----------------------------------------------------------------------------
 
-* copy of the mirror device, so the stage trips near the mirror voltage
+* The gain device has the mirror's W/L but a ninth of its area, so the
+* stage trips near the mirror voltage without loading node first. Its
+* offset and noise are divided by the first stage's gain.
 XGAIN        second  first   VSS   VSS   sg13_lv_nmos w=0.5u l=2u
 
-* 15 units, 0.75 uA, the mirror device's current at balance. A 14-unit load
-* flattens the raw delay drift at tt and ss, but doubles it at ff and leaves
-* a larger bend after the two-point trim. One unit more or less moves the
-* delay by about 25 ns at 6 mV/us.
+* 15 units, 0.75 uA, the mirror device's current at balance. One unit
+* more or less moves the fine delay by about 13 ns at tt. A 16-unit load
+* flattens the delay that includes the kick onto INP but spreads the
+* plain delay to 17 ns at ff, and 14 units spread the former to 18 ns.
 XLOAD        second  bias    VDD   VDD   sg13_lv_pmos w=15u  l=4u   ng=15
 
 * ----------------------------------------------------------------------------
