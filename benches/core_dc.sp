@@ -6,10 +6,12 @@ core_dc: PTAT core over temperature and supply, DC
 * trim and the core-only line figure in the design notes. One run takes
 * about 3 s at tt on one core.
 
+.include $ROOT/spice/thermometer_analog.spice
+
 Vsupply   supply 0 {vdd} ac 1
 Rsupply   supply vdd 1
 Xcore     vdd vdd 0 vtemp ptat_core
-Xload     vdd vtemp vdd vdd sg13_lv_pmos w=2u l=0.5u    ; comparator input device
+Xload     vdd vtemp comparator_input
 Xroute    vtemp 0 cparasitic c=15f                       ; route to the comparator
 
 .control

@@ -26,8 +26,10 @@ XISOLATE_B   isolate bias    VSS   rhigh w=0.5u l=680u
 * Input stage
 * ----------------------------------------------------------------------------
 
-* tail, 30 units, 1.5 uA; 0.32 V across it at ss, -40 C, 1.08 V
-XTAIL        tail    bias    VDD   VDD   sg13_lv_pmos w=30u  l=4u   ng=30
+* tail, 80 units, 4 uA. The pair's white noise reaches the reading over
+* the comparator's own bandwidth of about 2 MHz, so the pair runs at 2 uA
+* a side: 30 units gave 0.096 C of white noise at the fast corner.
+XTAIL        tail    bias    VDD   VDD   sg13_lv_pmos w=80u  l=4u   ng=80
 
 * input pair in weak inversion, 10 um2 each for offset and flicker.
 * A short, wide gate moves less charge onto the ramp as the pair steers:
@@ -44,12 +46,13 @@ XMIRROR_OUT  first   mirror  VSS   VSS   sg13_lv_nmos w=1.5u l=6u
 * Gain stage
 * ----------------------------------------------------------------------------
 
-* The gain device has the mirror's W/L but a ninth of its area, so the
-* stage trips near the mirror voltage without loading node first. Its
-* offset and noise are divided by the first stage's gain.
-XGAIN        second  first   VSS   VSS   sg13_lv_nmos w=0.5u l=2u
+* The gain device has the mirror's W/L over 2.7, so at the mirror voltage
+* it carries the load's 0.75 uA against 2 uA in each mirror side, and it
+* keeps a small gate on node first. Its offset and noise are divided by
+* the first stage's gain.
+XGAIN        second  first   VSS   VSS   sg13_lv_nmos w=0.5u l=5.3u
 
-* 15 units, 0.75 uA, the mirror device's current at balance. One unit
+* 15 units, 0.75 uA, the gain device's current at balance. One unit
 * more or less moves the fine delay by about 13 ns at tt. A 16-unit load
 * flattens the delay that includes the kick onto INP but spreads the
 * plain delay to 17 ns at ff, and 14 units spread the former to 18 ns.

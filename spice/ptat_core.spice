@@ -137,15 +137,15 @@ XRL32   l31   l32  VSS  rppd  w=2u l=30u
 XRL33   l32   lh   VSS  rppd  w=2u l=30u
 XRLH   lh    VSS  VSS  rhigh w=2u l=41u                 ; curvature segment
 
-* VTEMP filter, 40 pF in four plates
+* VTEMP filter, 50 pF in four plates
 * The white noise of a reading at VTEMP integrates to about
 * 3.4 q VTEMP / C whatever the current or R_L, so C sets it. R_L times
-* 40 pF is about 6.5 us, which sets the wait from power-up to a good code.
+* 50 pF is about 7.9 us, which sets the wait from power-up to a good code.
 * The plates are meant to sit above the core's devices.
-XCFA   VTEMP VSS cap_cmim w=81.6u l=81.6u
-XCFB   VTEMP VSS cap_cmim w=81.6u l=81.6u
-XCFC   VTEMP VSS cap_cmim w=81.6u l=81.6u
-XCFD   VTEMP VSS cap_cmim w=81.6u l=81.6u
+XCFA   VTEMP VSS cap_cmim w=91.3u l=91.3u
+XCFB   VTEMP VSS cap_cmim w=91.3u l=91.3u
+XCFC   VTEMP VSS cap_cmim w=91.3u l=91.3u
+XCFD   VTEMP VSS cap_cmim w=91.3u l=91.3u
 
 * ----------------------------------------------------------------------------
 * Start-up on its own supply VDDSU
