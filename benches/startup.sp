@@ -33,7 +33,7 @@ Xroute1 vtemp_ramp 0 cparasitic c=15f
 Xroute2 vtemp_zero 0 cparasitic c=15f
 
 * Zero state: both loop gates off, detector settled with the loop dead.
-.ic v(xzero.a)={vdd} v(xzero.b)=0 v(xzero.x)={vdd} v(xzero.vcp)=0 v(xzero.vcn)=0
+.ic v(xzero.a)={vdd} v(xzero.b)=0 v(xzero.x)=0 v(xzero.vcp)={vdd} v(xzero.vcn)=0
 
 .control
 set num_threads=1

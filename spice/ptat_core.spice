@@ -161,7 +161,9 @@ XCFD   VTEMP VSS cap_cmim w=91.3u l=91.3u
 * at ff 125 C into the loop or from VDDSU.
 
 XMS1   x    b     VSS   VSS   sg13_lv_nmos w=0.3u l=3u   ; sense on b
-XMS2   x    VDDSU VDDSU VDDSU sg13_hv_pmos w=4u   l=0.5u ; leakage pull-up
+XMS2A  su1  vcn   VDDSU VDDSU sg13_hv_pmos w=0.3u l=30u  ; pull-up while vcn is low
+XMS2B  su2  vcn   su1   VDDSU sg13_hv_pmos w=0.3u l=30u  ; stacked against leakage
+XMS2C  x    vcn   su2   VDDSU sg13_hv_pmos w=0.3u l=30u
 XMS3   a    x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; kick the PMOS gates
 XMS4   vcp  x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; open the cascodes
 XCS    x    VDDSU cap_cmim w=20u l=20u                   ; power-up coupling
