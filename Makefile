@@ -10,7 +10,7 @@ CONFIG    = signoff/thermometer.toml
 RTL_DIR   = rtl
 BUILD_RTL = build/rtl
 
-.PHONY: all rtl conversion blocks unit logic-sim test plots clean
+.PHONY: all rtl conversion blocks crossings unit logic-sim test plots clean
 
 # ----------------------------------------------------------------------------
 # Main job, one conversion of each range at tt, no mismatch
@@ -31,6 +31,22 @@ blocks:
 	for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(CONFIG) core_dc --corner $$corner || exit 1; \
 	    $(SIGNOFF) sim $(CONFIG) ramp_start --corner $$corner || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI; results recorded in doc/design_notes.rst
+# ----------------------------------------------------------------------------
+
+CROSSINGS        = benches/crossings.toml
+CROSSED_CORNERS  = slow_high fast_low slow_bcs fast_wcs
+CROSSED_BENCHES  = startup core_dc ramp_start noise conversion
+
+crossings: rtl
+	for corner in $(CROSSED_CORNERS); do \
+	    for bench in $(CROSSED_BENCHES); do \
+	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
+	            --out build/crossings/$$corner/$$bench || exit 1; \
+	    done; \
 	done
 
 # ----------------------------------------------------------------------------

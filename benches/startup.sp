@@ -32,8 +32,9 @@ Xload2  vdd_full vtemp_zero comparator_input
 Xroute1 vtemp_ramp 0 cparasitic c=15f
 Xroute2 vtemp_zero 0 cparasitic c=15f
 
-* Zero state: both loop gates off, detector settled with the loop dead.
-.ic v(xzero.a)={vdd} v(xzero.b)=0 v(xzero.x)=0 v(xzero.vcp)={vdd} v(xzero.vcn)=0
+* Zero state: every loop node off and x low, the state of a loop that
+* stopped while VDDSU stayed up.
+.ic v(vdd_full)={vdd} v(vdd_su_full)={vdd} v(xzero.a)={vdd} v(xzero.b)=0 v(xzero.x)=0 v(xzero.vcp)={vdd} v(xzero.vcn)=0
 
 .control
 set num_threads=1

@@ -12,9 +12,10 @@ SG13G2 slope thermometer
 The thermometer converts die temperature to a code by timing a linear ramp
 against a voltage proportional to absolute temperature. A subthreshold MOS
 PTAT core sets a current of n_sf·Vt·ln(8)/R, and a cascoded copy into an rppd
-load with a series rhigh segment gives V_TEMP. A cascoded PMOS mirror from the
-host's 200 nA reference charges an 8.2 pF MIM capacitor from the level of its
-reset switch. A PMOS-input two-stage comparator flips when the ramp passes
+load with a series rhigh segment gives V_TEMP, filtered by a 50 pF MIM
+capacitor. A cascoded PMOS mirror from the host's 200 nA reference charges a
+16.3 pF MIM capacitor with 100 nA (fine range) or 400 nA (fast range) from the
+level of its reset switch. A PMOS-input two-stage comparator flips when the ramp passes
 V_TEMP, and the control logic counts 10 MHz clock edges until then. No bipolar
 device is used. Every figure in this datasheet comes from schematics with
 estimated wire loads. The PTAT core is not drawn yet.
@@ -94,9 +95,11 @@ The host must keep to these rules.
    reading must hold it high until VALID.
 2. RANGE may change only while ENABLE is low. Every VALID code then belongs
    to the range that was set when ENABLE last rose.
-3. The first conversion should start at least 40 us after the supply reaches
-   1.08 V, because the comparator's bias settles within about 32 us at the
-   slow corner.
+3. The first conversion should start at least 80 us after VDD reaches
+   1.08 V. V_TEMP settles through its 50 pF filter within 0.1 C in about
+   57 us at the slow corner (startup bench), and the comparator's bias
+   within 1 % in about 44 us. The powerup bench converts three times from
+   that wait at every corner, and the codes agree.
 
 RAMP_RST is held high whenever no ramp runs, in reset and while ENABLE is
 low, so a long idle never leaves the ramp charged.

@@ -77,6 +77,62 @@ The first startup bench measured its start time where the supply pin crossed
 10 Ohm source, never reaches it, so the measure failed. The bench now takes
 the time where the source node crosses 1.0799 V.
 
+1.8 Pair area for flicker noise
+-------------------------------
+
+The first core's VTEMP carried 0.48 to 0.58 C rms of noise from 1 Hz, mostly
+flicker of MP1 (w=2.5u l=2u) and of the output device MPO. Per-device .noise
+contributions in a scratch run at tt put 53 % of the 1 Hz to 10 kHz power on
+MP1, 27 % on the NMOS mirror and 16 % on MPO. The pair unit is now w=48u
+l=5.6u ng=4 (269 um2, 54 times the first cut's), at the same inversion level
+because the loop current rose from 0.33 to 2.25 uA at tt and W/L from 1.25
+to 8.6. The NMOS mirror is w=9.5u l=28u at the same V_GS. A scratch run with
+the same pair and mirror units of w=6.75u l=20u left 84 uV of VTEMP flicker
+at tt, and the larger mirror brought it to 78 uV.
+
+1.9 Start-up released by its own kick
+-------------------------------------
+
+With the larger pair, the start-up that sensed vcn did not start the loop.
+The kick pulls node a down, the vcn replica source (gate a) then raises vcn at
+once, and MS1 released x within 0.3 us at the slow corner, before current
+flowed through MP2 and the NMOS mirror. vcp then rose back through its
+replica and the loop fell to a leakage-held state of about 2 nA, from which it
+took 32 to 38 us to regenerate (scratch startup runs at tt and slow). Two
+variants that lifted node b with a source follower from VDDSU failed as well:
+with a alone released, the NMOS cascode (gate vcn) stayed off, and with both
+kicks the release still came from vcn. MS1 now senses b, which rises only
+once current flows through the whole loop, and it is a long lv device
+(0.3u/3u), because at 0.5u/2u it released at b = 0.16 V at the fast corner
+and one of ten mismatch samples settled in 5.13 us. CS grew to 20u x 20u so
+that the power-up coupling outruns MS1's leakage at ff and 125 C. The startup
+bench now gives 3.4 to 4.2 us over ten mismatch samples at each corner.
+
+1.10 Cascode drains against temperature
+---------------------------------------
+
+The cascodes and the vcp replica were resized with the pair. Three variants
+were run by core_noise scratch decks at the three corners. Half-length
+cascodes (24u/2.8u) matched V_SD(MP2) to V_SD(MP1) within 3 mV at 27 C but
+drifted by 65 mV at 125 C, and the transfer bent by 0.9 to 1.6 C after the
+two-point trim. Quarter-width cascodes at the pair's length (12u/5.6u) drifted
+by 69 mV from cold to hot. Half-width cascodes at the pair's length (24u/5.6u)
+with a replica of 8.5u/5.6u keep V_SD(MP2) 13 to 48 mV under V_SD(MP1), an
+offset that moves little with temperature, and this variant is in the
+circuit. The architecture asked for 10 mV, and the residual below carries the
+difference.
+
+1.11 Curvature correction of the resized core
+---------------------------------------------
+
+core_dc runs with R_L of 29 to 35 rppd units and rhigh segments of 30 to 55 um
+gave residuals after the 0 and 85 C trim from 0.65 to 2.8 C. 33 units and
+41 um put VTEMP at 0.3608 V at 27 C (tt) and leave 0.75 C (tt), 0.83 C (slow)
+and 0.92 C (fast), against 0.53 to 0.77 C for the first core and 0.6 C in the
+error budget. Longer rhigh segments lowered the residual at the fast corner
+to 0.65 C but raised it at the slow corner to 1.3 C, and they lower the gain,
+which the fine sensitivity row needs at the hot end.
+
 2 Ramp generator
 ================
 
@@ -145,6 +201,47 @@ The resistor string that biases the cascodes hangs from the diode gate, so
 the IREF pin sits 0.42 V below VBP. Scratch runs put the pin at 0.098 V at
 the slow corner, 0.41 V at tt and 0.75 V at the fast corner. The host's
 200 nA sink must therefore work down to 0.1 V, which the datasheet states.
+
+2.8 Mirror for flicker noise
+----------------------------
+
+The ramp mirror unit of w=1u l=4u ran at gm/I of about 20 with 4 um2 of gate,
+and .noise of ramp_gen alone gave 0.08 to 0.10 % of relative current noise
+from 1 Hz to 10 kHz. The unit is now w=2u l=64u at 50 nA (gm/I 8 to 11, 32
+times the area), which leaves 0.008 % of flicker. The mirror V_SD at the slow
+corner is set by VDD less the IREF pin and the hv cascode's V_SG, about
+0.2 V, so the inversion level could go no further, and the bias string was
+resized to keep the IREF pin above 0.1 V (0.114 V at the slow corner).
+
+2.9 Comparator bias from its own leg
+------------------------------------
+
+VBP was the gate of the ramp mirror. It now comes from four w=1u l=4u PMOS in
+series, each in its own well, fed with 12.5 nA from a half-unit leg of the
+mirror through a 2:1 NMOS mirror of l=128u. A first leg with l=32u NMOS gave
+the comparator's unit 59.8 nA at the fast corner, from DIBL at 125 C. The
+comparator's output edge no longer reaches the ramp mirror through VBP.
+
+2.10 White noise of the ramp current
+------------------------------------
+
+After the resize the ramp's noise was white: the noise bench gave 0.071 C at
+tt and 0.088 C at the fast corner, mostly channel noise of the 50 nA output
+unit and of the diode, which the ramp averages over the time to the crossing
+(section 5). The fine output is now two units (100 nA) and the fast range
+eight (400 nA), with four ramp plates (16.3 pF), which gave 0.055 C at tt and
+0.067 C at the fast corner. The reset switch doubled to 3u/1u for the larger
+plate.
+
+2.11 First release after a forced start
+---------------------------------------
+
+ramp_start forces the ramp to VDD before its first reset. When the reset pulls
+the ramp down, the mirror drains leave triode and pull the long mirror gate
+down by about 11 mV, which recovers over about 5 us and bends the first fine
+window by 0.9 % at tt (0.46 % with one fine unit). In operation the logic
+holds RAMP_RST high while idle, so no conversion starts from that state, and
+the bench's linearity figure records it.
 
 3 Comparator
 ============
@@ -356,6 +453,20 @@ gate capacitance to the ramp and lowers its fine slope by 0.28 % (6.073 to
 6.055 mV/us in the delay bench at tt), the delay is about 37 ns longer, and
 the kick onto the 2 pF filter adds about 0.4 mV to V_TEMP at the edge.
 
+3.9 White noise of the input pair
+---------------------------------
+
+The noise bench counts the comparator as its output noise over its
+low-frequency gain, because the crossing moves by the output noise over the
+output's slope, and the output's slope is the ramp's times that gain. With the
+30-unit tail the pair's channel noise over the comparator's bandwidth of
+about 2 MHz gave 0.096 C at the fast corner, the largest share of the reading.
+The tail is now 80 units (4 uA) and the gain device 0.5u/5.3u, so that it
+carries the load's 0.75 uA at the mirror voltage. That gave 0.047 C. The fine
+delay is then 59 to 74 ns at the fast corner and 140 to 147 ns at the slow
+corner over -40 to 125 C (scratch delay bench), and the spread stays under
+the 25 ns budget.
+
 4 Line regulation of the core
 =============================
 
@@ -396,24 +507,67 @@ specification's line row at every corner in the line bench nevertheless
 coefficient partly offsets the core's. The margin rests on that offset and
 is recorded here so that a change of the ramp generator is checked against it.
 
-5 Noise at VTEMP
-================
+5 Reading noise
+===============
 
-The core_dc bench runs .noise at VTEMP from 1 Hz to 100 MHz at the corner
-temperature. ngspice has no periodic noise analysis and its devices are silent
-in transient, so this is an estimate and no transient run carries it. The
-schematic gives 0.60 mV rms at tt (0.53 C at the core's gain), 0.54 mV at the
-slow corner and 0.66 mV at the fast corner, with the 2 pF VTEMP filter in
-place.
+The noise bench (benches/noise.py with benches/noise.sp) runs .noise of the
+three blocks at each corner. ngspice has no periodic noise analysis and its
+devices are silent in transient, so every figure here is an estimate, and no
+transient run carries it. Each block's spectrum is referred to VTEMP and
+converted to degrees by the VTEMP gain through 0 and 85 C. VTEMP is taken as it
+is. The comparator's output noise is divided by its gain at 1 Hz. The ramp
+current's relative noise counts through the crossing time t_c = C V_TEMP / I,
+whose relative error is the current's relative error averaged over the ramp:
 
-Flicker noise of the diode MP1 and of the output device MPO dominates the
-spectrum below about 10 kHz (41 and 23 uV per root hertz of VTEMP at 10 Hz,
-tt). The MP1 part passes through the loop with the gain R_L/R. A pair unit
-of w=5u l=4u (four times the area, same W/L) lowered the total to 0.41 mV at
-tt but slowed the core's settling to 6.0 us at the slow corner, so it was not
-taken. Above the flicker corner the white part, about 0.6 uV per root hertz
-at 100 kHz, is limited by the 2 pF filter (R_L times C about 2.2 us). The
-noise is not yet in the trimmed-error figure and stands in signoff/pending.
+    S_ramp(f) = V_TEMP^2 * S_I(f) / I^2 * sinc^2(f * t_c),   sinc(x) = sin(pi x)/(pi x)
+
+with t_c = 102.4 us * V_TEMP / 0.620 V from the nominal transfer. Each
+spectrum is fitted with W + K/f from 1 to 100 Hz. The flicker part is the
+integral of K/f (weighted as above) from 1 Hz to 10 kHz, and the white part
+is the rest of the integral from 1 Hz to 100 MHz.
+
+Three attempts brought the reading within its 0.14 C. The first core with the
+first ramp and comparator read 0.33 C at tt. The resized core (section 1.8)
+with a 40 pF filter, the first resized ramp and the resized comparator read
+0.14, 0.12 and 0.16 C at tt, slow and fast. The doubled ramp (section 2.10),
+the 4 uA comparator tail (section 3.9) and a 50 pF filter give the figures
+below (noise bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Part (C rms)
+     - tt
+     - slow
+     - fast
+   * - VTEMP, white / flicker
+     - 0.067 / 0.061
+     - 0.057 / 0.058
+     - 0.078 / 0.064
+   * - Ramp current, white / flicker
+     - 0.055 / 0.019
+     - 0.046 / 0.016
+     - 0.067 / 0.023
+   * - Comparator, white / flicker
+     - 0.040 / 0.030
+     - 0.034 / 0.027
+     - 0.047 / 0.034
+   * - Reading (reading_noise_c)
+     - 0.118
+     - 0.104
+     - 0.137
+   * - Flicker (flicker_noise_c)
+     - 0.071
+     - 0.066
+     - 0.076
+
+The white part at VTEMP integrates to about 3.4 q V_TEMP / C_f whatever the
+current or R_L, three times the output device's own shot noise, because the
+loop passes the diode's and the NMOS mirror's channel noise with R_L/R. A
+larger C_f is therefore the only lever on it, and R_L times 50 pF (7.9 us)
+sets the power-up wait. The figures are not yet in the trimmed error, which
+waits for the model (signoff/pending, vtemp_noise_budget).
 
 6 Benches
 =========

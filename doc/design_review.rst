@@ -145,3 +145,125 @@ the shortest run that shows it, and the table gives the result.
        only while ENABLE is low.
      - logic_sim (aborts, range changed in the ramp and in the reset
        phase), met. The rules are in the datasheet, section 3.
+
+3 Review of the first cut
+=========================
+
+The first cut was read as netlists, benches and waveforms at the three
+corners, and its CI run was repeated on a clean clone. The table gives each
+finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - V1
+     - VTEMP alone carries 0.48 to 0.58 C rms of noise from 1 Hz, mostly
+       flicker of MP1 and of the output device, and the ramp and the
+       comparator add noise that no run estimated. At 3 sigma this alone
+       exceeds the 2.5 C of the trimmed-error row.
+     - high
+     - Noise bench for the whole reading. Pair unit of 269 um2 at 2.25 uA,
+       NMOS mirror of 266 um2, VTEMP filter of 50 pF, ramp mirror unit of
+       128 um2 with a doubled fine current and ramp plate, comparator pair
+       of 10 um2 on a 4 uA tail (design notes sections 1.8, 2.8 to 2.10,
+       3.5, 3.9 and 5).
+     - noise, reading_noise_c 0.118, 0.104 and 0.137 C and
+       flicker_noise_c 0.071, 0.066 and 0.076 C at tt, slow and fast, met.
+       The model's noise term is open (vtemp_noise_budget).
+   * - V2
+     - The untrimmed spread is 17.8 fine codes sigma at tt, from the
+       comparator's offset and the core's pair.
+     - medium
+     - The areas of V1. The comparator's offset fell from 4.7 to 1.45 mV
+       sigma.
+     - conversion, untrimmed_spread (reported, design notes section 7.4).
+   * - V3
+     - The resize changes the architecture of the core.
+     - process
+     - A fresh review of the sizing plan (section 5).
+     - This document, section 5.
+   * - V4
+     - The first codes after power-up and in continuous mode are not
+       checked. The filter, the comparator's bias and the comparator's
+       kick on VTEMP set when a code is good.
+     - medium
+     - powerup bench: both supplies on a 10 us ramp, ENABLE 80 us after VDD
+       passes 1.08 V, three fine conversions in continuous mode. The
+       startup bench prints vtemp_settle_us.
+     - powerup, code_spread 0 at tt, slow and fast, met.
+   * - V5
+     - The crossing runs were made from a hand-edited deck.
+     - medium
+     - make crossings runs the shortest benches at four crossed corners of
+       benches/crossings.toml, outside CI.
+     - make crossings, results in the design notes, section 8.
+   * - V6
+     - benches/ramp_start.sp copies the analog top's route loads.
+     - low
+     - The route loads are the subcircuit analog_routes in
+       spice/thermometer_analog.spice, which the top and ramp_start both
+       place.
+     - ramp_start, met at tt.
+
+4 Review of the noise and trim change
+=====================================
+
+The change of the plan that brought in the noise budget, the core current
+and the trim procedure was reviewed by one fresh reviewer against the
+budgets. The plan carries the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - N1
+     - With 1/f noise and no floor, a reading a year after trim differs
+       from the trim readings by far more than a 1 Hz floor counts, which
+       takes the error to 2.7 to 3.0 C.
+     - high
+     - The model counts ten years of flicker wander between trim and
+       reading. The flicker share of a reading is held to 0.1 C from 1 Hz.
+     - noise, flicker_noise_c at most 0.076 C, met. The model's wander
+       term is open (model_error).
+   * - N2
+     - The white noise at VTEMP is set by the filter, q V_TEMP / (2 C_f)
+       for the output device alone, whatever the area or current.
+     - high
+     - C_f of 50 pF (the loop adds about twice the output device's share,
+       design notes section 5). The power-up bench covers the slower
+       VTEMP.
+     - noise, vtemp_white_c 0.057 to 0.078 C; powerup, met.
+   * - N3
+     - The ramp mirror's flicker (0.08 to 0.10 % of its current) and its
+       ratio mismatch were left out.
+     - high
+     - Mirror unit w=2u l=64u at gm/I of about 9, fine current doubled.
+     - noise, ramp_flicker_c 0.016 to 0.023 C and ramp_white_c 0.046 to
+       0.067 C, met. The ratio's share of the spread is in the design notes
+       (section 7.4).
+   * - N4
+     - Quantisation at 1.68 codes/C, trim quantisation and leakage seen
+       less at 85 C than at 125 C were short in the budget.
+     - medium
+     - The budget uses 1.68 codes/C, keeps a trim-quantisation line and
+       takes 0.3 C of leakage.
+     - model_error, open.
+   * - N5
+     - The blocks table held the core to 0.2 to 0.5 uA a branch, too
+       little for the gate areas that the flicker share needs.
+     - medium
+     - Branch current set by the settling with the larger gates: 2.25 uA
+       at tt, 9.5 uA for the core.
+     - startup, core_settling 3.5 to 4.2 us over ten mismatch samples at
+       each corner; conversion, supply_current, met.
