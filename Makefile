@@ -10,7 +10,7 @@ CONFIG    = signoff/thermometer.toml
 RTL_DIR   = rtl
 BUILD_RTL = build/rtl
 
-.PHONY: all rtl conversion blocks unit logic-sim test plots clean
+.PHONY: all rtl layout conversion blocks unit logic-sim test plots clean
 
 # ----------------------------------------------------------------------------
 # Main job, one conversion of each range at tt, no mismatch
@@ -48,19 +48,29 @@ logic-sim:
 	$(PYTHON) tests/logic/run_logic_sim.py
 
 # ----------------------------------------------------------------------------
+# Drawn PTAT core
+# ----------------------------------------------------------------------------
+
+layout:
+	$(PYTHON) layout/ptat_core.py
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-# signoff runs every bench at every corner and ends with its verdict
-test: rtl unit
+# signoff runs every bench at every corner and ends with its verdict; the
+# drawn core is signed off on its own first, since the benches simulate it
+test: rtl layout unit
+	$(SIGNOFF) run signoff/ptat_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# datasheet curves from the codes of the last make test
-plots:
+# datasheet curves from the codes of the last make test, and the core's layout
+plots: layout
 	$(PYTHON) doc/plot_transfer.py
+	$(PYTHON) doc/plot_layout.py
 
 clean:
 	rm -rf build spec

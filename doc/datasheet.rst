@@ -17,7 +17,9 @@ host's 200 nA reference charges an 8.2 pF MIM capacitor from the level of its
 reset switch. A PMOS-input two-stage comparator flips when the ramp passes
 V_TEMP, and the control logic counts 10 MHz clock edges until then. No bipolar
 device is used. Every figure in this datasheet comes from schematics with
-estimated wire loads. The PTAT core is not drawn yet.
+estimated wire loads. The PTAT core is drawn (174.6 um by 198.8 um, most of
+it under its filter plates), and the benches now simulate its extracted
+netlist. The figures here have not yet been renewed from that netlist.
 
 2 Pins
 ======
@@ -224,5 +226,4 @@ The first cut leaves these items open, each with a row in signoff/pending.
 The behavioural model and its rows (trimmed_error under corners and mismatch,
 model_agreement) are not built. The logic's stock OpenROAD flow is not run, so
 its routing and slack rows are not measured, and its supply current is not in
-supply_ua. The PTAT core is not drawn, so fine_sensitivity is judged on the
-schematic. The noise estimate of section 4 is not in the trimmed error.
+supply_ua. The noise estimate of section 4 is not in the trimmed error.

@@ -9,7 +9,9 @@ Design notes
 Each note records a design that failed in simulation, its cause and the fix
 now in the circuit. Figures name the run that made them. Runs marked as
 scratch were made by hand on the schematic while sizing, and their decks were
-not kept. All figures are from schematics with estimated wire loads.
+not kept. Figures in sections 1 to 8 are from schematics with estimated wire
+loads. Section 9 covers the drawn core, and its figures say which netlist
+made them.
 
 1 PTAT core
 ===========
@@ -351,3 +353,71 @@ passives, they are 0.480 V, 1.166 mV/C and 0.47 C. The ramp generator was run
 alone at ff and 125 C with VDD 1.08 V and VDDD 1.32 V, and the comparator at
 the process corners with the other supply end and with crossed passives
 (sections 2 and 3).
+
+9 Layout of the PTAT core
+=========================
+
+The core is drawn by layout/ptat_core.py and signed off by
+``signoff run signoff/ptat_core.toml`` (DRC in the kit's deck, LVS by Magic
+and netgen, the startup bench on the extracted netlist). The devices sit in
+rows with Metal3 channels between them. Each pin reaches its net's track on
+a Metal2 stub, and nets that span channels meet on Metal4 trunks at the left
+edge. The filter plates lie above the rows, with their Metal5 bottom plate on
+VSS. ``make plots`` draws doc/ptat_core_layout.png from the GDS.
+
+9.1 Filter plates above the deck's MIM limit
+--------------------------------------------
+
+The kit's deck allows at most 5625 um2 in one MIM device (MIM.g), and the
+schematic's filter plates are 81.6 um square (6659 um2). Each plate is drawn
+as two halves of w=81.6u l=40.8u in parallel, eight cap_cmim devices in all.
+LVS merges the parallel halves and matches the schematic's four plates. The
+halves add 163 um of plate edge each, which the model's perimeter term turns
+into less than 0.1 % of the 40 pF.
+
+9.2 First DRC run
+-----------------
+
+The first GDS gave 34 errors in eight rules. MIM.g is covered in 9.1, and
+the other seven were fixed in the script. The hv
+start-up pull-up needs 0.4 um of pSD beyond its gate (pSD.i1), against 0.3 um
+for lv devices. The guard ring's contact arrays overlapped at its corners and
+merged into bars (CntB.a, CntB.b2, M1.c1), so the vertical sides now stop
+their cuts short of the corners. Via pads of 0.3 um left isolated Metal2 and
+Metal3 pieces under the 0.144 um2 minimum area (M2.d, M3.d), so the pads are
+0.4 um, and the dummies no longer carry a drain via.
+
+9.3 Stubs meeting in a channel
+------------------------------
+
+With every pin at a fixed point, a resistor head and an NMOS drain in the
+first channel fell within one stub pitch of each other. Each pin now carries
+the span of its strap (a resistor head, a source strap, a drain bar or a gate
+bar), and the script moves a stub to the nearest free place within that span
+before it draws the channel.
+
+9.4 Start-up slower after extraction
+------------------------------------
+
+At the fast corner the extracted core settles in 4.92 us against 3.92 us for
+the schematic without wire loads, with 5 us allowed (startup bench, both from
+``signoff sim signoff/ptat_core.toml startup --corner fast``, with and without
+``--schematic``). Magic gives 1.89 pF of wiring in all. About 0.6 pF of it is
+the gate area of the large loop devices, which Magic counts as poly over
+active (235 fF from a to s2, 117 fF from vcp to p2, 107 fF from b to VSS), and
+most of the rest couples the tracks and trunks to the VSS bottom plate above
+them. No single net sets the delay. In a scratch copy of the extracted
+netlist, removing the wiring of any one of a, b, vcp, x, vcn or s2 gained
+0.1 to 0.5 us, removing every capacitor to VSS gained 0.6 us, and removing
+all wiring gave 3.75 us. The start-up kick releases later when b rises more
+slowly, and the loop then settles from further away. The row is met at every
+corner (3.55, 3.96 and 4.92 us at tt, slow and fast), but with 0.08 us of
+margin at the fast corner.
+
+9.5 Inner nets labelled for probes
+----------------------------------
+
+The startup bench probes and initialises inner nets of the core (a, b, x,
+vcp, vcn, s2). Under a layout fault only nets labelled in the top cell keep
+their names, so every track carries its net's name on Metal3.
+

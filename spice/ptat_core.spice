@@ -2,8 +2,8 @@
 * ptat_core.spice   MOS PTAT core, start-up and VTEMP output
 * ============================================================================
 * Junction areas and perimeters are left at 0 so the kit's MOS models compute
-* them from w and ng. Wire loads are the kit's cparasitic, estimated from the
-* planned floorplan.
+* them from w and ng. The core is drawn (layout/ptat_core.py), and its wiring
+* comes from the extracted layout, so no estimated wire load is carried here.
 
 .subckt ptat_core VDD VDDSU VSS VTEMP
 
@@ -165,14 +165,5 @@ XMS2   x    VDDSU VDDSU VDDSU sg13_hv_pmos w=4u   l=0.5u ; leakage pull-up
 XMS3   a    x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; kick the PMOS gates
 XMS4   vcp  x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; open the cascodes
 XCS    x    VDDSU cap_cmim w=20u l=20u                   ; power-up coupling
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-XWA    a     VSS cparasitic c=30f                       ; gate line over 11 units
-XWB    b     VSS cparasitic c=10f
-XWV    vcp   VSS cparasitic c=12f
-XWT    VTEMP VSS cparasitic c=20f                       ; to R_L head and filter
 
 .ends ptat_core

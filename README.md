@@ -20,9 +20,12 @@ range an 8-bit code in 25.6 us. It runs from 1.08 to 1.32 V over -40 to 125 C.
        +----------+<-------------------------------------------------+
 ```
 
-The design is a first cut on schematics. Every analog block is transistors with estimated
-wire loads, and the PTAT core is not drawn yet. The datasheet, `doc/datasheet.rst`, gives the
-pins, the operation, the host's rules and the characteristics of each block.
+The design is a first cut. Every analog block is transistors, the ramp generator and the
+comparator on schematics with estimated wire loads. The PTAT core is drawn by a gdstk script
+(`layout/ptat_core.py`, picture in `doc/ptat_core_layout.png`), signed off on its own by
+`signoff/ptat_core.toml`, and simulated from its extracted netlist in every bench. The
+datasheet, `doc/datasheet.rst`, gives the pins, the operation, the host's rules and the
+characteristics of each block.
 
 ## 1 Results
 
@@ -66,7 +69,7 @@ by `make plots` from the codes of the CI run above.
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, which judges every
 row of the specification), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
-under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy and matplotlib. `.ci/run` installs the
+under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and gdstk. `.ci/run` installs the
 Debian and Python packages and stops if a tool is missing.
 
 `signoff` ends its report with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -75,9 +78,10 @@ means that everything that failed is on the pending list, and this first cut end
 | Command | What it does |
 |---|---|
 | `make` | builds the logic for d_cosim and runs one fast and one fine conversion at tt, printing the codes |
-| `make test` | the test command of CI: builds the logic, runs the unit tests and then `signoff run signoff/thermometer.toml` whole |
+| `make test` | the test command of CI: builds the logic and the core's GDS, runs the unit tests, then `signoff run` whole on signoff/ptat_core.toml and signoff/thermometer.toml |
 | `make blocks` | runs the block benches core_dc and ramp_start at the three corners (no rows, recorded in the design notes) |
-| `make plots` | draws the datasheet curves from the codes of the last `make test` |
+| `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
+| `make plots` | draws the datasheet curves from the codes of the last `make test`, and the core's layout picture |
 
 The whole `.ci/run` took 4 minutes 4 seconds on 8 cores in its last run on a clean clone, with the package installation.
 
@@ -88,6 +92,7 @@ The files of the project are laid out as follows.
 | Path | Contents |
 |---|---|
 | `spice/` | hand-written subcircuits: ptat_core, ramp_gen, comparator and the analog top thermometer_analog |
+| `layout/` | the gdstk script that draws the PTAT core |
 | `rtl/` | the control logic thermometer_ctrl and its d_cosim wrapper |
 | `benches/` | ngspice decks (conversion, line, startup, core_dc, ramp_start, single_conversion) and the temperature-sweep runner sweep.py |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
