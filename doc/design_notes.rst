@@ -421,3 +421,16 @@ The startup bench probes and initialises inner nets of the core (a, b, x,
 vcp, vcn, s2). Under a layout fault only nets labelled in the top cell keep
 their names, so every track carries its net's name on Metal3.
 
+9.6 Benches on the extracted core
+---------------------------------
+
+With the layout key in signoff/thermometer.toml every bench simulates the
+extracted core. ``signoff sim signoff/thermometer.toml core_dc --corner tt``
+gives VTEMP of 0.36085 V at 27 C and a residual of 0.743 C after the 0 and
+85 C trim, against 0.36084 V and 0.746 C for the schematic without wire loads
+in the same bench with ``--schematic``. The startup bench gives 3.55 us at
+tt. ``signoff sim signoff/thermometer.toml fine_span --corner fast`` (12.5
+minutes) gives a least fine sensitivity of 1.60 codes/C against 1.68 codes/C
+for the schematic in the first CI run, codes from 423 to 694, and a residual
+of 0.43 C after the trim.
+

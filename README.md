@@ -40,7 +40,7 @@ layout yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives 
 |---|---|---|---|---|---|---|
 | fast_monotonic, least fast code step per 15 C | at least 1 | 7 | 7 | 6 | fast_sweep, schematic | met |
 | conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 0.18 C | | | conversion, schematic | met |
-| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.86 | 2.04 | 1.68 | fine_span, schematic | met on the schematic; the row asks for the extracted core, which is pending |
+| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.86 | 2.04 | 1.68 | fine_span, schematic | met on the schematic; one run on the extracted core gives 1.60 at fast, tt and slow not yet rerun |
 | fine_code_min | at least 1 | 472 | 519 | 422 | fine_span, schematic | met |
 | fine_code_max | at most 1022 | 782 | 860 | 701 | fine_span, schematic | met |
 | trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
