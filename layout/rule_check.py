@@ -343,6 +343,8 @@ def main(argv=None):
     parser.add_argument("--top", help="top cell (default: the only top cell)")
     parser.add_argument("--rule", action="append", choices=RULE_GROUPS,
                         help="rule to measure, repeatable (default: both)")
+    parser.add_argument("--strict", action="store_true",
+                        help="exit 1 when any violation is found")
     arguments = parser.parse_args(argv)
 
     groups = tuple(arguments.rule) if arguments.rule else RULE_GROUPS
@@ -356,6 +358,11 @@ def main(argv=None):
         print(f"{name} = {format_figure(value)}")
     if math.isinf(figures.get("lu_b_worst_excess_um", 0.0)):
         print("rule_check: N+ area outside an N-well and no substrate tie at all", file=sys.stderr)
+
+    violations = figures.get("lu_b_violations", 0) + figures.get("wide_space_violations", 0)
+    if arguments.strict and violations > 0:
+        print(f"rule_check: {violations:g} violations in {arguments.gds}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -289,6 +289,16 @@ class BadInputTest(LayoutCase):
         for line in result.stdout.splitlines():
             self.assertRegex(line, r"^[a-z0-9_]+ = [-0-9.e]+$")
 
+    def test_strict_passes_a_clean_case(self):
+        result, _ = self.run_script(self.draw(self.good_shapes()), "--strict")
+        self.assertEqual(result.returncode, 0, result.stderr)
+
+    def test_strict_fails_on_a_violation(self):
+        shapes = tie(0, 0, 1, 1) + n_plus(22, 0, 23, 1) + [(METAL1, 0, 0, 0.5, 5)]
+        result, figures = self.run_script(self.draw(shapes), "--strict")
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(figures["lu_b_violations"], 1)
+
     def test_missing_file_fails(self):
         self.assert_fails(self.folder / "absent.gds")
 
