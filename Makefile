@@ -41,13 +41,20 @@ CROSSINGS        = benches/crossings.toml
 CROSSED_CORNERS  = slow_high fast_low slow_bcs fast_wcs
 CROSSED_BENCHES  = startup core_dc ramp_start noise conversion
 
-crossings: rtl
-	for corner in $(CROSSED_CORNERS); do \
-	    for bench in $(CROSSED_BENCHES); do \
-	        $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 \
-	            --out build/crossings/$$corner/$$bench || exit 1; \
-	    done; \
-	done
+# One target a corner, so make -j4 crossings runs the corners side by side.
+# Every bench and corner runs even after a miss, and make fails at the end.
+# conversion_typical is a row at tt and 27 C, so it misses at every crossed
+# corner, whose temperature is -40 or 125 C.
+crossings: rtl layout
+	$(MAKE) -k $(addprefix crossing-,$(CROSSED_CORNERS))
+
+crossing-%: rtl layout
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $* --samples 0 -j 1 \
+	        --out build/crossings/$*/$$bench || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Control logic

@@ -24,6 +24,10 @@ Vrange       range_src   0 PWL(0 {vddd} 29.5u {vddd} 29.501u 0)
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient from the supplies. The
+* default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
+* 50 pF filter settles in about 70 us, so the fallback runs 200 us.
+optran 1 1 1 100n 200u 0
 save v(temper_node) v(code_a) v(valid_a) v(ramp_rst_a) i(vmeter_vdd) i(vmeter_vddd) v(ramp) v(vtemp) v(cmp_pin) v(overflow_a) v(underflow_a)
 tran 5n 134.5u
 
@@ -32,9 +36,11 @@ tran 5n 134.5u
 * ----------------------------------------------------------------------------
 
 meas tran code_fast find v(code_a) when v(valid_a)={0.5*vddd} fall=1
-meas tran code_fine find v(code_a) when v(valid_a)={0.5*vddd} fall=2
-meas tran overflow_fine  find v(overflow_a)  when v(valid_a)={0.5*vddd} fall=2
-meas tran underflow_fine find v(underflow_a) when v(valid_a)={0.5*vddd} fall=2
+* A second fast conversion can end before the abort at 29 us, where the ramp
+* is fast, so the fine code is the first one after ENABLE rises at 30 us.
+meas tran code_fine find v(code_a) when v(valid_a)={0.5*vddd} td=30u fall=1
+meas tran overflow_fine  find v(overflow_a)  when v(valid_a)={0.5*vddd} td=30u fall=1
+meas tran underflow_fine find v(underflow_a) when v(valid_a)={0.5*vddd} td=30u fall=1
 let flag_fine = (overflow_fine + underflow_fine)/{vddd}
 
 * untrimmed reading against the nominal transfer
@@ -47,13 +53,14 @@ let reading_error_c = abs(reading_c - die_c)
 * Supply current, averaged over each conversion's ramp
 * ----------------------------------------------------------------------------
 
-* The logic starts a second fast conversion after the first VALID, and the
-* low ENABLE at 29 us aborts it, so the fine ramp is the third release.
+* The logic starts a second fast conversion after the first VALID, which the
+* low ENABLE at 29 us aborts or which ends before it, so the fine ramp is the
+* first release after 30 us.
 
 meas tran start_fast when v(ramp_rst_a)={0.5*vddd} fall=1
 meas tran end_fast   when v(valid_a)={0.5*vddd} rise=1
-meas tran start_fine when v(ramp_rst_a)={0.5*vddd} fall=3
-meas tran end_fine   when v(valid_a)={0.5*vddd} rise=2
+meas tran start_fine when v(ramp_rst_a)={0.5*vddd} td=30u fall=1
+meas tran end_fine   when v(valid_a)={0.5*vddd} td=30u rise=1
 meas tran ivdd_fast  avg i(vmeter_vdd)  from=start_fast to=end_fast
 meas tran ivddd_fast avg i(vmeter_vddd) from=start_fast to=end_fast
 meas tran ivdd_fine  avg i(vmeter_vdd)  from=start_fine to=end_fine

@@ -38,6 +38,10 @@ Btemper temper_node 0 V = temper
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient from the supplies. The
+* default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
+* 50 pF filter settles in about 70 us, so the fallback runs 200 us.
+optran 1 1 1 100n 200u 0
 save v(cmp_pin) v(temper_node) v(ramp) v(vtemp)
 
 * ----------------------------------------------------------------------------

@@ -56,8 +56,17 @@ Cservo       servo       0 1k
 Eservo       inm_servo   inp servo 0 -1
 Vinm         inm         inm_servo 0 ac 1
 
+* gmin of 1e-14 S: with the default 1e-12 S, gmin stepping met a singular
+* matrix at the rppd nodes at ss, -40 C and 1.32 V, and the fallback transient
+* cannot balance the comparator through the servo's 1e12 s time constant
+.option gmin=1e-14
+
 .control
 set num_threads=1
+* A failed operating point falls back to a transient from the supplies. The
+* default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
+* 50 pF filter settles in about 70 us, so the fallback runs 200 us.
+optran 1 1 1 100n 200u 0
 
 * ----------------------------------------------------------------------------
 * VTEMP gain through the 0 and 85 C trim points

@@ -65,6 +65,10 @@ Xroutes      ramp vtemp vbp reset_drive fast_drive compare_out 0 analog_routes
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient from the supplies. The
+* default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
+* 50 pF filter settles in about 70 us, so the fallback runs 200 us.
+optran 1 1 1 100n 200u 0
 save v(ramp) v(reset_drive) v(supply_d) i(vmeter)
 tran 10n 131.4u
 

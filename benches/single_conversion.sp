@@ -4,7 +4,8 @@ single_conversion: one conversion of the whole thermometer
 * ============================================================================
 * Run at each temperature of the fast_sweep and fine_span benches by
 * benches/sweep.py, which sets the die temperature and the parameter fast.
-* One fine run takes about 37 s at tt on one core, one fast run 12 s.
+* With the core extracted, one fine run takes about 2 minutes at tt on one
+* core, one fast run about 35 s.
 
 .param fast = 0
 
@@ -24,6 +25,10 @@ Vrange       range_src   0 {fast*vddd}
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient from the supplies. The
+* default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
+* 50 pF filter settles in about 70 us, so the fallback runs 200 us.
+optran 1 1 1 100n 200u 0
 save v(code_a) v(valid_a) v(overflow_a) v(underflow_a)
 
 * the fast conversion ends by 29 us, the fine one by 106 us

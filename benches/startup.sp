@@ -7,8 +7,9 @@ startup: PTAT core settling and start-up idle current
 * Two cores run side by side, each on a 10 us supply ramp: one with VDDSU
 * joined to VDD, as in the analog top, and one with VDDSU already up, so
 * that CS couples no edge onto x and only the pull-up gated by vcn starts
-* the loop, as after a loop stopped with the supplies up. One run takes
-* about 30 s at tt on one core.
+* the loop, as after a loop stopped with the supplies up. With the core
+* extracted, one run takes about a minute of one core at tt and two at the
+* slow corner.
 
 .include $ROOT/spice/thermometer_analog.spice
 
@@ -57,12 +58,7 @@ let band_ramp = 0.01*final_ramp
 let err_ramp = abs(iramp - final_ramp) - band_ramp
 meas tran t_ramp when err_ramp=0 fall=last
 
-* restart of the second core, to 90 % of the first core's current; at the
-* slow corner the pull-up's nanoampere restarts it only after the run
-let restart_level = 0.9*final_ramp
-meas tran t_seq when iseq=restart_level rise=1
 let settle_ramp_us = max((t_ramp - t0)*1e6, 0)
-let restart_us = max((t_seq - t0)*1e6, 0)
 let settle_us = settle_ramp_us
 
 meas tran isu_ramp avg i(vsu1) from=190u to=200u
@@ -75,9 +71,20 @@ let vtemp_settle_us = (t_vt - t0)*1e6
 let idle_current_na = abs(isu_ramp)*1e9
 
 echo "settle_ramp_us = $&settle_ramp_us"
-echo "restart_us = $&restart_us"
 echo "settle_us = $&settle_us"
 echo "idle_current_na = $&idle_current_na"
 echo "vtemp_settle_us = $&vtemp_settle_us"
+
+* Restart of the second core, to 90 % of the first core's current. At the
+* slow corner it takes about 215 us, longer than the run, and the bench then
+* prints restarted = 0 and no restart time.
+let restart_level = 0.9*final_ramp
+let restarted = vecmax(iseq) ge restart_level
+echo "restarted = $&restarted"
+if restarted
+  meas tran t_seq when iseq=restart_level rise=1
+  let restart_us = max((t_seq - t0)*1e6, 0)
+  echo "restart_us = $&restart_us"
+end
 .endc
 .end

@@ -3,14 +3,15 @@
 # sweep.py   whole-thermometer conversions across die temperature
 # ============================================================================
 # Benches fast_sweep (row fast_monotonic) and fine_span (rows fine_sensitivity,
-# fine_code_min and fine_code_max). A fast sweep takes about 140 s at tt on
-# one core, a fine sweep about 260 s.
+# fine_code_min and fine_code_max). With the core extracted, a fast sweep takes
+# about 7 minutes of one core at tt and a fine sweep about 14.
 
 import argparse
 import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -26,6 +27,11 @@ RANGES = {
 }
 
 TRIM_POINTS = (0, 85)
+
+# Two conversions at a time, each one ngspice thread in its own folder. The
+# fine sweep at the slow corner takes 23 minutes in series, longer than any
+# other bench, and would set the length of the whole CI run.
+WORKERS = 2
 
 CODE_LIMIT        = 1023
 INTEGER_TOLERANCE = 0.05
@@ -214,24 +220,29 @@ def sweep(range_name):
         decks[temperature] = build_deck(title, header, temperature, netlist, setting["fast"], body)
 
     codes, failed = {}, False
-    for temperature, deck in decks.items():
-        folder = work / f"{range_name}_{temperature_label(temperature)}"
-        try:
-            code, flags = convert(folder, deck)
-        except RunError as error:
-            print(f"sweep {range_name}: {temperature} C: {error}", file=sys.stderr)
-            failed = True
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {temperature: pool.submit(convert, work / f"{range_name}_{temperature_label(temperature)}", deck)
+                for temperature, deck in decks.items()}
+        for temperature, run in runs.items():
+            if run.cancelled():
+                continue
+            try:
+                code, flags = run.result()
+            except RunError as error:
+                print(f"sweep {range_name}: {temperature} C: {error}", file=sys.stderr)
+                failed = True
 
-            # a hung run would likely hang again at every other temperature
-            if isinstance(error, RunTimeout):
-                break
-            continue
+                # a hung run would likely hang again at every other temperature
+                if isinstance(error, RunTimeout):
+                    for waiting in runs.values():
+                        waiting.cancel()
+                continue
 
-        codes[temperature] = code
-        if flags != 0:
-            print(f"sweep {range_name}: {temperature} C: code {code} came with flags {flags} "
-                  f"(overflow or underflow)", file=sys.stderr)
-            failed = True
+            codes[temperature] = code
+            if flags != 0:
+                print(f"sweep {range_name}: {temperature} C: code {code} came with flags {flags} "
+                      f"(overflow or underflow)", file=sys.stderr)
+                failed = True
     return codes, failed
 
 

@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. datasheet.rst   SG13G2 slope thermometer, first cut
+.. datasheet.rst   SG13G2 slope thermometer
 .. ===========================================================================
 
 =============================
@@ -17,10 +17,11 @@ capacitor. A cascoded PMOS mirror from the host's 200 nA reference charges a
 16.3 pF MIM capacitor with 100 nA (fine range) or 400 nA (fast range) from the
 level of its reset switch. A PMOS-input two-stage comparator flips when the ramp passes
 V_TEMP, and the control logic counts 10 MHz clock edges until then. No bipolar
-device is used. Every figure in this datasheet comes from schematics with
-estimated wire loads. The PTAT core is drawn (174.6 um by 198.8 um, most of
-it under its filter plates), and the benches now simulate its extracted
-netlist. The figures here have not yet been renewed from that netlist.
+device is used. The PTAT core is drawn (194.0 um by 218.2 um, 42343 um2,
+most of it under its filter plates), and every figure in this datasheet
+comes from benches that simulate its extracted netlist (capacitance only),
+with the ramp generator and the comparator on schematics with estimated wire
+loads. Each table names its bench.
 
 2 Pins
 ======
@@ -98,10 +99,12 @@ The host must keep to these rules.
 2. RANGE may change only while ENABLE is low. Every VALID code then belongs
    to the range that was set when ENABLE last rose.
 3. The first conversion should start at least 80 us after VDD reaches
-   1.08 V. V_TEMP settles through its 50 pF filter within 0.1 C in about
-   57 us at the slow corner (startup bench), and the comparator's bias
-   within 1 % in about 44 us. The powerup bench converts three times from
-   that wait at every corner, and the codes agree.
+   1.08 V. V_TEMP settles through its 50 pF filter within 0.1 C in 52 to
+   71 us (startup bench), and the comparator's bias within 1 % in about
+   44 us at the slow corner. The powerup bench converts three times from
+   that wait at every corner, and the three codes agree.
+4. The host's 200 nA sink must work with the IREF pin down to 0.1 V, which
+   it reaches at the slow corner.
 
 RAMP_RST is held high whenever no ramp runs, in reset and while ENABLE is
 low, so a long idle never leaves the ramp charged.
@@ -110,9 +113,10 @@ low, so a long idle never leaves the ramp charged.
 =================
 
 The rows of the specification are given with their figures in the README
-(section 1), from the CI run of signoff. The table below adds the
-characteristics of the blocks, from ``make blocks`` (benches core_dc and
-ramp_start) and from the startup and conversion benches of the same CI run.
+(section 1). The table below adds the characteristics of the blocks, each
+from ``signoff sim signoff/thermometer.toml BENCH --corner CORNER`` on the
+extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs).
 
 .. list-table::
    :header-rows: 1
@@ -124,92 +128,114 @@ ramp_start) and from the startup and conversion benches of the same CI run.
      - fast
      - Unit
    * - V_TEMP at -40 C (core_dc)
-     - 0.286
-     - 0.286
-     - 0.285
+     - 0.2887
+     - 0.2901
+     - 0.2858
      - V
    * - V_TEMP at 27 C (core_dc)
-     - 0.360
-     - 0.361
-     - 0.359
+     - 0.3609
+     - 0.3628
+     - 0.3575
      - V
    * - V_TEMP at 125 C (core_dc)
-     - 0.475
-     - 0.475
-     - 0.473
+     - 0.4715
+     - 0.4733
+     - 0.4682
      - V
    * - V_TEMP gain through the trim points (core_dc)
-     - 1.134
-     - 1.134
-     - 1.132
+     - 1.099
+     - 1.102
+     - 1.097
      - mV/C
    * - V_TEMP residual after the 0 and 85 C trim (core_dc)
-     - 0.66
-     - 0.53
-     - 0.77
+     - 0.74
+     - 0.83
+     - 0.91
      - C
-   * - V_TEMP noise, 1 Hz to 100 MHz, .noise estimate (core_dc)
-     - 0.60
-     - 0.54
-     - 0.66
-     - mV rms
    * - V_TEMP change for VDD 1.08 to 1.32 V, core alone (core_dc)
-     - 0.17
-     - 0.21
-     - 0.18
+     - 0.20
+     - 0.23
+     - 0.24
      - %
+   * - Reading noise from 1 Hz, .noise estimate (noise)
+     - 0.118
+     - 0.104
+     - 0.137
+     - C rms
+   * - Flicker share of a reading, 1 Hz to 10 kHz (noise)
+     - 0.071
+     - 0.066
+     - 0.076
+     - C rms
    * - Fine ramp slope (ramp_start)
-     - 6.08
-     - 5.53
-     - 6.76
+     - 6.06
+     - 5.62
+     - 6.61
      - mV/us
    * - Fast ramp slope (ramp_start)
      - 24.2
-     - 22.0
-     - 26.9
+     - 22.2
+     - 26.4
      - mV/us
    * - Fine ramp at full count (ramp_start)
-     - 0.620
-     - 0.565
-     - 0.689
+     - 0.618
+     - 0.571
+     - 0.675
      - V
    * - Ramp 100 ns after the release (ramp_start)
-     - 0.32
-     - 0.48
-     - 0.10
+     - 0.25
+     - 0.51
+     - 0.003
      - mV
    * - Ramp generator current with IREF, fine range (ramp_start)
-     - 404
-     - 403
-     - 419
+     - 638
+     - 639
+     - 645
      - nA
    * - Core settling from a 10 us supply ramp (startup)
-     - 3.88
-     - 4.40
-     - 3.84
+     - 1.68
+     - 3.06
+     - 2.70
+     - us
+   * - V_TEMP within 0.1 C after the supply ramp (startup)
+     - 62
+     - 71
+     - 52
+     - us
+   * - Restart of a stopped core with VDDSU up (startup)
+     - 41
+     - 215
+     - 11
      - us
    * - Fine code range over -40 to 125 C (fine_span)
-     - 472 to 782
-     - 519 to 860
-     - 422 to 701
+     - 477 to 781
+     - 525 to 857
+     - 427 to 709
      - codes
    * - Fine-code residual after the 0 and 85 C trim, seven points (fine_span)
-     - 0.63
-     - 0.31
-     - 0.42
+     - 0.32
+     - 0.50
+     - 0.45
      - C
-   * - Supply current while converting, logic left out (conversion)
-     - 3.42
-     -
-     -
-     - uA
+   * - Fast code range over -40 to 125 C (fast_sweep)
+     - 119 to 196
+     - 131 to 215
+     - 107 to 178
+     - codes
+
+The restart at the slow corner takes longer than the startup bench's
+200 us, which prints restarted = 0 there, and the figure comes from a
+scratch run of the same deck over 600 us.
 
 The fine ramp and the capacitor move with the cap_cmim corner (plus and minus
 10 %), so the fine code range shifts between corners. The two-point trim
-removes that shift, and the fine code stays within 1 to 1022 at every corner.
-The noise figure is an estimate from .noise, since ngspice devices are silent
-in transient. It is not yet part of any row, and it stands in the pending list
-until the model carries it into the trimmed error.
+removes that shift, and the fine code stays within 1 to 1022 at every corner
+with 3 sigma of mismatch (design notes, section 7.5). At tt the supply
+current while converting is 15.3 uA with the logic left out (conversion),
+and twelve mismatch samples spread the untrimmed fine code at 27 C by
+6.05 codes sigma. The noise figures are estimates from .noise, since ngspice
+devices are silent in transient. They are not yet part of the trimmed error,
+and they stand in the pending list until the model carries them.
 
 5 Transfer curves
 =================
@@ -225,7 +251,7 @@ by doc/plot_transfer.py.
 6 Open items
 ============
 
-The first cut leaves these items open, each with a row in signoff/pending.
+These items are open, each with a row in signoff/pending.
 The behavioural model and its rows (trimmed_error under corners and mismatch,
 model_agreement) are not built. The logic's stock OpenROAD flow is not run, so
 its routing and slack rows are not measured, and its supply current is not in

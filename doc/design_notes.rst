@@ -10,7 +10,7 @@ Each note records a design that failed in simulation, its cause and the fix
 now in the circuit. Figures name the run that made them. Runs marked as
 scratch were made by hand on the schematic while sizing, and their decks were
 not kept. Figures in sections 1 to 8 are from schematics with estimated wire
-loads. Section 9 covers the drawn core, and its figures say which netlist
+loads. Section 10 covers the drawn core, and its figures say which netlist
 made them.
 
 1 PTAT core
@@ -134,6 +134,31 @@ and 0.92 C (fast), against 0.53 to 0.77 C for the first core and 0.6 C in the
 error budget. Longer rhigh segments lowered the residual at the fast corner
 to 0.65 C but raised it at the slow corner to 1.3 C, and they lower the gain,
 which the fine sensitivity row needs at the hot end.
+
+1.12 Restart of a dead loop with VDDSU steady
+---------------------------------------------
+
+The start-up of section 1.9 raised x through CS on the VDDSU edge, and
+otherwise only by the leakage of an off hv PMOS (w=4u l=0.5u, gate on VDDSU).
+The review of the resized core (design review, finding C2) showed that a loop
+which stops with both supplies up, or whose VDDSU is up before VDD rises, is
+then restarted only by that leakage. MS2 is now a stack of hv PMOS of
+w=0.3u l=30u from VDDSU to x with their gates on vcn. While the loop is dead
+vcn sits at VSS and the stack pulls x up. Once the loop runs, vcn rises to
+two gate-source voltages, the stack carries little, and MS1 holds x low. The
+stack is deep and long so that its current in that state, which the VDDSU
+pin carries, stays under the 1 nA of the idle row at ff and 125 C. It was
+three devices deep at first, which gave 0.44 nA at the fast corner and
+1.05 nA at the fast_wcs crossing (section 8), and it is now four deep.
+
+The startup bench first started a second core from .ic values on its inner
+nets (a at VDD, b, vcn and x at VSS). On the extracted netlist ngspice did
+not hold those values reliably under uic in scratch runs, and the start
+then depended on the netlist. The second core now ramps its VDD with
+its VDDSU already up, so that CS couples no edge and only the stack starts
+it. The bench prints restart_us, the time to 90 % of the first core's
+current, with no row on it. The extracted core restarts in 41 us at tt and
+11 us at the fast corner, and in 215 us at the slow corner (section 8.1).
 
 2 Ramp generator
 ================
@@ -605,8 +630,47 @@ outputs. The bridge edges of 200 ps into the crossing cells were replaced by
 1 ns edges, which a flop driving the long route to the analog blocks gives,
 and the same sample then converted (fast 150, fine 597).
 
+6.5 Operating point at ss, -40 C and VDD 1.32 V
+-----------------------------------------------
+
+In the first ``make crossings`` run the conversion and noise benches found no
+operating point at the slow_high crossing (ss, -40 C, VDD 1.32 V, VDDD
+1.08 V). Gmin and source stepping met a singular matrix at rppd nodes of the
+core and the ramp generator, and ngspice fell back to its transient
+operating point, which runs 10 us by default. That left VTEMP 57 mV high in
+the noise deck, against the 50 pF filter's settling of about 70 us, so the
+servo of the comparator, whose time constant is 1e12 s, stayed open and the
+noise bench stopped on a comparator gain below 1. The conversion deck
+repeated the failing operating point and stopped with 'Too many iterations
+without convergence' before its first time point. The transient fallback of every bench with an
+operating point now runs 200 us from the supplies, and the noise deck sets
+gmin to 1e-14 S, with which gmin stepping converges there. The conversion
+bench at slow_high then reads fast code 132 and fine code 526 (scratch run
+of the deck), and the noise bench 0.104 C. Where the first Newton solution
+converges, neither change acts.
+
+The line bench met the same failure at the slow corner itself (ss, -40 C,
+1.08 V) once the core was extracted. Two of its four transients started
+from the 10 us fallback with VTEMP still settling, and it read a supply
+shift of 6.77 C, and up to 22.8 C over six mismatch samples. With the 200 us
+fallback it reads 0.68 C, and 0.66 to 0.71 C over the same samples.
+
+6.6 Fine code taken from a second fast conversion
+-------------------------------------------------
+
+The conversion bench reads the fine code at the first VALID after ENABLE
+rises again at 30 us. It first took the second VALID of the run, on the
+assumption that the second fast conversion is always aborted at 29 us. At the
+slow_bcs crossing the fast ramp is quick enough for that conversion to end
+at 26.5 us, and the bench printed its fast code 108 as the fine code. The
+fine measures now start at 30 us.
+
 7 Whole circuit
 ===============
+
+The figures of this section come from ``signoff sim signoff/thermometer.toml
+BENCH --corner CORNER`` on the extracted core, with the ramp generator and
+the comparator on their schematics, unless a figure says otherwise.
 
 7.1 Centring the transfer
 -------------------------
@@ -614,68 +678,215 @@ and the same sample then converted (fast 150, fine 597).
 The first whole-circuit conversion at tt read code 607 at 27 C against the
 nominal 598.6, 4.7 C high with 5 C allowed. VTEMP was 2 mV above its nominal
 0.362 V, and the ramp and the comparator delay added the rest. The rhigh
-segment was shortened from 120 um to 113 um, which puts VTEMP 1.3 mV under
-nominal at 27 C and leaves the curvature correction almost as it was. With the
-final comparator the conversion bench reads 598 at tt (0.18 C) in CI.
+segment was shortened from 120 um to 113 um, which put VTEMP 1.3 mV under
+nominal at 27 C. After the resize for noise (sections 1.8 to 1.11) the
+conversion bench reads fine code 601 at tt, 1.69 C above the nominal
+transfer.
 
 7.2 Residual curvature
 ----------------------
 
 The fine_span bench converts at -40, 0, 25, 50, 85, 105 and 125 C and prints
 the largest departure of the codes from the line through the 0 and 85 C codes.
-The CI run gives 0.63 C at tt, 0.31 C at the slow corner and 0.42 C at the fast
+It gives 0.32 C at tt, 0.50 C at the slow corner and 0.45 C at the fast
 corner. These include the quantisation of the integer codes, and no other
 error source of the budget, since the run has no mismatch and no noise.
 
 7.3 Least fine sensitivity
 --------------------------
 
-The least fine sensitivity seen in CI is 1.68 codes/C, at the fast corner
-between 105 and 125 C. The ramp is fastest there (cap_cmim at bcs), and the
-curvature correction lowers the slope at the hot end. The slow corner gives
-2.04 codes/C and tt 1.86 codes/C.
+The least fine sensitivity is 1.68 codes/C, at the fast corner between 105
+and 125 C. The ramp is fastest there (cap_cmim at bcs), and the curvature
+correction lowers the slope at the hot end. The slow corner gives
+1.96 codes/C and tt 1.83 codes/C. An earlier run on the extracted core with
+the 40 pF filter gave 1.60 codes/C at the fast corner (section 10.6).
 
 7.4 Untrimmed spread
 --------------------
 
 Twelve mismatch samples of the conversion bench at tt give a standard
-deviation of 17.8 fine codes at 27 C, about 9 C before trim. The comparator's
-input offset (about 4.6 mV sigma in scratch runs of the comparator alone,
-7.6 codes) and the core's mirror mismatch make most of it. The two-point trim
-removes the offset part.
+deviation of 6.05 fine codes at 27 C (codes 591 to 612), about 3.3 C at
+1.83 codes/C before trim. The first cut gave 17.8 codes. The sources are
+these, from the figures at hand and not separated by a run of their own.
+The comparator's input offset of 1.45 mV sigma (section 3.5, measured with
+the 30-unit tail) is 2.4 codes at the fine range's 1650 codes/V. The rest,
+about 5.5 codes when the two are taken as independent, comes from the
+core's pair and mirrors, which move VTEMP through R_L/R, and from the ratio
+of the ramp mirror. The two-point trim removes the offset and the gain parts
+of all of them.
+
+7.5 Fine codes at 3 sigma
+-------------------------
+
+The fine codes must stay within 1 to 1022 over the temperature range with
+mismatch. The spread of section 7.4 is mostly relative (VTEMP and the ramp
+current scale the code), so it is taken as a relative sigma of 1.0 % (6.05
+of 601 codes), 3.0 % at 3 sigma. The table below applies it to the codes of
+fine_span at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - Codes of fine_span
+     - Codes at 3 sigma
+     - Margin to 1 and 1022
+   * - tt
+     - 477 to 781
+     - 463 to 804
+     - 462 and 218
+   * - slow
+     - 525 to 857
+     - 509 to 883
+     - 508 and 139
+   * - fast
+     - 427 to 709
+     - 414 to 730
+     - 413 and 292
+
+Taken as a fixed 18 codes (3 times 6.05) instead, the range is narrower
+still. No corner comes near either end.
 
 8 Crossing runs
 ===============
 
-The shortest benches were run once outside CI at the crossings of the
-specification's ranges, with ``signoff sim ... --at vdd=...``, which moves VDD
-and leaves VDDD at the corner's value. No block stopped working and no row
-was missed.
+``make -j4 crossings`` runs the startup, core_dc, ramp_start, noise and
+conversion benches once at each crossed corner of benches/crossings.toml,
+outside CI, with the core extracted. The corners cross the supplies against
+process and temperature (slow_high: ss, -40 C, VDD 1.32 V, VDDD 1.08 V,
+passives wcs; fast_low: ff, 125 C, VDD 1.08 V, VDDD 1.32 V, passives bcs) and
+the passives against the transistors (slow_bcs: ss, -40 C, 1.08 V, passives
+bcs; fast_wcs: ff, 125 C, 1.32 V, passives wcs). Each run writes its report
+under build/crossings/CORNER/BENCH.
+
+The first run stopped at slow_high in the conversion and noise benches, on
+the operating point (section 6.5), and read a false fine code at slow_bcs
+(section 6.6). Both benches were mended and the run repeated. The repeated
+run missed one row, the idle current at fast_wcs (section 8.1), and the
+startup bench was run again at the four corners after the mend. The table
+below gives the figures of each bench that bear on a row or on the design:
+the startup rows with the mended core, and the other rows from the repeated
+run, whose core had the three-deep pull-up of section 8.1. That stack only
+acts on the start-up node, which MS1 holds low once the loop runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 56
+   :widths: 20 20 20 20 20
 
-   * - Run
-     - Result (schematic)
-   * - startup, fast corner (ff, 125 C) at VDD 1.08 V
-     - settle_us 3.90, idle_current_na 0.27
-   * - startup, slow corner (ss, -40 C) at VDD 1.32 V
-     - settle_us 4.56, idle_current_na 1.3e-6
-   * - conversion, fast corner at VDD 1.08 V, VDDD 1.32 V
-     - fast code 175, fine code 700 (701 at 1.32 V in fine_span), no flag
-   * - conversion, slow corner at VDD 1.32 V, VDDD 1.08 V
-     - fast code 130, fine code 520 (519 at 1.08 V in fine_span), no flag
+   * - Bench, figure
+     - slow_high
+     - fast_low
+     - slow_bcs
+     - fast_wcs
+   * - startup, settle_us
+     - 3.73
+     - 3.32
+     - 2.62
+     - 1.54
+   * - startup, idle_current_na
+     - 0.0013
+     - 0.0095
+     - 0.0000006
+     - 0.79
+   * - startup, restart_us
+     - 58.5
+     - 11.2
+     - 184
+     - 10.7
+   * - startup, vtemp_settle_us
+     - 66.7
+     - 52.4
+     - 45.6
+     - 79.6
+   * - core_dc, VTEMP at 27 C (V)
+     - 0.3635
+     - 0.3567
+     - 0.3630
+     - 0.3580
+   * - core_dc, gain (mV/C)
+     - 1.103
+     - 1.095
+     - 1.140
+     - 1.063
+   * - core_dc, residual after trim (C)
+     - 0.81
+     - 0.78
+     - 0.43
+     - 0.80
+   * - core_dc, core line (%)
+     - 0.233
+     - 0.235
+     - 0.243
+     - 0.226
+   * - ramp_start, start_mv
+     - 0.35
+     - 0.11
+     - 0.26
+     - 0.06
+   * - ramp_start, fine slope (mV/us)
+     - 5.55
+     - 6.61
+     - 6.79
+     - 5.42
+   * - ramp_start, fine ramp at full count (V)
+     - 0.567
+     - 0.671
+     - 0.693
+     - 0.553
+   * - noise, reading_noise_c
+     - 0.104
+     - 0.137
+     - 0.102
+     - 0.139
+   * - noise, flicker_noise_c
+     - 0.066
+     - 0.076
+     - 0.061
+     - 0.081
+   * - conversion, fast and fine code
+     - 132, 526
+     - 178, 707
+     - 108, 427
+     - 216, 859
+   * - conversion, supply_ua
+     - 12.9
+     - 19.1
+     - 14.3
+     - 16.0
 
-The core_dc bench (with its first, larger load) was also run by hand with
-the passives crossed against the transistors, from the deck that signoff wrote for the fast corner with its
-model sections changed. With ff transistors at 125 C and 1.32 V and wcs
-passives, VTEMP is 0.467 V at 125 C, the gain 1.097 mV/C and the residual
-after the trim 0.64 C. With ss transistors at -40 C and 1.08 V and bcs
-passives, they are 0.480 V, 1.166 mV/C and 0.47 C. The ramp generator was run
-alone at ff and 125 C with VDD 1.08 V and VDDD 1.32 V, and the comparator at
-the process corners with the other supply end and with crossed passives
-(sections 2 and 3).
+No conversion raised a flag, and every fine code lies within 1 to 1022. The
+conversion_typical row is set at tt and 27 C, so the bench reports it as
+missed at every crossed corner, where the die is at -40 or 125 C and the
+reading is untrimmed (18.7 to 43.1 C). That is the offset that the
+two-point trim removes, and it is no failure of a block. Every other
+printed row is met.
+
+8.1 Idle current at fast_wcs
+----------------------------
+
+With the pull-up stack of section 1.12 three devices deep, the VDDSU pin
+carried 1.05 nA at fast_wcs against the 1 nA of startup_idle_current. At
+wcs the core resistor is largest, the loop current and vcn are lowest, and
+the stack's source-gate voltage from VDDSU at 1.32 V is largest (vcn is
+0.80 V at the fast corner in a scratch operating point, 0.52 V below VDDSU).
+Scratch startup runs on the schematic at fast_wcs gave 1.05 nA with three
+devices of 30 um and 0.79 nA with four. In scratch copies of the layout
+script, four devices of 30 um kept the core at 194.0 by 218.2 um, while four
+of 34 to 38 um, three of 45 um or five of 30 um widened it to 201 to 220 um.
+A scratch schematic with three devices of 48 um stopped the startup bench
+with 'timestep too small' at 0.6 ns and gave no figure. The stack is now
+four devices of 30 um. The extracted core then gives 0.79 nA at
+fast_wcs and 0.33 nA at the fast corner, where ten mismatch samples spread
+from 0.32 to 0.35 nA, at most 5 % above the nominal value. The fast_wcs
+case therefore keeps about 15 % of margin. It is covered by
+``make crossings``, which is outside CI.
+
+A deeper stack also restarts a dead loop more slowly. At the slow corner the
+restart now takes 215 us, past the startup bench's 200 us, which prints
+restarted = 0 there (a scratch run of the bench's deck over 600 us gave the
+215 us). Restart has no row, and the datasheet gives the figures.
+
 
 9 Layout rule check
 ===================
@@ -705,7 +916,6 @@ of one LU.b violation took 4 to 5 s (scratch runs). The ties are now cut into
 convex pieces and each is summed with the 256-sided circle by an edge merge.
 The same ring takes 5 ms, and the result equals KLayout's sum (their XOR is empty)
 on the ring, on 200 separate ties and on a triangle.
-=======
 10 Layout of the PTAT core
 ==========================
 
@@ -721,16 +931,16 @@ VSS. ``make plots`` draws doc/ptat_core_layout.png from the GDS.
 ---------------------------------------------
 
 The kit's deck allows at most 5625 um2 in one MIM device (MIM.g), and the
-schematic's filter plates are 81.6 um square (6659 um2). Each plate is drawn
-as two halves of w=81.6u l=40.8u in parallel, eight cap_cmim devices in all.
+schematic's filter plates are 91.3 um square (8336 um2). Each plate is drawn
+as two halves of w=91.3u l=45.65u in parallel, eight cap_cmim devices in all.
 LVS merges the parallel halves and matches the schematic's four plates. The
-halves add 163 um of plate edge each, which the model's perimeter term turns
-into less than 0.1 % of the 40 pF.
+halves add 183 um of plate edge each, which the model's perimeter term turns
+into less than 0.1 % of the 50 pF.
 
 10.2 First DRC run
 ------------------
 
-The first GDS gave 34 errors in eight rules. MIM.g is covered in 9.1, and
+The first GDS gave 34 errors in eight rules. MIM.g is covered in 10.1, and
 the other seven were fixed in the script. The hv
 start-up pull-up needs 0.4 um of pSD beyond its gate (pSD.i1), against 0.3 um
 for lv devices. The guard ring's contact arrays overlapped at its corners and
@@ -762,9 +972,11 @@ them. No single net sets the delay. In a scratch copy of the extracted
 netlist, removing the wiring of any one of a, b, vcp, x, vcn or s2 gained
 0.1 to 0.5 us, removing every capacitor to VSS gained 0.6 us, and removing
 all wiring gave 3.75 us. The start-up kick releases later when b rises more
-slowly, and the loop then settles from further away. The row is met at every
-corner (3.55, 3.96 and 4.92 us at tt, slow and fast), but with 0.08 us of
-margin at the fast corner.
+slowly, and the loop then settles from further away. The row was met at
+every corner (3.55, 3.96 and 4.92 us at tt, slow and fast), but with 0.08 us
+of margin at the fast corner. With the start-up of section 1.12 the
+extracted core settles in 1.66, 3.03 and 2.65 us at tt, slow and fast
+(``signoff run signoff/ptat_core.toml``).
 
 10.5 Inner nets labelled for probes
 -----------------------------------
@@ -778,11 +990,13 @@ their names, so every track carries its net's name on Metal3.
 
 With the layout key in signoff/thermometer.toml every bench simulates the
 extracted core. ``signoff sim signoff/thermometer.toml core_dc --corner tt``
-gives VTEMP of 0.36085 V at 27 C and a residual of 0.743 C after the 0 and
+gave VTEMP of 0.36085 V at 27 C and a residual of 0.743 C after the 0 and
 85 C trim, against 0.36084 V and 0.746 C for the schematic without wire loads
-in the same bench with ``--schematic``. The startup bench gives 3.55 us at
-tt. ``signoff sim signoff/thermometer.toml fine_span --corner fast`` (12.5
-minutes) gives a least fine sensitivity of 1.60 codes/C against 1.68 codes/C
-for the schematic in the first CI run, codes from 423 to 694, and a residual
-of 0.43 C after the trim.
+in the same bench with ``--schematic``. The whole-circuit figures on the
+extracted core are in section 7.
 
+An earlier fast_sweep run at the slow corner on the extracted core stopped
+with 'timestep too small' at -10 C, 0.15 us after ENABLE rose, at a node of
+the R_L string. A rerun of the bench on the present core and decks converts
+at all twelve temperatures (least step 7 codes). The cause was not found,
+and the note is kept in case it returns.

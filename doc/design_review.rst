@@ -33,7 +33,7 @@ stands in signoff/pending.
      - MP2's drain held by an 8-unit cascode from a replica bias (vcp), MN1's
        drain by a cascode from a second replica (vcn). R_L/R set from the
        built core's DC sweep (core_dc).
-     - conversion, reading_error_c 0.18 C at tt, met. The model part
+     - conversion, reading_error_c 1.69 C at tt, met. The model part
        (model_error) is open.
    * - R2
      - A plain or singly cascoded core moves its current by 0.45 to 8 % for
@@ -42,8 +42,8 @@ stands in signoff/pending.
      - All loop drains cascoded, cascode gates referred to VDD (PMOS) and
        to VSS (NMOS), NMOS mirror L of 20 um.
      - core_dc (core-only line at every corner, design notes section 4) and
-       line (shift_c 0.46 to 0.52 C at the three corners), met. The core
-       alone takes 0.17 to 0.21 % against its 0.06 % share.
+       line (shift_c 0.67 to 0.80 C at the three corners), met. The core
+       alone takes 0.20 to 0.24 % against its 0.06 % share (finding C1).
    * - R3
      - A VDD-referred PMOS gate driven from VDDD leaks 0.28 uA when VDD is
        1.32 V and VDDD 1.08 V.
@@ -77,14 +77,14 @@ stands in signoff/pending.
      - rhigh segment of about 16 % of R_L, sized from core_dc at three
        corners.
      - core_dc residual at every corner and fine_span codes at seven
-       temperatures, 0.31 to 0.63 C after the trim in CI (design notes
+       temperatures, 0.32 to 0.50 C after the trim (design notes
        section 7.2). The model row is open.
    * - R7
      - The ramp starts from I times R_on of the reset switch, 1.65 fast
        codes that vary with corner.
      - medium
      - Output current steered into a dump leg while RAMP_RST is high.
-     - ramp_start, start_mv 0.10 to 0.48 mV at the three corners (design
+     - ramp_start, start_mv 0.003 to 0.51 mV at the three corners (design
        notes section 2.6). model_fit is open.
    * - R8
      - The trimmed-error budget left out quantisation at the trim points.
@@ -97,7 +97,7 @@ stands in signoff/pending.
      - medium
      - cap_cmim sized for 0.620 V at full count, count started two clocks
        after the release, R_L/R from whole units.
-     - conversion, reading_error_c 0.18 C at tt, met.
+     - conversion, reading_error_c 1.69 C at tt, met.
    * - R10
      - The supply figure cannot see the logic, which runs in d_cosim.
      - medium
@@ -123,8 +123,9 @@ the shortest run that shows it, and the table gives the result.
      - Thermal noise at VTEMP is missing from the error budget. Transient
        runs are silent, so every row passes while single readings scatter.
      - high
-     - 2 pF cap_cmim filter at VTEMP (R_L times C about 2.2 us). The
-       noise of VTEMP is estimated from .noise in core_dc.
+     - cap_cmim filter at VTEMP, 2 pF at first and 50 pF after finding V1.
+       The noise of VTEMP is estimated from .noise in core_dc, and the
+       noise of a whole reading by the noise bench.
      - core_dc noise_c_rms at every corner (design notes section 5). Open:
        the model does not yet carry the noise into trimmed_error.
    * - S2
@@ -182,7 +183,8 @@ finding with its cover.
      - medium
      - The areas of V1. The comparator's offset fell from 4.7 to 1.45 mV
        sigma.
-     - conversion, untrimmed_spread (reported, design notes section 7.4).
+     - conversion, untrimmed_spread 6.05 codes sigma at tt over 12
+       samples (reported, design notes sections 7.4 and 7.5).
    * - V3
      - The resize changes the architecture of the core.
      - process
@@ -267,3 +269,94 @@ budgets. The plan carries the fixes below.
        at tt, 9.5 uA for the core.
      - startup, core_settling 3.5 to 4.2 us over ten mismatch samples at
        each corner; conversion, supply_current, met.
+
+5 Review of the resized core
+============================
+
+The resized core (sizes of design notes sections 1.8 to 1.11), the resized
+ramp mirror and the comparator's input pair were reviewed by one fresh
+reviewer, who was given only the specification, the plan and the sizing
+plan, and who hunted faults against the budgets of headroom, settling,
+noise, matching and current. Severity is high where a row of the
+specification or a rule of the datasheet fails without the fix, medium
+where a budget of the plan is exceeded and the margin rests on another
+block, and low where only margin is lost. The table gives each finding
+with its case and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - C1
+     - At the fast corner the core alone moves VTEMP by 0.22 % for VDD
+       stepped from 1.08 to 1.32 V, against the 0.06 % share of the
+       plan's line budget.
+     - high
+     - None in the core: three attempts (design notes section 4) either
+       slowed the settling past 5 us or moved the figure little. The
+       ramp's own supply coefficient partly offsets the core's.
+     - line, shift_c 0.67, 0.68 and 0.80 C at tt, slow and fast on the extracted
+       core, and supply_shift_mismatch (six samples at tt), met. The
+       margin is recorded in design notes section 4.
+   * - C2
+     - A loop that stops with both supplies up, or whose VDDSU is up
+       before VDD rises, restarts only through the leakage of the off
+       start-up pull-up.
+     - high
+     - MS2 is a stack of four hv PMOS from VDDSU to x, gated by vcn, so
+       that a dead loop pulls x up (design notes sections 1.12 and 8.1).
+     - startup, restart_us 41 us at tt and 11 us at fast on the extracted
+       core. At slow the restart takes 215 us, past the bench's 200 us
+       (scratch run over 600 us). The idle current of VDDSU stays at most
+       0.35 nA over ten samples at fast and 0.79 nA at the fast_wcs
+       crossing. Printed, no row.
+   * - C3
+     - VTEMP takes 52 to 71 us to settle within 0.1 C after the supply,
+       through R_L and the 50 pF filter, while core_settling reads the
+       core's current after 1.7 to 3.0 us.
+     - medium
+     - The datasheet's power-up wait of 80 us after VDD reaches 1.08 V.
+       core_settling stays the specification's row on the core current.
+     - startup, vtemp_settle_us; powerup, code_spread 0 at tt,
+       slow and fast, met.
+   * - C4
+     - At the slow corner the IREF pin sits at 0.11 V, so a host sink
+       that needs more compliance starves the ramp.
+     - medium
+     - The datasheet requires the host's sink to work down to 0.1 V
+       (section 2, design notes section 2.7).
+     - Datasheet rule. ramp_start prints the ramp generator's current
+       with the host's sink at each corner.
+   * - C5
+     - The drains of MP1 and MP2 differ by 31 to 48 mV, against the 10 mV
+       of the plan, which adds curvature.
+     - low
+     - The rhigh segment was sized on the built core, which carries the
+       offset (design notes sections 1.10 and 1.11).
+     - core_dc residual 0.74, 0.83 and 0.91 C after the two-point trim, and
+       fine_span 0.32, 0.50 and 0.45 C, at tt, slow and fast.
+   * - C6
+     - The reset switch leaks about 36 pA onto the ramp at ff and 125 C.
+     - low
+     - The fine current was doubled to 100 nA for noise, which halves
+       the leakage's share.
+     - fine_span at the fast corner, on the extracted core.
+   * - C7
+     - At the slow corner the comparator's bias is only 82 % settled 80 us
+       after the supply, at the datasheet's first conversion.
+     - low
+     - None. The codes converted from that wait agree.
+     - powerup at the slow corner, code_spread 0.
+   * - C8
+     - The comparator's offset figure (1.45 mV sigma) was measured with
+       the 30-unit tail, before the tail grew to 80 units.
+     - low
+     - The untrimmed spread of the whole circuit is taken from the
+       conversion bench with the 80-unit tail.
+     - conversion, untrimmed_spread 6.05 codes sigma at tt
+       (12 samples).

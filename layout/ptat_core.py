@@ -315,8 +315,10 @@ def bias_row():
     x = mos(row, x, 0.3, 30, 1, ("su1", "vcn", "VDDSU", "VDDSU"), pmos=True, hv=True) + 1.0       # MS2A
     x = mos(row, x, 0.3, 30, 1, ("su2", "vcn", "su1", "VDDSU"), pmos=True, hv=True, tie=False,
             well_tie=True) + 1.0                                                              # MS2B
-    mos(row, x, 0.3, 30, 1, ("x", "vcn", "su2", "VDDSU"), pmos=True, hv=True, tie=False,
-        well_tie=True)                                                                    # MS2C
+    x = mos(row, x, 0.3, 30, 1, ("su3", "vcn", "su2", "VDDSU"), pmos=True, hv=True, tie=False,
+            well_tie=True) + 1.0                                                              # MS2C
+    mos(row, x, 0.3, 30, 1, ("x", "vcn", "su3", "VDDSU"), pmos=True, hv=True, tie=False,
+        well_tie=True)                                                                    # MS2D
     return row
 
 

@@ -141,7 +141,7 @@ XRLH   lh    VSS  VSS  rhigh w=2u l=41u                 ; curvature segment
 * The white noise of a reading at VTEMP integrates to about
 * 3.4 q VTEMP / C whatever the current or R_L, so C sets it. R_L times
 * 50 pF is about 7.9 us, which sets the wait from power-up to a good code.
-* The plates are meant to sit above the core's devices.
+* The plates are drawn above the core's devices.
 XCFA   VTEMP VSS cap_cmim w=91.3u l=91.3u
 XCFB   VTEMP VSS cap_cmim w=91.3u l=91.3u
 XCFC   VTEMP VSS cap_cmim w=91.3u l=91.3u
@@ -150,20 +150,24 @@ XCFD   VTEMP VSS cap_cmim w=91.3u l=91.3u
 * ----------------------------------------------------------------------------
 * Start-up on its own supply VDDSU
 * ----------------------------------------------------------------------------
-* x follows VDDSU up through CS at power-up, or rises by MS2's leakage when
-* the loop is dead. MS3 then pulls the PMOS gate a down and MS4 pulls vcp
-* down, because vcp comes from a replica fed by the loop itself. MS1 senses
-* the NMOS mirror gate b, which rises only once current flows through the
-* whole loop. A sense on vcn released the kick within 0.3 us at the slow
-* corner, because the kick itself raises vcn, and the loop fell back.
+* x follows VDDSU up through CS at power-up. With VDDSU steady and the loop
+* dead, vcn sits at VSS and the MS2 stack pulls x up. MS3 then pulls the
+* PMOS gate a down and MS4 pulls vcp down, because vcp comes from a replica
+* fed by the loop itself. MS1 senses the NMOS mirror gate b, which rises
+* only once current flows through the whole loop. A sense on vcn released
+* the kick within 0.3 us at the slow corner, because the kick itself raises
+* vcn, and the loop fell back. While the loop runs the stack still carries
+* a little from VDDSU, most at ff, 125 C and 1.32 V with passives at wcs,
+* where vcn is lowest, so it is four devices deep.
 * MS1 is a long lv device: it must not leak more than CS couples in at
 * ff 125 C. MS2 to MS4 are hv, because an off lv device leaks about 4 nA
 * at ff 125 C into the loop or from VDDSU.
 
 XMS1   x    b     VSS   VSS   sg13_lv_nmos w=0.3u l=3u   ; sense on b
 XMS2A  su1  vcn   VDDSU VDDSU sg13_hv_pmos w=0.3u l=30u  ; pull-up while vcn is low
-XMS2B  su2  vcn   su1   VDDSU sg13_hv_pmos w=0.3u l=30u  ; stacked against leakage
-XMS2C  x    vcn   su2   VDDSU sg13_hv_pmos w=0.3u l=30u
+XMS2B  su2  vcn   su1   VDDSU sg13_hv_pmos w=0.3u l=30u  ; four deep, 0.79 nA at ff wcs
+XMS2C  su3  vcn   su2   VDDSU sg13_hv_pmos w=0.3u l=30u
+XMS2D  x    vcn   su3   VDDSU sg13_hv_pmos w=0.3u l=30u
 XMS3   a    x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; kick the PMOS gates
 XMS4   vcp  x     VSS   VSS   sg13_hv_nmos w=1u   l=1u   ; open the cascodes
 XCS    x    VDDSU cap_cmim w=20u l=20u                  ; power-up coupling

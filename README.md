@@ -20,41 +20,52 @@ range an 8-bit code in 25.6 us. It runs from 1.08 to 1.32 V over -40 to 125 C.
        +----------+<-------------------------------------------------+
 ```
 
-The design is a first cut. Every analog block is transistors, the ramp generator and the
-comparator on schematics with estimated wire loads. The PTAT core is drawn by a gdstk script
-(`layout/ptat_core.py`, picture in `doc/ptat_core_layout.png`), signed off on its own by
+Every analog block is transistors. The ramp generator and the comparator are schematics with
+estimated wire loads. The PTAT core is drawn by a gdstk script (`layout/ptat_core.py`, 194.0 by
+218.2 um, picture in `doc/ptat_core_layout.png`), signed off on its own by
 `signoff/ptat_core.toml`, and simulated from its extracted netlist in every bench. The
 datasheet, `doc/datasheet.rst`, gives the pins, the operation, the host's rules and the
 characteristics of each block.
 
 ## 1 Results
 
-The table gives each row of the specification at each corner, from the CI run of
-`signoff run signoff/thermometer.toml` (`make test`) on the commit that added this table. All
-figures come from schematics (kit devices, junction areas from the models, cparasitic wire
-loads) with the control logic in d_cosim. No figure comes from the model or from an extracted
-layout yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast
-(ff, 1.32 V, 125 C, passives bcs).
+The table gives each row of the specification, and the project's own rows, at each corner. The
+figures come from `signoff sim signoff/thermometer.toml BENCH --corner CORNER`, run bench by
+bench on the commit that added this table, with the PTAT core extracted from its layout
+(capacitance only), the other blocks on schematics (kit devices, junction areas from the models,
+cparasitic wire loads) and the control logic in d_cosim. The startup figures come from `signoff
+run signoff/ptat_core.toml`, on the same extracted core. No figure comes from the model yet. The
+corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V,
+125 C, passives bcs). `make test` runs every row again and ends with the verdict.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| fast_monotonic, least fast code step per 15 C | at least 1 | 7 | 7 | 6 | fast_sweep, schematic | met |
-| conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 0.18 C | | | conversion, schematic | met |
-| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.86 | 2.04 | 1.68 | fine_span, schematic | met on the schematic; one run on the extracted core gives 1.60 at fast, tt and slow not yet rerun |
-| fine_code_min | at least 1 | 472 | 519 | 422 | fine_span, schematic | met |
-| fine_code_max | at most 1022 | 782 | 860 | 701 | fine_span, schematic | met |
+| fast_monotonic, least fast code step per 15 C | at least 1 | 7 | 7 | 6 | fast_sweep | met |
+| conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 1.69 C | | | conversion | met |
+| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.83 | 1.96 | 1.68 | fine_span | met |
+| fine_code_min | at least 1 | 477 | 525 | 427 | fine_span | met |
+| fine_code_max | at most 1022 | 781 | 857 | 709 | fine_span | met |
 | trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
 | trimmed_error_mismatch | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
 | trimmed_error_stretch | at most 1.5 C | | | | model | not measured (stretch) |
 | model_agreement | at most 1 code | | | | model_fit | **unmet, pending**: the model is not built |
-| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 17.8 codes | | | conversion, schematic | printed (stretch) |
-| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.46 C | 0.52 C | 0.47 C | line, schematic | met |
-| supply_current, larger of the two ranges | at most 40 uA | 3.42 uA | | | conversion, schematic | met, logic left out (see below) |
-| core_settling | at most 5 us | 3.88 us | 4.40 us | 3.84 us | startup, schematic | met |
-| startup_idle_current | at most 1 nA | 0.00015 nA | 0.000001 nA | 0.27 nA | startup, schematic | met |
+| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 6.05 codes | | | conversion | printed (stretch) |
+| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.67 C | 0.68 C | 0.80 C | line | met |
+| supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.68 C | | | line | met |
+| supply_current, larger of the two ranges | at most 40 uA | 15.3 uA | | | conversion | met, logic left out (see below) |
+| core_settling | at most 5 us | 1.66 us | 3.03 us | 2.65 us | startup | met |
+| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.70 us | 3.08 us | SETTLE_FAST | startup | met |
+| startup_idle_current | at most 1 nA | 0.0034 nA | 0.000001 nA | 0.44 nA | startup | met |
+| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0038 nA | 0.0000013 nA | IDLE_FAST | startup | met |
+| code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup | met |
+| reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.118 | 0.104 | 0.137 | noise | met |
+| flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise | met |
 | logic_bench, failed checks | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_routed, logic_setup_slack, logic_hold_slack | 0 | | | | logic_flow | **unmet, pending**: the flow script is not built |
+
+The drawn core takes 42343 um2 (`signoff run signoff/ptat_core.toml`, which also runs its DRC,
+LVS and the startup bench at the three corners, and passes).
 
 The supply current leaves out the control logic. The logic runs in d_cosim and draws no
 current in ngspice, so supply_ua holds the analog blocks and the crossing cells only. The
@@ -63,7 +74,7 @@ netlist is simulated on transistors.
 
 Every item not yet met or not yet built stands in `signoff/pending`, which CI prints. The
 transfer curves of both ranges are in `doc/fine_transfer.png` and `doc/fast_transfer.png`, drawn
-by `make plots` from the codes of the CI run above.
+by `make plots` from the codes of the last `make test`.
 
 ## 2 Tools and commands
 
@@ -73,13 +84,15 @@ under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, gdstk an
 module. `.ci/run` installs the Debian and Python packages and stops if a tool is missing.
 
 `signoff` ends its report with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list, and this first cut ends there.
+means that everything that failed is on the pending list, and the thermometer ends there until
+the model and the logic flow are built.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic for d_cosim and runs one fast and one fine conversion at tt, printing the codes |
 | `make test` | the test command of CI: builds the logic and the core's GDS, runs the unit tests, then `signoff run` whole on signoff/ptat_core.toml and signoff/thermometer.toml |
 | `make blocks` | runs the block benches core_dc and ramp_start at the three corners (no rows, recorded in the design notes) |
+| `make -j4 crossings` | runs the startup, core_dc, ramp_start, noise and conversion benches at the four crossed corners of `benches/crossings.toml`, outside CI (results in the design notes, section 8) |
 | `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
 | `make plots` | draws the datasheet curves from the codes of the last `make test`, and the core's layout picture |
 
@@ -92,12 +105,11 @@ The files of the project are laid out as follows.
 | Path | Contents |
 |---|---|
 | `spice/` | hand-written subcircuits: ptat_core, ramp_gen, comparator and the analog top thermometer_analog |
-| `layout/` | the gdstk script that draws the PTAT core |
+| `layout/` | the gdstk script that draws the PTAT core, and rule_check.py, which measures LU.b and the wide-metal spacing of SG13G2 on a GDS |
 | `rtl/` | the control logic thermometer_ctrl and its d_cosim wrapper |
-| `benches/` | ngspice decks (conversion, line, startup, core_dc, ramp_start, single_conversion) and the temperature-sweep runner sweep.py |
+| `benches/` | ngspice decks (conversion, powerup, line, startup, core_dc, ramp_start, noise, single_conversion), the temperature-sweep runner sweep.py, the noise runner noise.py and the crossed corners crossings.toml |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `layout/` | rule_check.py, which measures LU.b and the wide-metal spacing of SG13G2 on a GDS |
-| `tests/` | unit tests of the sweep runner and the rule check, the logic benches, planted faults and hand-written test cases |
+| `tests/` | unit tests of the sweep runner, the noise runner and the rule check, the logic benches, planted faults and hand-written test cases |
 | `doc/` | datasheet, design review table, design notes, and the datasheet curves with their generator |
 
 ## 4 References
