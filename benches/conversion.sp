@@ -5,7 +5,8 @@ conversion: one fast and one fine conversion of the whole thermometer
 * Rows conversion_typical, supply_current and untrimmed_spread. The analog
 * blocks and the crossing cells are transistors; the control logic runs in
 * d_cosim and draws no current, so supply_ua leaves the logic's own share
-* out. One run takes about 44 s at tt on one core.
+* out. With the core extracted, one run takes about 3 minutes of one core
+* at tt.
 
 .include $ROOT/benches/bench_top.inc
 
@@ -29,7 +30,10 @@ set num_threads=1
 * 50 pF filter settles in about 70 us, so the fallback runs 200 us.
 optran 1 1 1 100n 200u 0
 save v(temper_node) v(code_a) v(valid_a) v(ramp_rst_a) i(vmeter_vdd) i(vmeter_vddd) v(ramp) v(vtemp) v(cmp_pin) v(overflow_a) v(underflow_a)
-tran 5n 134.5u
+* Steps of at most 20 ns: the clock's edges set breakpoints every 50 ns, and
+* the codes at tt and slow equal those of 5 ns steps in two thirds of the
+* time.
+tran 5n 134.5u 0 20n
 
 * ----------------------------------------------------------------------------
 * Codes, read at the falling edge of valid

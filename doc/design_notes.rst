@@ -499,10 +499,12 @@ the 25 ns budget.
 
 The core_dc bench steps the supply of the core alone from 1.08 to 1.32 V at
 the corner temperature, with the core loaded by the comparator's input device
-and a 15 fF route. VTEMP moves by 0.17 % at tt, 0.21 % at the slow corner and
-0.18 % at the fast corner, which is 0.55, 0.54 and 0.76 C at the core's gain.
-The plan gave VTEMP 0.06 % of the line budget. Operating points at ff and
-125 C trace most of it to MN1. Its cascode MNC1 has a gain of about 70, so its
+and a 15 fF route. For the first core VTEMP moved by 0.17 % at tt, 0.21 % at
+the slow corner and 0.18 % at the fast corner, which is 0.55, 0.54 and 0.76 C
+at the core's gain. The plan gave VTEMP 0.06 % of the line budget. The
+resized core, extracted, moves it by 0.20, 0.23 and 0.24 %, or 0.67, 0.61
+and 1.00 C. Operating points of the first core at ff and 125 C traced most
+of it to MN1. Its cascode MNC1 has a gain of about 70, so its
 drain, which follows VDD through node a, moves MN1's V_DS by 3.4 mV, and the
 lv NMOS at w=1u l=20u changes its current by about 0.04 % per mV there. The
 rest comes from the vcp replica, whose sink drain follows VDD and shifts vcp
@@ -530,9 +532,11 @@ copy of the core.
 
 None of the three went into the circuit. The whole analog path meets the
 specification's line row at every corner in the line bench nevertheless
-(0.46 to 0.52 C in the first CI run), because the ramp's own small supply
+(0.67, 0.68 and 0.80 C at tt, slow and fast on the extracted core, and at
+most 0.81 C over six mismatch samples at each corner), because the ramp's own small supply
 coefficient partly offsets the core's. The margin rests on that offset and
-is recorded here so that a change of the ramp generator is checked against it.
+is recorded here so that a change of the ramp generator is checked against
+it.
 
 5 Reading noise
 ===============

@@ -29,14 +29,15 @@ characteristics of each block.
 
 ## 1 Results
 
-The table gives each row of the specification, and the project's own rows, at each corner. The
-figures come from `signoff sim signoff/thermometer.toml BENCH --corner CORNER`, run bench by
-bench on the commit that added this table, with the PTAT core extracted from its layout
-(capacitance only), the other blocks on schematics (kit devices, junction areas from the models,
-cparasitic wire loads) and the control logic in d_cosim. The startup figures come from `signoff
-run signoff/ptat_core.toml`, on the same extracted core. No figure comes from the model yet. The
-corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V,
-125 C, passives bcs). `make test` runs every row again and ends with the verdict.
+The table gives each row of the specification, and the project's own rows, at each corner, from
+the CI run of `signoff run signoff/thermometer.toml` (`make test`) on a clean clone of the commit
+before the one that added this table. The PTAT core is extracted from its layout (capacitance
+only), the other blocks are schematics (kit devices, junction areas from the models, cparasitic
+wire loads) and the control logic runs in d_cosim. signoff calls the netlist of the whole
+circuit 'schematic' even with the core extracted, and 'configured' for the startup bench. No
+figure comes from the model yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
+passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Mismatch rows give the worst of their
+samples.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
@@ -49,14 +50,14 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (f
 | trimmed_error_mismatch | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
 | trimmed_error_stretch | at most 1.5 C | | | | model | not measured (stretch) |
 | model_agreement | at most 1 code | | | | model_fit | **unmet, pending**: the model is not built |
-| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 6.05 codes | | | conversion | printed (stretch) |
+| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 6.22 codes | | | conversion | printed (stretch) |
 | supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.67 C | 0.68 C | 0.80 C | line | met |
-| supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.68 C | | | line | met |
+| supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line | met |
 | supply_current, larger of the two ranges | at most 40 uA | 15.3 uA | | | conversion | met, logic left out (see below) |
-| core_settling | at most 5 us | 1.66 us | 3.03 us | 2.65 us | startup | met |
-| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.70 us | 3.08 us | SETTLE_FAST | startup | met |
-| startup_idle_current | at most 1 nA | 0.0034 nA | 0.000001 nA | 0.44 nA | startup | met |
-| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0038 nA | 0.0000013 nA | IDLE_FAST | startup | met |
+| core_settling | at most 5 us | 1.68 us | 3.06 us | 2.70 us | startup | met |
+| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.71 us | 3.10 us | 3.07 us | startup | met |
+| startup_idle_current | at most 1 nA | 0.0034 nA | 0.0000012 nA | 0.33 nA | startup | met |
+| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0037 nA | 0.0000014 nA | 0.35 nA | startup | met |
 | code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup | met |
 | reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.118 | 0.104 | 0.137 | noise | met |
 | flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise | met |
