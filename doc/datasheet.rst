@@ -233,7 +233,7 @@ removes that shift, and the fine code stays within 1 to 1022 at every corner
 with 3 sigma of mismatch (design notes, section 7.5). At tt the supply
 current while converting is 15.3 uA with the logic left out (conversion),
 and twelve mismatch samples spread the untrimmed fine code at 27 C by
-6.05 codes sigma. The noise figures are estimates from .noise, since ngspice
+6.22 codes sigma. The noise figures are estimates from .noise, since ngspice
 devices are silent in transient. They are not yet part of the trimmed error,
 and they stand in the pending list until the model carries them.
 

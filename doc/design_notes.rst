@@ -8,10 +8,11 @@ Design notes
 
 Each note records a design that failed in simulation, its cause and the fix
 now in the circuit. Figures name the run that made them. Runs marked as
-scratch were made by hand on the schematic while sizing, and their decks were
-not kept. Figures in sections 1 to 8 are from schematics with estimated wire
-loads. Section 10 covers the drawn core, and its figures say which netlist
-made them.
+scratch were made on the schematic while sizing, or on copies of a bench's
+deck, and their decks were not kept. Figures in sections 1 to 6 are from
+schematics with estimated wire loads unless they say otherwise. Sections 7,
+8 and 10 come from runs with the drawn core extracted, with the ramp
+generator and the comparator on their schematics.
 
 1 PTAT core
 ===========
@@ -709,8 +710,9 @@ the 40 pF filter gave 1.60 codes/C at the fast corner (section 10.6).
 --------------------
 
 Twelve mismatch samples of the conversion bench at tt give a standard
-deviation of 6.05 fine codes at 27 C (codes 591 to 612), about 3.3 C at
-1.83 codes/C before trim. The first cut gave 17.8 codes. The sources are
+deviation of 6.05 fine codes at 27 C (codes 591 to 612) in a ``signoff sim``
+run with the three-deep pull-up of section 8.1, and 6.22 codes in the CI
+run of the present core. That is about 3.4 C at 1.83 codes/C before trim. The first cut gave 17.8 codes. The sources are
 these, from the figures at hand and not separated by a run of their own.
 The comparator's input offset of 1.45 mV sigma (section 3.5, measured with
 the 30-unit tail) is 2.4 codes at the fine range's 1650 codes/V. The rest,
@@ -724,8 +726,8 @@ of all of them.
 
 The fine codes must stay within 1 to 1022 over the temperature range with
 mismatch. The spread of section 7.4 is mostly relative (VTEMP and the ramp
-current scale the code), so it is taken as a relative sigma of 1.0 % (6.05
-of 601 codes), 3.0 % at 3 sigma. The table below applies it to the codes of
+current scale the code), so it is taken as a relative sigma of 1.04 % (6.22
+of 601 codes), 3.1 % at 3 sigma. The table below applies it to the codes of
 fine_span at each corner.
 
 .. list-table::
@@ -738,18 +740,18 @@ fine_span at each corner.
      - Margin to 1 and 1022
    * - tt
      - 477 to 781
-     - 463 to 804
-     - 462 and 218
+     - 462 to 805
+     - 461 and 217
    * - slow
      - 525 to 857
-     - 509 to 883
-     - 508 and 139
+     - 509 to 884
+     - 508 and 138
    * - fast
      - 427 to 709
-     - 414 to 730
-     - 413 and 292
+     - 414 to 731
+     - 413 and 291
 
-Taken as a fixed 18 codes (3 times 6.05) instead, the range is narrower
+Taken as a fixed 19 codes (3 times 6.22) instead, the range is narrower
 still. No corner comes near either end.
 
 8 Crossing runs

@@ -10,7 +10,9 @@ Design review
 ==========
 
 The plan was reviewed before design work by reviewers who had no part in it.
-Each finding below was shown with a failing case. The table gives the case,
+Each finding below was shown with a failing case. The figures of the cover
+columns come from the runs named in the README (section 1) and in the
+design notes, on the extracted core, unless a figure names another run. The table gives the case,
 its severity, the fix now in the design and the bench or run that covers it.
 Severity is high where a row of the specification fails without the fix and
 medium where only margin is lost. A state of open means that the covering
@@ -183,7 +185,7 @@ finding with its cover.
      - medium
      - The areas of V1. The comparator's offset fell from 4.7 to 1.45 mV
        sigma.
-     - conversion, untrimmed_spread 6.05 codes sigma at tt over 12
+     - conversion, untrimmed_spread 6.22 codes sigma at tt over 12
        samples (reported, design notes sections 7.4 and 7.5).
    * - V3
      - The resize changes the architecture of the core.
@@ -267,8 +269,9 @@ budgets. The plan carries the fixes below.
      - medium
      - Branch current set by the settling with the larger gates: 2.25 uA
        at tt, 9.5 uA for the core.
-     - startup, core_settling 3.5 to 4.2 us over ten mismatch samples at
-       each corner; conversion, supply_current, met.
+     - startup, core_settling 1.55 to 3.10 us over ten mismatch samples
+       at each corner on the extracted core; conversion, supply_current
+       15.3 uA at tt, met.
 
 5 Review of the resized core
 ============================
@@ -358,5 +361,5 @@ with its case and its cover.
      - low
      - The untrimmed spread of the whole circuit is taken from the
        conversion bench with the 80-unit tail.
-     - conversion, untrimmed_spread 6.05 codes sigma at tt
+     - conversion, untrimmed_spread 6.22 codes sigma at tt
        (12 samples).

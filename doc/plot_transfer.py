@@ -66,8 +66,8 @@ def plot(bench, full_count, title, output):
 
 
 def main():
-    plot("fine_span", 1024, "Fine range, whole circuit on transistors (schematic)", "fine_transfer.png")
-    plot("fast_sweep", 256, "Fast range, whole circuit on transistors (schematic)", "fast_transfer.png")
+    plot("fine_span", 1024, "Fine range, whole circuit, PTAT core extracted", "fine_transfer.png")
+    plot("fast_sweep", 256, "Fast range, whole circuit, PTAT core extracted", "fast_transfer.png")
     return 0
 
 

@@ -30,10 +30,10 @@ characteristics of each block.
 ## 1 Results
 
 The table gives each row of the specification, and the project's own rows, at each corner, from
-the CI run of `signoff run signoff/thermometer.toml` (`make test`) on a clean clone of the commit
-before the one that added this table. The PTAT core is extracted from its layout (capacitance
-only), the other blocks are schematics (kit devices, junction areas from the models, cparasitic
-wire loads) and the control logic runs in d_cosim. signoff calls the netlist of the whole
+the CI run of `signoff run signoff/thermometer.toml` (`make test`) on a clean clone of commit
+b676883, the parent of the commit that added this table. The PTAT core is extracted from its
+layout (capacitance only), the other blocks are schematics (kit devices, junction areas from the
+models, cparasitic wire loads) and the control logic runs in d_cosim. signoff calls the netlist of the whole
 circuit 'schematic' even with the core extracted, and 'configured' for the startup bench. No
 figure comes from the model yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
 passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Mismatch rows give the worst of their
@@ -56,8 +56,8 @@ samples.
 | supply_current, larger of the two ranges | at most 40 uA | 15.3 uA | | | conversion | met, logic left out (see below) |
 | core_settling | at most 5 us | 1.68 us | 3.06 us | 2.70 us | startup | met |
 | core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.71 us | 3.10 us | 3.07 us | startup | met |
-| startup_idle_current | at most 1 nA | 0.0034 nA | 0.0000012 nA | 0.33 nA | startup | met |
-| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0037 nA | 0.0000014 nA | 0.35 nA | startup | met |
+| startup_idle_current | at most 1 nA | 0.0034 nA | 0.0000013 nA | 0.33 nA | startup | met |
+| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0037 nA | 0.0000015 nA | 0.35 nA | startup | met |
 | code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup | met |
 | reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.118 | 0.104 | 0.137 | noise | met |
 | flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise | met |
@@ -75,7 +75,7 @@ netlist is simulated on transistors.
 
 Every item not yet met or not yet built stands in `signoff/pending`, which CI prints. The
 transfer curves of both ranges are in `doc/fine_transfer.png` and `doc/fast_transfer.png`, drawn
-by `make plots` from the codes of the last `make test`.
+by `make plots` from the codes of the CI run above.
 
 ## 2 Tools and commands
 
@@ -97,7 +97,7 @@ the model and the logic flow are built.
 | `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
 | `make plots` | draws the datasheet curves from the codes of the last `make test`, and the core's layout picture |
 
-The whole `.ci/run` took 4 minutes 4 seconds on 8 cores in its last run on a clean clone, with the package installation.
+The whole `.ci/run` took 23 minutes 58 seconds on 8 cores in its last run on a clean clone (commit b676883), with the package installation.
 
 ## 3 Files
 
