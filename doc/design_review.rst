@@ -206,7 +206,11 @@ finding with its cover.
      - medium
      - make crossings runs the shortest benches at four crossed corners of
        benches/crossings.toml, outside CI.
-     - make crossings, results in the design notes, section 8.
+     - make crossings, results in the design notes, section 8. Its run
+       found the idle current at fast_wcs over its limit, and the pull-up
+       stack was deepened (design notes section 8.1); the benches'
+       operating point and fine-code reading were mended (sections 6.5
+       and 6.6).
    * - V6
      - benches/ramp_start.sp copies the analog top's route loads.
      - low
