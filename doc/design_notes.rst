@@ -515,8 +515,9 @@ The gate of the load on VTEMP takes part as well. The first core_dc bench
 loaded VTEMP with a PMOS of w=4u l=2u, eight times the gate area of the
 comparator's input device, and read 0.22, 0.24 and 0.27 %. Its gate leakage
 to VDD changes with the supply, so the bench now carries the comparator's own
-input device (w=2u l=0.5u), and the attempts below were run with the larger
-load.
+input device (w=2u l=0.5u then, and the resized w=10u l=1u now, through the
+comparator_input subcircuit), and the attempts below were run with the
+larger load.
 
 Three attempts were made, each run with core_dc and startup on a scratch
 copy of the core.

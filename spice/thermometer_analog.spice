@@ -50,5 +50,5 @@ XW_compare  COMPARE     VSS cparasitic c=5f
 * ============================================================================
 
 .subckt comparator_input VDD VTEMP
-Xinput      VDD VTEMP VDD VDD sg13_lv_pmos w=10u l=1u
+Xinput      VDD VTEMP VDD VDD sg13_lv_pmos w=10u l=1u   ; as XINPUT_P, drain on VDD
 .ends comparator_input
