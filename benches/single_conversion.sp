@@ -33,7 +33,8 @@ save v(code_a) v(valid_a) v(overflow_a) v(underflow_a)
 
 * the fast conversion ends by 29 us, the fine one by 106 us
 let stop_time = 106u - 77u*fast
-tran 5n $&stop_time
+* steps of at most 20 ns, as in the conversion bench
+tran 5n $&stop_time 0 20n
 
 meas tran code find v(code_a) when v(valid_a)={0.5*vddd} fall=1
 meas tran overflow_flag  find v(overflow_a)  when v(valid_a)={0.5*vddd} fall=1
