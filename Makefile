@@ -10,7 +10,7 @@ CONFIG    = signoff/thermometer.toml
 RTL_DIR   = rtl
 BUILD_RTL = build/rtl
 
-.PHONY: all rtl layout layout-rules conversion blocks crossings unit logic-sim test plots clean
+.PHONY: all rtl layout layout-rules conversion blocks crossings unit logic-sim flow synth test plots clean
 
 # ----------------------------------------------------------------------------
 # Main job, one conversion of each range at tt, no mismatch
@@ -69,6 +69,22 @@ $(BUILD_RTL)/thermometer_ctrl.vvp: $(RTL_DIR)/thermometer_ctrl_cosim.sv $(RTL_DI
 
 logic-sim:
 	$(PYTHON) tests/logic/run_logic_sim.py
+
+# ----------------------------------------------------------------------------
+# Physical flow of the control logic
+# ----------------------------------------------------------------------------
+
+# Each target empties build/flow first, so synth removes a full run's results
+FLOW_WORK = build/flow
+
+# the stock OpenROAD flow and its figures, outside signoff
+flow:
+	$(PYTHON) flow/run_flow.py --work $(FLOW_WORK)
+
+# synthesis alone, gate netlist in
+# build/flow/results/ihp-sg13g2/thermometer_ctrl/base/1_2_yosys.v
+synth:
+	$(PYTHON) flow/run_flow.py --work $(FLOW_WORK) --synth-only
 
 # ----------------------------------------------------------------------------
 # Drawn PTAT core
