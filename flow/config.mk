@@ -42,7 +42,6 @@ export HOLD_SLACK_MARGIN  = 0.1
 # 16.5 um outside the core, so the die leaves 20.16 um or more on each side.
 export DIE_AREA           = 0 0 140.64 144.90
 export CORE_AREA          = 20.16 22.68 120.48 124.74
-export PLACE_DENSITY      = 0.60
 
 # tracks on the cells' grid
 export MAKE_TRACKS        = $(FLOW_CONFIG_DIR)/make_tracks.tcl
