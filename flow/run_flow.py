@@ -37,7 +37,7 @@ CORNER_LIBERTY = {
 }
 
 # Rules behind the KLayout deck's densityRules switch. They judge global and
-# 800 um window densities, which the chip's own fill sets, not a 140 um block.
+# 800 um window densities, which the chip's own fill sets, not a block alone.
 DENSITY_RULES = {
     "AFil.g/g1", "AFil.g2/g3", "GFil.g", "LBE.i",
     "M1.j/k", "M2.j/k", "M3.j/k", "M4.j/k", "M5.j/k",
