@@ -12,7 +12,10 @@ scratch were made on the schematic while sizing, or on copies of a bench's
 deck, and their decks were not kept. Figures in sections 1 to 6 are from
 schematics with estimated wire loads unless they say otherwise. Sections 7,
 8 and 10 come from runs with the drawn core extracted, with the ramp
-generator and the comparator on their schematics.
+generator and the comparator on their schematics. Section 11 comes from
+the OpenROAD flow of the control logic, where scratch runs changed settings
+on make's command line or ran copies of the timing script, and were not
+kept.
 
 1 PTAT core
 ===========
@@ -1007,3 +1010,185 @@ with 'timestep too small' at -10 C, 0.15 us after ENABLE rose, at a node of
 the R_L string. A rerun of the bench on the present core and decks converts
 at all twelve temperatures (least step 7 codes). The cause was not found,
 and the note is kept in case it returns.
+
+11 Physical flow of the control logic
+=====================================
+
+The control logic goes through the stock OpenROAD flow scripts with their
+ihp-sg13g2 platform: synthesis in Yosys with the slang front end, floorplan,
+placement, clock tree, routing, fill, the final report with its OpenRCX
+extraction, the merged GDS, and the KLayout DRC of the platform's minimal
+deck (``make drc``). flow/run_flow.py runs the flow on flow/config.mk and
+flow/thermometer_ctrl.sdc into a folder of its own, times the routed design
+at each corner in a separate OpenROAD session (flow/time_corner.tcl) and
+prints the figures of the logic_flow bench. ``make flow`` runs it into
+build/flow, and ``make synth`` runs the synthesis alone and leaves the gate
+netlist in build/flow/results/ihp-sg13g2/thermometer_ctrl/base/1_2_yosys.v.
+LVS is left out. The flow's ``make lvs`` fails as installed: the platform
+names no LVS deck, and the target writes 'LVS not supported on this
+platform' where its result belongs.
+
+The settings that differ from the platform's defaults are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - The RTL is SystemVerilog.
+   * - ABC_CLOCK_PERIOD_IN_PS
+     - 100000
+     - The platform reads the period only from a literal -period in the
+       SDC, and this SDC gives it by name.
+   * - CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES
+     - slow (1.08 V, 125 C) and fast (1.32 V, -40 C) stdcell Liberty
+     - The flow repairs setup and hold at both extremes, where the figures
+       are taken.
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     - Hold repair aims above zero, so the figure keeps a margin in the
+       measurement's own sessions.
+   * - DIE_AREA, CORE_AREA
+     - die 140.64 by 144.90 um, core 100.32 by 102.06 um
+     - The core lies on the site grid (209 sites by 27 rows), and the
+       power ring takes 4.5 to 16.5 um outside it.
+   * - MAKE_TRACKS
+     - Metal1 to Metal5 at 0.48 um in x and 0.42 um in y
+     - The platform's tracks miss the 0.48 um site and the 3.78 um row.
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3 on Metal2 to Metal5
+     - Detailed routing meets fewer crowded tiles.
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 um
+     - Liberty's fanout limit of 8 binds the clock tree too.
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - The fill holds no decap cells.
+   * - OR_SEED
+     - 42
+     - The detailed router runs from a fixed seed.
+
+With the platform's own tracks and layer adjustment, a scratch run of the
+same configuration took 14 s in global routing and 28 s in detailed
+routing, against 4 s and 19 s for the run of section 11.1. Both routes ended
+with no violation.
+
+The SDC sets a 100 ns clock on clk with 0.2 ns of setup and 0.05 ns of hold
+uncertainty, sg13g2_buf_4 as the driver of every input and 10 fF on every
+output. The outputs have 20 ns of setup budget and 0 ns of hold budget
+against the next rising edge. ENABLE, RANGE, CMP and RST_N are asynchronous
+to the clock, so no phase to it exists. Each keeps a 10 ns bound from the
+port (set_max_delay -ignore_clock_latency) and no hold or removal check. CMP
+and RST_N enter two-register synchronisers, and RANGE changes only while
+ENABLE is low (datasheet, section 3). ENABLE reaches the sequencer's
+registers without a synchroniser. In the RTL a rising ENABLE changes only
+count[0] on its first clock, since the idle state holds a count of 0. A
+falling ENABLE that meets the clock edge on which a conversion ends can
+leave VALID and the CODE registers decided apart. The bound narrows that
+window but cannot close it, and the case belongs to the RTL, which the flow
+leaves as it is. The SDC also sets the 5 % derates (0.95 early, 1.05 late,
+on cells and nets), so the flow repairs against the derated timing. Its port
+budgets count from the ideal clock edge and nothing in it changes once the
+tree is built, so the flow reads it once and repairs timing after the tree
+in the stock way.
+
+11.1 Figures
+------------
+
+The violation count adds four counts: the router's DRC violations
+(5_route_drc.rpt, checked against the routing metrics), the nets of the
+last antenna check after routing, the final report's slew, capacitance and
+fanout violations, and the KLayout DRC items outside the deck's density
+rules (section 11.3). Each corner is timed on 6_final.odb with the SPEF
+that the flow's final stage extracts, the committed SDC, that corner's
+Liberty alone, propagated clocks and the derates set once more. The SPEF
+comes from the platform's single set of OpenRCX rules, so both corners use
+nominal wiring, and the 5 % net derate stands in for its spread. A corner
+gives no figure unless check_setup is clean and every driver with a
+connected net carries parasitics. The worst setup and hold slacks are those
+of report_worst_slack, and each figure is the worse of the two corners.
+
+``signoff sim signoff/thermometer.toml logic_flow`` at commit ca2f17f gave
+the figures in the table below, in 70 s on three cores, with 30 s inside
+the flow's own steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Bench figure
+   * - Worst setup slack
+     - 8.4939 ns
+     - 9.3732 ns
+     - 8.4939 ns
+   * - Worst hold slack
+     - 0.4060 ns
+     - 0.1405 ns
+     - 0.1405 ns
+   * - Violations (routing DRC, antenna, electrical, KLayout DRC)
+     -
+     -
+     - 0 (0, 0, 0, 0)
+   * - KLayout density items, not counted
+     -
+     -
+     - 15
+
+The worst setup path is the 10 ns bound from ENABLE to the register of
+code[1]. The worst register-to-register and register-to-output setup
+slack is 78.8 ns at the slow corner, from ramp_run to the RAMP_RST output.
+The worst hold path is the loop of the ramp_run register at the fast
+corner. The block holds 150 cells of 2725 um2 (30 registers, 9 clock
+buffers, 19 port buffers, 5 buffers from placement repair and 2 hold delay
+cells from the repair after the tree) in a core of 10239 um2, 27 %
+utilised. The flow's own final report, which times both corners in one
+session, gives 8.4939 ns of setup and 0.1364 ns of hold slack. In a scratch
+session on the same layout without the derates, the slow setup slack was
+0.063 ns larger and the fast hold slack 0.009 ns larger, so the derates
+reach the figures.
+
+11.2 Core snapped below 100 um
+------------------------------
+
+The first floorplan gave CORE_AREA as 20 20 120 120 in a 140 um die. The
+flow snapped the core's lower left corner to the site grid (IFP-0028), to
+(20.16, 22.68), and the core became 99.84 by 94.50 um. The core now starts
+and ends on the grid, 209 sites by 27 rows, and the die leaves at least
+20.16 um outside it on each side.
+
+11.3 Density rules in the KLayout DRC
+-------------------------------------
+
+The first ``make drc`` reported 15 items. All lay in the 16 rules that the
+deck keeps behind its densityRules switch: the global densities of Activ,
+GatPoly, Metal1 to Metal5, TopMetal1, TopMetal2 and LBE and the 800 um
+windows of Activ and Metal1 to Metal5. A block of 140 um alone cannot meet
+densities that the chip's fill sets. A scratch run of the first floorplan
+with the flow's metal fill (USE_FILL = 1) still reported 13 of them, since
+that fill adds no Activ or GatPoly and left Metal1 to Metal5 outside their
+ranges. The script counts these rules apart, prints them as
+density_drc_violations, and leaves them out of the violation count. Every
+other rule of the deck counts.
+
+11.4 Dummy loads without parasitics
+-----------------------------------
+
+The first timing run stopped with 'nets without parasitics: clkload0/Y
+clkload1/Y'. The clock tree builder adds dummy load inverters whose outputs
+drive no net, and OpenSTA lists such outputs as unannotated drivers. The
+timing script now lists every output pin that drives no net, and only those
+may lack parasitics. Its first version compared get_nets with an empty
+list and found none, because get_nets gives NULL for an unconnected pin.
+
+11.5 Yosys cache in the temporary folder
+----------------------------------------
+
+After the first runs, /tmp held merged Liberty files of Yosys
+(yosys-liberty-scl-cache-0), which Yosys keeps for later runs of ABC. The
+script points TMPDIR into the run's own folder, so a run neither reads nor
+leaves such a cache outside it.
