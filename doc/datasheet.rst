@@ -253,6 +253,5 @@ by doc/plot_transfer.py.
 
 These items are open, each with a row in signoff/pending.
 The behavioural model and its rows (trimmed_error under corners and mismatch,
-model_agreement) are not built. The logic's stock OpenROAD flow is not run, so
-its routing and slack rows are not measured, and its supply current is not in
-supply_ua. The noise estimate of section 4 is not in the trimmed error.
+model_agreement) are not built. The logic's supply current is not in
+supply_ua, since the logic runs in d_cosim. The noise estimate of section 4 is not in the trimmed error.

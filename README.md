@@ -63,7 +63,7 @@ samples.
 | flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise | met |
 | logic_bench, failed checks | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic_sim, RTL in Icarus | met |
-| logic_routed, logic_setup_slack, logic_hold_slack | 0 | | | | logic_flow | **unmet, pending**: the flow script is not built |
+| logic_routed, logic_setup_slack, logic_hold_slack, worst of the slow and fast corners | 0 violations, at least 0 ns | 0, 8.49 ns, 0.141 ns | | | logic_flow, stock OpenROAD flow | met in `signoff sim` at commit ca2f17f, not yet in a CI run |
 
 The drawn core takes 42343 um2 (`signoff run signoff/ptat_core.toml`, which also runs its DRC,
 LVS and the startup bench at the three corners, and passes).
@@ -83,10 +83,11 @@ The project needs these tools on the PATH: `signoff` (the project's sign-off, wh
 row of the specification), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
 under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, gdstk and the klayout
 module. `.ci/run` installs the Debian and Python packages and stops if a tool is missing.
+The logic_flow bench (`flow/run_flow.py`, also `make flow`) needs OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Yosys, OpenROAD and KLayout, and leaves out LVS because the flow's `make lvs` fails as installed (design notes, section 11).
 
 `signoff` ends its report with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, and the thermometer ends there until
-the model and the logic flow are built.
+the model is built.
 
 | Command | What it does |
 |---|---|
