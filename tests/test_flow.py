@@ -54,7 +54,7 @@ class RouteDrcTest(unittest.TestCase):
 class AntennaTest(unittest.TestCase):
 
     def test_last_check_counts(self):
-        self.assertEqual(run_flow.antenna_violations(case("route_tail.log"), case("antenna.rpt")), 1)
+        self.assertEqual(run_flow.antenna_violations(case("route_tail.txt"), case("antenna.rpt")), 1)
 
     def test_clean_check_has_an_empty_report(self):
         log = "[INFO ANT-0002] Found 0 net violations.\n"
@@ -62,7 +62,7 @@ class AntennaTest(unittest.TestCase):
 
     def test_violations_without_report_fail(self):
         with self.assertRaises(FlowError):
-            run_flow.antenna_violations(case("route_tail.log"), "")
+            run_flow.antenna_violations(case("route_tail.txt"), "")
 
     def test_log_without_check_fails(self):
         with self.assertRaises(FlowError):
@@ -97,7 +97,7 @@ class DrvTest(unittest.TestCase):
 class LayoutDrcTest(unittest.TestCase):
 
     def test_rules_and_density_apart(self):
-        rules, density = run_flow.layout_drc_violations(case("layout_drc.lyrdb"), case("layout_drc.log"))
+        rules, density = run_flow.layout_drc_violations(case("layout_drc.lyrdb"), case("layout_drc_log.txt"))
         self.assertEqual((rules, density), (2, 1))
 
     def test_total_disagrees(self):
@@ -107,11 +107,11 @@ class LayoutDrcTest(unittest.TestCase):
     def test_truncated_database_fails(self):
         database = case("layout_drc.lyrdb")
         with self.assertRaises(FlowError):
-            run_flow.layout_drc_violations(database[:len(database) // 2], case("layout_drc.log"))
+            run_flow.layout_drc_violations(database[:len(database) // 2], case("layout_drc_log.txt"))
 
     def test_database_without_items_fails(self):
         with self.assertRaises(FlowError):
-            run_flow.layout_drc_violations("<report-database/>", case("layout_drc.log"))
+            run_flow.layout_drc_violations("<report-database/>", case("layout_drc_log.txt"))
 
 
 # ----------------------------------------------------------------------------
@@ -121,13 +121,13 @@ class LayoutDrcTest(unittest.TestCase):
 class SlackTest(unittest.TestCase):
 
     def test_known_slack(self):
-        report = case("timing_slow.log")
+        report = case("timing_slow.txt")
         run_flow.check_timing_report(report)
         self.assertEqual(run_flow.worst_slack(report, "max"), 8.4846)
         self.assertEqual(run_flow.worst_slack(report, "min"), 0.4046)
 
     def test_negative_slack_keeps_its_sign(self):
-        self.assertEqual(run_flow.worst_slack(case("timing_fast.log"), "min"), -0.0213)
+        self.assertEqual(run_flow.worst_slack(case("timing_fast.txt"), "min"), -0.0213)
 
     def test_worst_of_unequal_corners_in_both_orders(self):
         self.assertEqual(run_flow.worst_over_corners({"slow": 0.4046, "fast": -0.0213}), -0.0213)
@@ -149,24 +149,24 @@ class SlackTest(unittest.TestCase):
 
     def test_absent_slack_fails(self):
         with self.assertRaises(FlowError):
-            run_flow.worst_slack(case("timing_slow.log"), "recovery")
+            run_flow.worst_slack(case("timing_slow.txt"), "recovery")
 
 
 class TimingReportTest(unittest.TestCase):
 
     def test_unfinished_session_fails(self):
-        report = case("timing_slow.log").replace("timing complete", "")
+        report = case("timing_slow.txt").replace("timing complete", "")
         with self.assertRaises(FlowError):
             run_flow.check_timing_report(report)
 
     def test_unconstrained_endpoint_fails(self):
-        report = case("timing_fast.log").replace(
+        report = case("timing_fast.txt").replace(
             "check_setup begin\n", "check_setup begin\nWarning: There is 1 unconstrained endpoint.\n")
         with self.assertRaises(FlowError):
             run_flow.check_timing_report(report)
 
     def test_connected_net_without_parasitics_fails(self):
-        report = case("timing_slow.log").replace("unconnected output clkload1/Y\n", "")
+        report = case("timing_slow.txt").replace("unconnected output clkload1/Y\n", "")
         with self.assertRaises(FlowError):
             run_flow.check_timing_report(report)
 
