@@ -223,6 +223,8 @@ class Run:
         missing = [tool for tool in TOOLS if shutil.which(tool) is None]
         if missing:
             raise FlowError(f"missing tool: {' '.join(missing)}")
+        if not os.environ.get("FLOW_HOME"):
+            raise FlowError("FLOW_HOME is not set")
         if not (self.flow_home / "Makefile").is_file():
             raise FlowError("FLOW_HOME does not hold the OpenROAD flow's Makefile")
 
