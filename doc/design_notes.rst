@@ -1079,17 +1079,18 @@ with no violation.
 The SDC sets a 100 ns clock on clk with 0.2 ns of setup and 0.05 ns of hold
 uncertainty, sg13g2_buf_4 as the driver of every input and 10 fF on every
 output. The outputs have 20 ns of setup budget and 0 ns of hold budget
-against the next rising edge. ENABLE, RANGE, CMP and RST_N are asynchronous
-to the clock, so no phase to it exists. Each keeps a 10 ns bound from the
-port (set_max_delay -ignore_clock_latency) and no hold or removal check. CMP
-and RST_N enter two-register synchronisers, and RANGE changes only while
-ENABLE is low (datasheet, section 3). ENABLE reaches the sequencer's
-registers without a synchroniser. In the RTL a rising ENABLE changes only
-count[0] on its first clock, since the idle state holds a count of 0. A
-falling ENABLE that meets the clock edge on which a conversion ends can
-leave VALID and the CODE registers decided apart. The bound narrows that
-window but cannot close it, and the case belongs to the RTL, which the flow
-leaves as it is. The SDC also sets the 5 % derates (0.95 early, 1.05 late,
+against the next rising edge. ENABLE and RANGE come from the host's own
+clock domain and are sampled on the rising edge of CLK (datasheet, section
+3), so they have 50 ns of input delay at most and 0 ns at least, and hold on
+them is repaired in the flow. CMP and RST_N are asynchronous to the clock
+and enter two-register synchronisers, so no phase to it exists. Each keeps
+a 10 ns bound from the port (set_max_delay -ignore_clock_latency) and no
+hold or removal check. A first version of the SDC took ENABLE and RANGE as
+asynchronous too. ENABLE reaches the sequencer's registers without a
+synchroniser, and a falling ENABLE that met the clock edge on which a
+conversion ends could then leave VALID and the CODE registers decided
+apart, which no bound can prevent. The host's rule now excludes that case,
+and the flow checks setup and hold against it. The SDC also sets the 5 % derates (0.95 early, 1.05 late,
 on cells and nets), so the flow repairs against the derated timing. Its port
 budgets count from the ideal clock edge and nothing in it changes once the
 tree is built, so the flow reads it once and repairs timing after the tree
@@ -1111,9 +1112,9 @@ gives no figure unless check_setup is clean and every driver with a
 connected net carries parasitics. The worst setup and hold slacks are those
 of report_worst_slack, and each figure is the worse of the two corners.
 
-``signoff sim signoff/thermometer.toml logic_flow`` at commit ca2f17f gave
-the figures in the table below, in 70 s on three cores, with 30 s inside
-the flow's own steps.
+``signoff sim signoff/thermometer.toml logic_flow``, with ENABLE and RANGE
+synchronous to the clock, gave the figures in the table below, in 64 s on
+three cores.
 
 .. list-table::
    :header-rows: 1
@@ -1123,13 +1124,13 @@ the flow's own steps.
      - fast
      - Bench figure
    * - Worst setup slack
-     - 8.4939 ns
-     - 9.3732 ns
-     - 8.4939 ns
+     - 9.6380 ns
+     - 9.8525 ns
+     - 9.6380 ns
    * - Worst hold slack
-     - 0.4060 ns
-     - 0.1405 ns
-     - 0.1405 ns
+     - 0.4001 ns
+     - 0.1383 ns
+     - 0.1383 ns
    * - Violations (routing DRC, antenna, electrical, KLayout DRC)
      -
      -
@@ -1139,18 +1140,21 @@ the flow's own steps.
      -
      - 15
 
-The worst setup path is the 10 ns bound from ENABLE to the register of
-code[1]. The worst register-to-register and register-to-output setup
-slack is 78.8 ns at the slow corner, from ramp_run to the RAMP_RST output.
-The worst hold path is the loop of the ramp_run register at the fast
-corner. The block holds 150 cells of 2725 um2 (30 registers, 9 clock
-buffers, 19 port buffers, 5 buffers from placement repair and 2 hold delay
-cells from the repair after the tree) in a core of 10239 um2, 27 %
-utilised. The flow's own final report, which times both corners in one
-session, gives 8.4939 ns of setup and 0.1364 ns of hold slack. In a scratch
-session on the same layout without the derates, the slow setup slack was
-0.063 ns larger and the fast hold slack 0.009 ns larger, so the derates
-reach the figures.
+The worst setup path is the 10 ns bound from RST_N to the first register
+of its synchroniser. With ENABLE and RANGE taken as asynchronous, a run at
+commit ca2f17f gave 8.4939 ns, from the bound on ENABLE to the register of
+code[1], and 0.1405 ns of hold slack. In that run the worst
+register-to-register and register-to-output setup slack was 78.8 ns at the
+slow corner, from ramp_run to the RAMP_RST output, and the worst hold path
+was the loop of the ramp_run register at the fast corner. That layout held
+150 cells of 2725 um2 (30 registers, 9 clock buffers, 19 port buffers, 5
+buffers from placement repair and 2 hold delay cells from the repair after
+the tree) in a core of 10239 um2, 27 % utilised, and the present one holds
+152 cells of 2758 um2. In that run the flow's own final report, which times
+both corners in one session, gave 8.4939 ns of setup and 0.1364 ns of hold
+slack. In a scratch session on the same layout without the derates, the
+slow setup slack was 0.063 ns larger and the fast hold slack 0.009 ns
+larger, so the derates reach the figures.
 
 11.2 Core snapped below 100 um
 ------------------------------
@@ -1192,3 +1196,153 @@ After the first runs, /tmp held merged Liberty files of Yosys
 (yosys-liberty-scl-cache-0), which Yosys keeps for later runs of ABC. The
 script points TMPDIR into the run's own folder, so a run neither reads nor
 leaves such a cache outside it.
+
+12 Error model
+==============
+
+The model (model/thermometer_model.py) writes the conversion as its
+equations. V_TEMP is (R_L/R)·n_sf·Vt·ln(8) with a 1:1 copy. The crossing
+time from the clock edge that releases the ramp is
+(V_TEMP - V_start)/S + t_d + 0.8 ns, where V_start and S are the ramp's line
+at that edge, t_d is the comparator and buffer delay at the ramp's slope,
+and 0.8 ns is the logic's own clock-to-release delay in the whole-circuit
+benches. The code is the floor of that time over the 100 ns clock, with
+both flags. The trim codes are the expected means of 64 conversions, each
+with the white noise of a reading, and the trim line maps each code to a
+reading. The error bound at each temperature from -40 to 125 C, in 1 C
+steps, is the systematic error plus three sigma of the noise term of the
+architecture's budget: the reading's white noise, the white noise of the
+two averaged trim readings through the trim line's weights, and the
+flicker wander of ten years between trim and reading plus the trim line's
+share of the wander between the two trim readings.
+
+12.1 Block runs
+---------------
+
+The model_error and model_fit benches run their own blocks at each corner
+and mismatch sample, with the extracted core and the other blocks on their
+schematics. The table below lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Deck
+     - Parameters
+   * - DC sweep of ptat_core, -40 to 125 C in 5 C steps, loaded by the
+       comparator's input device, with one rppd unit and the rhigh segment
+       at their own drops beside it
+     - model/core_sweep.sp
+     - V_TEMP(T), R_L/R(T), n_sf(T)
+   * - ramp_gen and comparator with the kit buffers, a real reset release on
+       the clock grid, a fine ramp then a fast ramp, at -40, -10, 20, 50,
+       85, 105 and 125 C, with the threshold at the core's V_TEMP of that
+       temperature behind about R_L and 50 pF
+     - model/ramp_compare.sp
+     - V_start, S and t_d of each range
+   * - .noise of the three blocks at the corner
+     - benches/noise.sp
+     - white and flicker parts of a reading
+
+The comparator's transients at the fine and fast slopes are the same runs
+as the ramp's, since the comparator sees the ramp that ramp_gen makes. A
+line is fitted to the ramp from 1 us after the release (0.25 us on the fast
+range) to 0.5 us (0.1 us) short of the comparator's output edge, where the
+pair begins to steer and kicks the ramp. Cubic splines carry each parameter
+between the sweep's temperatures. n_sf is the slope factor that the sweep's
+V_TEMP implies with the measured R_L/R, so it holds the pair's inversion
+level and the core's offsets as well. It runs from 1.66 at -40 C to 1.70 at
+125 C at tt (model_error, tt).
+
+12.2 Noise estimate
+-------------------
+
+The noise term is an estimate, for two reasons beyond the .noise
+estimate itself. The .noise runs are made at the corner's own temperature
+and their figures are applied at every temperature. The flicker wander
+takes the reading's band up to 10 kHz as its upper corner, the top of the
+noise bench's flicker integral, and assumes that the two trim readings are
+taken within one hour of each other. With ten years between trim and
+reading, 2K(ln(2π·10 kHz·10 years) + 0.58) is 62 K, against 9.2 K for the
+flicker of one reading from 1 Hz to 10 kHz, so the wander is 2.6 times the
+flicker share in rms. The three-sigma term is 0.72 C at tt, 0.67 C at the
+slow corner and 0.80 C at the fast corner, at 125 C where the trim line
+weights it most (model_error).
+
+12.3 Threshold parameter overridden by the deck
+-----------------------------------------------
+
+The first model_error run at tt gave codes of 594 to 598 over the whole
+range and 31.7 C of error. The ramp deck set its own default threshold of
+0.36 V after the parameter line that the model adds, so every temperature
+compared the ramp with 0.36 V. The deck no longer sets the threshold, and
+the block run stops with an error when a deck sets a parameter that the
+model gives.
+
+12.4 Figures
+------------
+
+The figures below come from ``signoff sim signoff/thermometer.toml
+model_error`` at each corner and with ten mismatch samples at tt, at commit
+85961c2, on the extracted core. The mismatch column gives the range over
+the ten samples, each trimmed on its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - tt, ten samples
+   * - Trimmed error bound (C)
+     - 1.49
+     - 1.67
+     - 1.55
+     - 1.43 to 1.55
+   * - Systematic part (C)
+     - 0.77
+     - 1.00
+     - 0.76
+     - 0.71 to 0.82
+   * - Three sigma of noise at its worst temperature (C)
+     - 0.72
+     - 0.67
+     - 0.80
+     - 0.71 to 0.73
+   * - Fine code range over -40 to 125 C
+     - 477 to 782
+     - 524 to 857
+     - 427 to 709
+     - 465 to 790
+   * - Least sensitivity (codes/C)
+     - 1.83
+     - 1.99
+     - 1.70
+     - 1.82 to 1.85
+
+The systematic part holds the curvature left by the rhigh correction, the
+leakage and delay drift that the block runs carry, and the quantisation of
+the reading and of the averaged trim codes. The trimmed_error row is met
+at every corner and under mismatch. The stretch row of 1.5 C is met at tt
+only.
+
+12.5 Agreement with the transistors
+-----------------------------------
+
+model_fit compares the model's fast codes with whole-circuit fast
+conversions at the twelve temperatures of the fast_sweep bench. At tt the
+largest difference is 1 code, at -25 and -10 C, where the model's exact
+counts are 127.03 and 134.02, just above a code boundary, and the circuit
+gave the code below. The model's crossing there is at least 3 ns later than
+the circuit's, and a difference that small shows as one code only near a
+code boundary, which the row's one code allows.
+
+12.6 Planted fault
+------------------
+
+The planted fault reset_switch_lv draws the ramp's reset switch as an lv
+NMOS of the same size. At the fast corner the fine ramp then slows at the
+hot end: 25 codes overflow, and the trimmed error bound becomes 61.9 C
+(model_error, fast, on a patched copy). The fault is aimed at
+trimmed_error, whose bench is the short block runs of the model.

@@ -24,13 +24,27 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # ----------------------------------------------------------------------------
+# Host inputs, synchronous to clk
+# ----------------------------------------------------------------------------
+
+# The host launches enable and range from its own clk domain within half a
+# period; the minimum of 0 leaves hold to this block's own repair
+set host_inputs     [get_ports {enable range}]
+set host_input_max  50.0
+set host_input_min  0.0
+
+set_input_delay -max $host_input_max -clock clk $host_inputs
+set_input_delay -min $host_input_min -clock clk $host_inputs
+
+# ----------------------------------------------------------------------------
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
 
-set asynchronous_inputs [get_ports {enable range cmp rst_n}]
+set asynchronous_inputs [get_ports {cmp rst_n}]
 set asynchronous_bound  10.0
 
-# Asynchronous to clk and resolved by the registers that take them: a 10 ns bound, no hold or removal check
+# Asynchronous to clk and resolved by the two-flop synchronisers that take
+# them: a 10 ns bound, no hold or removal check
 set_input_delay 0 -clock clk $asynchronous_inputs
 set_max_delay $asynchronous_bound -ignore_clock_latency -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs
