@@ -1081,7 +1081,8 @@ uncertainty, sg13g2_buf_4 as the driver of every input and 10 fF on every
 output. The outputs have 20 ns of setup budget and 0 ns of hold budget
 against the next rising edge. ENABLE and RANGE come from the host's own
 clock domain and are sampled on the rising edge of CLK (datasheet, section
-3), so they have 50 ns of input delay at most and 0 ns at least, and hold on
+3), so they have 60 ns of input delay at most (the benches move them 50.5 ns
+after an edge) and 0 ns at least, and hold on
 them is repaired in the flow. CMP and RST_N are asynchronous to the clock
 and enter two-register synchronisers, so no phase to it exists. Each keeps
 a 10 ns bound from the port (set_max_delay -ignore_clock_latency) and no

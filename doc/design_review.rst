@@ -35,8 +35,8 @@ stands in signoff/pending.
      - MP2's drain held by an 8-unit cascode from a replica bias (vcp), MN1's
        drain by a cascode from a second replica (vcn). R_L/R set from the
        built core's DC sweep (core_dc).
-     - conversion, reading_error_c 1.69 C at tt, met. The model part
-       (model_error) is open.
+     - conversion, reading_error_c 1.69 C at tt, and model_error,
+       trimmed_error_c 1.49 to 1.67 C at the three corners, met.
    * - R2
      - A plain or singly cascoded core moves its current by 0.45 to 8 % for
        a supply step of 0.24 V.
@@ -63,8 +63,10 @@ stands in signoff/pending.
        125 C). The fast-range units always run and are steered into the
        dump leg by an hv switch outside a fast ramp, because a series
        switch left their cascodes floating (design notes section 2.3).
-     - fine_span at the fast corner, met. The model part (ramp slope at
-       five temperatures) is open.
+     - fine_span at the fast corner, and model_error, which takes the
+       ramp's slope at seven temperatures, met. Planted fault
+       reset_switch_lv (an lv reset switch) fails trimmed_error at the
+       fast corner.
    * - R5
      - Start-up with lv off devices leaks 2.2 to 2.8 nA and cannot be read
        apart from the core.
@@ -80,20 +82,23 @@ stands in signoff/pending.
        corners.
      - core_dc residual at every corner and fine_span codes at seven
        temperatures, 0.32 to 0.50 C after the trim (design notes
-       section 7.2). The model row is open.
+       section 7.2), and model_error (trimmed_error at every corner and
+       over ten mismatch samples, design notes section 12.4), met.
    * - R7
      - The ramp starts from I times R_on of the reset switch, 1.65 fast
        codes that vary with corner.
      - medium
      - Output current steered into a dump leg while RAMP_RST is high.
      - ramp_start, start_mv 0.003 to 0.51 mV at the three corners (design
-       notes section 2.6). model_fit is open.
+       notes section 2.6). model_error and model_fit take the start value
+       from a ramp_gen transient with a real reset release, met.
    * - R8
      - The trimmed-error budget left out quantisation at the trim points.
      - medium
      - Budget rewritten, sensitivity near 1.9 codes/C.
      - fine_span, least sensitivity 1.68 codes/C at the fast corner (design
-       notes section 7.3). model_error is open.
+       notes section 7.3), and model_error, which counts the quantisation
+       of the reading and of the averaged trim codes, met.
    * - R9
      - Untrimmed offsets at tt all push the code upward.
      - medium
@@ -128,8 +133,9 @@ the shortest run that shows it, and the table gives the result.
      - cap_cmim filter at VTEMP, 2 pF at first and 50 pF after finding V1.
        The noise of VTEMP is estimated from .noise in core_dc, and the
        noise of a whole reading by the noise bench.
-     - core_dc noise_c_rms at every corner (design notes section 5). Open:
-       the model does not yet carry the noise into trimmed_error.
+     - core_dc noise_c_rms at every corner (design notes section 5), and
+       model_error, which carries the noise bench's estimate into
+       trimmed_error (design notes section 12.2), met.
    * - S2
      - RAMP_RST low while idle lets the ramp charge to VDD, so the first
        conversion after a long idle starts from a charged capacitor.
@@ -178,7 +184,8 @@ finding with its cover.
        3.5, 3.9 and 5).
      - noise, reading_noise_c 0.118, 0.104 and 0.137 C and
        flicker_noise_c 0.071, 0.066 and 0.076 C at tt, slow and fast, met.
-       The model's noise term is open (vtemp_noise_budget).
+       model_error carries them into trimmed_error, three sigma 0.67 to
+       0.80 C.
    * - V2
      - The untrimmed spread is 17.8 fine codes sigma at tt, from the
        comparator's offset and the core's pair.
@@ -242,8 +249,8 @@ budgets. The plan carries the fixes below.
      - high
      - The model counts ten years of flicker wander between trim and
        reading. The flicker share of a reading is held to 0.1 C from 1 Hz.
-     - noise, flicker_noise_c at most 0.076 C, met. The model's wander
-       term is open (model_error).
+     - noise, flicker_noise_c at most 0.076 C, and model_error, which
+       counts ten years of wander (design notes section 12.2), met.
    * - N2
      - The white noise at VTEMP is set by the filter, q V_TEMP / (2 C_f)
        for the output device alone, whatever the area or current.
@@ -266,7 +273,8 @@ budgets. The plan carries the fixes below.
      - medium
      - The budget uses 1.68 codes/C, keeps a trim-quantisation line and
        takes 0.3 C of leakage.
-     - model_error, open.
+     - model_error, trimmed_error_c 1.49 to 1.67 C at the three corners
+       and 1.43 to 1.55 C over ten mismatch samples, met.
    * - N5
      - The blocks table held the core to 0.2 to 0.5 uA a branch, too
        little for the gate areas that the flicker share needs.
