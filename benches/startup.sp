@@ -88,5 +88,14 @@ if restarted
   let restart_us = max((t_seq - t0)*1e6, 0)
   echo "restart_us = $&restart_us"
 end
+
+* ----------------------------------------------------------------------------
+* Waveforms of the first core, for doc/plot_startup.py
+* ----------------------------------------------------------------------------
+
+* written after every figure is printed, so no figure depends on it
+set wr_singlescale
+set wr_vecnames
+wrdata startup_waveforms.txt v(vdd_ramp) v(vtemp_ramp) iramp
 .endc
 .end
