@@ -7,17 +7,25 @@ import re
 import sys
 from pathlib import Path
 
-import matplotlib
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt                 # noqa: E402
-import numpy as np                              # noqa: E402
+import numpy as np
 
-ROOT    = Path(__file__).resolve().parents[1]
-RUNS    = ROOT / "build" / "signoff" / "thermometer" / "spec"
-CORNERS = ("slow", "tt", "fast")
-STYLE   = {"slow": "v-", "tt": "o-", "fast": "^-"}
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "benches"))
 
-CODE_LINE = re.compile(r"^code_(m?)(\d+)c = (\d+)$", re.M)
+from plot_runs import (COLOURS, CORNERS, MARKERS, PlotError,            # noqa: E402
+                       footnote, new_figure, one_source, parse_run, run_folder,
+                       run_main, run_name, save)
+from sweep import RANGES, temperature_label                             # noqa: E402
+
+PROGRAM = "plot_transfer"
+
+CODE_LINE = re.compile(r"^code_(m?\d+c)\s*=\s*(.*?)\s*$", re.M)
+
+PLOTS = {
+    "fine": {"bench": "fine_span",  "full": 1024, "picture": "fine_transfer.png"},
+    "fast": {"bench": "fast_sweep", "full": 256,  "picture": "fast_transfer.png"},
+}
 
 # ----------------------------------------------------------------------------
 # Nominal transfer
@@ -32,44 +40,71 @@ def nominal_code(temperature, full_count):
 
 
 # ----------------------------------------------------------------------------
-# Codes from the last signoff run
+# Reader
 # ----------------------------------------------------------------------------
 
-def sweep_codes(bench, corner):
-    log = RUNS / bench / corner / "command.log"
+# one code at each temperature of the range's sweep, in that order
+def read_codes(log, range_name):
+    log = Path(log)
     if not log.is_file():
-        raise SystemExit(f"plot_transfer: {log} is missing; run make test first")
-    points = sorted((-int(value) if minus else int(value), int(code))
-                    for minus, value, code in CODE_LINE.findall(log.read_text()))
-    if len(points) < 2:
-        raise SystemExit(f"plot_transfer: {log} holds no codes")
-    return np.array(points, dtype=float).T
+        raise PlotError(f"{log} is missing; run make test first")
+    temperatures = RANGES[range_name]["temperatures"]
+    full         = PLOTS[range_name]["full"]
+
+    found = {}
+    for label, text in CODE_LINE.findall(log.read_text(errors="replace")):
+        if not text.isdigit():
+            raise PlotError(f"{log}: code_{label} = {text} is not a code")
+        if label in found:
+            raise PlotError(f"{log} prints code_{label} twice")
+        found[label] = int(text)
+
+    codes = []
+    for temperature in temperatures:
+        label = temperature_label(temperature)
+        if label not in found:
+            raise PlotError(f"{log} holds no code at {temperature} C; the sweep is incomplete")
+        if found[label] >= full:
+            raise PlotError(f"{log}: code_{label} = {found[label]} is beyond the range's {full} codes")
+        codes.append(found[label])
+    return np.array(temperatures, dtype=float), np.array(codes, dtype=float)
 
 
-def plot(bench, full_count, title, output):
-    figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=100)
+# ----------------------------------------------------------------------------
+# Picture
+# ----------------------------------------------------------------------------
+
+def plot(run, range_name, output):
+    bench   = PLOTS[range_name]["bench"]
+    full    = PLOTS[range_name]["full"]
+    folders = {corner: run_folder(run, bench, corner) for corner in CORNERS}
+    sweeps  = {corner: read_codes(folder / "command.log", range_name)
+               for corner, folder in folders.items()}
+    source  = one_source(folders.values())
+
+    figure, axes = new_figure()
     line = np.linspace(-40, 125, 50)
-    axes.plot(line, nominal_code(line, full_count), "k:", label="nominal transfer")
-
+    axes.plot(line, nominal_code(line, full), "k:", label="nominal transfer")
     for corner in CORNERS:
-        temperatures, codes = sweep_codes(bench, corner)
-        axes.plot(temperatures, codes, STYLE[corner], markersize=4, label=corner)
+        temperatures, codes = sweeps[corner]
+        axes.plot(temperatures, codes, color=COLOURS[corner], marker=MARKERS[corner],
+                  markersize=4, label=corner)
 
     axes.set_xlabel("die temperature (C)")
     axes.set_ylabel("code")
-    axes.set_title(title, fontsize=10)
+    axes.set_title(f"{range_name.capitalize()} range, codes of the whole circuit", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / output)
-    plt.close(figure)
+    footnote(figure, f"{bench} bench, run {run_name(run)}, {source}, other blocks schematic")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, output, PROGRAM)
 
 
 def main():
-    plot("fine_span", 1024, "Fine range, whole circuit, PTAT core extracted", "fine_transfer.png")
-    plot("fast_sweep", 256, "Fast range, whole circuit, PTAT core extracted", "fast_transfer.png")
-    return 0
+    arguments = parse_run(PROGRAM, "Draws the transfer curves of both ranges.")
+    for range_name in PLOTS:
+        plot(arguments.run, range_name, Path(arguments.pictures) / PLOTS[range_name]["picture"])
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(PROGRAM, main))
