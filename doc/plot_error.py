@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plot_error.py   model's fine error after trim against temperature
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from plot_runs import (COLOURS, CORNERS, PlotError, footnote,           # noqa: E402
+                       new_figure, one_source, parse_run, run_folder, run_main,
+                       run_name, sample_folders, save)
+
+PROGRAM = "plot_error"
+BENCH   = "model_error"
+TABLE   = "model_error.txt"
+PICTURE = "trimmed_error.png"
+
+COLUMNS      = ("temperature_c", "code", "systematic_c", "noise_sigma_c", "bound_c")
+NOISE_SIGMAS = 3.0
+LIMIT_C      = 2.5                               # trimmed_error row
+
+# Four decimals leave up to 2.5e-4 C between the bound and the sum of its
+# rounded parts, half a step each and three for the sigma.
+BOUND_TOLERANCE_C = 3e-4
+
+# ----------------------------------------------------------------------------
+# Reader
+# ----------------------------------------------------------------------------
+
+
+# names in the last comment line above the data, where np.savetxt puts them
+def column_names(path):
+    names = []
+    with path.open(errors="replace") as text:
+        for line in text:
+            if not line.startswith("#"):
+                break
+            names = line.lstrip("#").split()
+    return names
+
+
+def read_error(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    header = column_names(path)
+    if tuple(header) != COLUMNS:
+        raise PlotError(f"{path} has the header {' '.join(header) or 'nothing'}, "
+                        f"not {' '.join(COLUMNS)}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path} is garbled: {error}") from None
+
+    if data.shape[1] != len(COLUMNS) or data.shape[0] < 2:
+        raise PlotError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
+                        f"not two rows or more of {len(COLUMNS)}")
+    if not np.all(np.isfinite(data)):
+        raise PlotError(f"{path} holds a value that is not finite")
+    table = dict(zip(COLUMNS, data.T))
+
+    if np.any(np.diff(table["temperature_c"]) <= 0):
+        raise PlotError(f"{path}: the temperatures do not rise")
+    if np.any(table["noise_sigma_c"] < 0):
+        raise PlotError(f"{path}: a noise sigma is negative")
+    bound = np.abs(table["systematic_c"]) + NOISE_SIGMAS * table["noise_sigma_c"]
+    if np.any(np.abs(bound - table["bound_c"]) > BOUND_TOLERANCE_C):
+        raise PlotError(f"{path}: bound_c is not |systematic_c| + {NOISE_SIGMAS:g} noise_sigma_c")
+    return table
+
+
+def read_runs(run):
+    corners = {corner: run_folder(run, BENCH, corner) for corner in CORNERS}
+    samples = sample_folders(run, BENCH)
+    if not samples:
+        raise PlotError(f"{run}/spec/{BENCH} holds no tt_sample_<n> runs; "
+                        f"the mismatch samples of {BENCH} are needed")
+    tables = {corner: read_error(folder / TABLE) for corner, folder in corners.items()}
+    mismatch = [read_error(folder / TABLE) for folder in samples]
+    source = one_source(list(corners.values()) + samples)
+    return tables, mismatch, source
+
+
+# ----------------------------------------------------------------------------
+# Picture
+# ----------------------------------------------------------------------------
+
+def plot(tables, mismatch, source, run, output):
+    figure, axes = new_figure()
+
+    for index, table in enumerate(mismatch):
+        axes.plot(table["temperature_c"], table["systematic_c"], color="0.65", linewidth=0.6,
+                  label=f"tt, {len(mismatch)} mismatch samples" if index == 0 else None)
+    for corner in CORNERS:
+        table = tables[corner]
+        axes.plot(table["temperature_c"], table["systematic_c"], color=COLOURS[corner],
+                  linewidth=1.3, label=corner)
+
+    # bound: the largest of all runs at each temperature
+    every = [*tables.values(), *mismatch]
+    temperatures = tables["tt"]["temperature_c"]
+    for table in every:
+        if not np.array_equal(table["temperature_c"], temperatures):
+            raise PlotError("the runs do not share one temperature grid")
+    bound = np.max([table["bound_c"] for table in every], axis=0)
+    axes.plot(temperatures, bound, "k--", linewidth=0.8, label="bound, |systematic| + 3 sigma")
+    axes.plot(temperatures, -bound, "k--", linewidth=0.8)
+
+    axes.axhline(LIMIT_C, color="0.3", linestyle=":", linewidth=0.8)
+    axes.axhline(-LIMIT_C, color="0.3", linestyle=":", linewidth=0.8)
+    axes.text(temperatures[0], LIMIT_C, " limit", fontsize=7, va="bottom", color="0.3")
+    for trim in (0.0, 85.0):
+        axes.axvline(trim, color="0.8", linewidth=0.6, zorder=0)
+
+    axes.set_xlabel("die temperature (C)")
+    axes.set_ylabel("error after trim (C)")
+    axes.set_ylim(-1.15 * LIMIT_C, 1.15 * LIMIT_C)
+    axes.set_title("Fine range, error after the 0 and 85 C trim, model", fontsize=10)
+    axes.grid(True, linewidth=0.4)
+    axes.legend(fontsize=7, loc="lower center", ncol=2)
+    footnote(figure, f"{BENCH} bench, run {run_name(run)}, model on block runs with the {source}")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, output, PROGRAM)
+
+
+def main():
+    arguments = parse_run(PROGRAM, "Draws the model's fine error after trim.")
+    tables, mismatch, source = read_runs(arguments.run)
+    plot(tables, mismatch, source, arguments.run, Path(arguments.pictures) / PICTURE)
+
+
+if __name__ == "__main__":
+    sys.exit(run_main(PROGRAM, main))
