@@ -94,9 +94,16 @@ test: rtl layout layout-rules unit
 	$(SIGNOFF) run signoff/ptat_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
-# datasheet curves from the codes of the last make test, and the core's layout
+# datasheet pictures from the runs of the last make test, the core's layout
+# and the block diagram; RUN names another signoff output folder
+RUN ?= build/signoff/thermometer
+
 plots: layout
-	$(PYTHON) doc/plot_transfer.py
+	$(PYTHON) doc/plot_blocks.py
+	$(PYTHON) doc/plot_transfer.py $(RUN)
+	$(PYTHON) doc/plot_error.py $(RUN)
+	$(PYTHON) doc/plot_noise.py $(RUN)
+	$(PYTHON) doc/plot_startup.py $(RUN)
 	$(PYTHON) doc/plot_layout.py
 
 clean:
