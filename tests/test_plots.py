@@ -1,0 +1,349 @@
+# ============================================================================
+# test_plots.py   known answers and bad input for the datasheet plots
+# ============================================================================
+
+import io
+import shutil
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr
+from pathlib import Path
+
+import gdstk
+import numpy as np
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "plots"
+sys.path.insert(0, str(ROOT / "doc"))
+
+import plot_error                               # noqa: E402
+import plot_layout                              # noqa: E402
+import plot_noise                               # noqa: E402
+import plot_runs                                # noqa: E402
+import plot_startup                             # noqa: E402
+import plot_transfer                            # noqa: E402
+from plot_runs import PlotError                 # noqa: E402
+
+
+class CaseFolder:
+    """A copy of one case folder, to spoil one file of it."""
+
+    def __init__(self, case):
+        self.case = CASES / case
+
+    def __enter__(self):
+        self.temporary = tempfile.TemporaryDirectory()
+        self.folder = Path(self.temporary.name) / self.case.name
+        shutil.copytree(self.case, self.folder)
+        return self.folder
+
+    def __exit__(self, *exception):
+        self.temporary.cleanup()
+
+
+def replace_in(path, old, new):
+    text = path.read_text()
+    if old not in text:
+        raise AssertionError(f"{old!r} is not in {path}")
+    path.write_text(text.replace(old, new, 1))
+
+
+# ----------------------------------------------------------------------------
+# Run folders and printed figures
+# ----------------------------------------------------------------------------
+
+class RunFolderTest(unittest.TestCase):
+
+    def test_echo_and_meas_lines_read(self):
+        figures = plot_runs.printed_figures(CASES / "startup" / "run.log")
+        self.assertEqual(figures["t0"], 1e-5)
+        self.assertEqual(figures["final_ramp"], 0.09)
+        self.assertEqual(figures["vtemp_settle_us"], 100)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(PlotError):
+            plot_runs.printed_figures(CASES / "startup" / "no_such.log")
+
+    def test_missing_figure_fails(self):
+        figures = plot_runs.printed_figures(CASES / "startup" / "run.log")
+        with self.assertRaises(PlotError):
+            plot_runs.figure_of(figures, "restart_us", "run.log")
+
+    def test_core_source_from_the_cells(self):
+        with tempfile.TemporaryDirectory() as folder:
+            cells = Path(folder) / "cells.spice"
+            cells.write_text("* The cells of bench noise\n* ptat_core, extracted by Magic\n")
+            self.assertEqual(plot_runs.core_source(folder), "PTAT core extracted")
+            cells.write_text("* The cells of bench noise\n* ptat_core\n")
+            self.assertEqual(plot_runs.core_source(folder), "PTAT core schematic")
+
+    def test_missing_cells_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(PlotError):
+                plot_runs.core_source(folder)
+
+    def test_samples_in_number_order(self):
+        with tempfile.TemporaryDirectory() as run:
+            for name in ("tt", "tt_sample_10", "tt_sample_2", "tt_sample_1", "slow_sample_1"):
+                (Path(run) / "spec" / "model_error" / name).mkdir(parents=True)
+            names = [folder.name for folder in plot_runs.sample_folders(run, "model_error")]
+            self.assertEqual(names, ["tt_sample_1", "tt_sample_2", "tt_sample_10"])
+
+    def test_missing_run_folder_fails(self):
+        with tempfile.TemporaryDirectory() as run:
+            with self.assertRaises(PlotError):
+                plot_runs.run_folder(run, "noise", "tt")
+
+    def test_missing_input_ends_with_status_one(self):
+        def missing():
+            raise PlotError("input missing")
+        with redirect_stderr(io.StringIO()) as message:
+            self.assertEqual(plot_runs.run_main("plot_case", missing), 1)
+        self.assertIn("plot_case: input missing", message.getvalue())
+
+
+# ----------------------------------------------------------------------------
+# Transfer curves
+# ----------------------------------------------------------------------------
+
+class TransferTest(unittest.TestCase):
+
+    def test_fine_codes_known(self):
+        temperatures, codes = plot_transfer.read_codes(CASES / "fine_span" / "command.log", "fine")
+        self.assertEqual(list(temperatures), [-40, 0, 25, 50, 85, 105, 125])
+        self.assertEqual(list(codes), [480, 552, 600, 645, 708, 744, 780])
+
+    def test_fast_codes_known(self):
+        temperatures, codes = plot_transfer.read_codes(CASES / "fast_sweep" / "command.log", "fast")
+        self.assertEqual(list(temperatures), list(range(-40, 126, 15)))
+        self.assertEqual(codes[0], 120)
+        self.assertEqual(codes[-1], 196)
+
+    def test_missing_log_fails(self):
+        with self.assertRaises(PlotError):
+            plot_transfer.read_codes(CASES / "fine_span" / "no_such.log", "fine")
+
+    def test_missing_temperature_fails(self):
+        with CaseFolder("fine_span") as folder:
+            replace_in(folder / "command.log", "code_105c = 744\n", "")
+            with self.assertRaises(PlotError):
+                plot_transfer.read_codes(folder / "command.log", "fine")
+
+    def test_garbled_code_fails(self):
+        with CaseFolder("fine_span") as folder:
+            replace_in(folder / "command.log", "code_25c = 600", "code_25c = 6O0")
+            with self.assertRaises(PlotError):
+                plot_transfer.read_codes(folder / "command.log", "fine")
+
+    def test_code_beyond_the_range_fails(self):
+        with CaseFolder("fast_sweep") as folder:
+            replace_in(folder / "command.log", "code_125c = 196", "code_125c = 296")
+            with self.assertRaises(PlotError):
+                plot_transfer.read_codes(folder / "command.log", "fast")
+
+    def test_twice_printed_code_fails(self):
+        with CaseFolder("fine_span") as folder:
+            with (folder / "command.log").open("a") as log:
+                log.write("code_0c = 553\n")
+            with self.assertRaises(PlotError):
+                plot_transfer.read_codes(folder / "command.log", "fine")
+
+
+# ----------------------------------------------------------------------------
+# Model error after trim
+# ----------------------------------------------------------------------------
+
+class ErrorTest(unittest.TestCase):
+
+    def test_table_known(self):
+        table = plot_error.read_error(CASES / "model_error" / "model_error.txt")
+        self.assertEqual(list(table["temperature_c"]), [-40, 0, 27, 85, 125])
+        self.assertEqual(list(table["code"]), [477, 551, 601, 707, 782])
+        self.assertAlmostEqual(table["systematic_c"][-1], -0.5)
+        self.assertAlmostEqual(table["bound_c"][2], 0.7)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(PlotError):
+            plot_error.read_error(CASES / "model_error" / "no_such.txt")
+
+    def test_garbled_number_fails(self):
+        with CaseFolder("model_error") as folder:
+            replace_in(folder / "model_error.txt", "0.2500 0.1500", "0.2500 O.1500")
+            with self.assertRaises(PlotError):
+                plot_error.read_error(folder / "model_error.txt")
+
+    def test_other_columns_fail(self):
+        with CaseFolder("model_error") as folder:
+            replace_in(folder / "model_error.txt", "noise_sigma_c bound_c", "bound_c noise_sigma_c")
+            with self.assertRaises(PlotError):
+                plot_error.read_error(folder / "model_error.txt")
+
+    def test_short_row_fails(self):
+        with CaseFolder("model_error") as folder:
+            replace_in(folder / "model_error.txt", "85.0 707 0.0000 0.2000 0.6000", "85.0 707 0.0000 0.2000")
+            with self.assertRaises(PlotError):
+                plot_error.read_error(folder / "model_error.txt")
+
+    def test_bound_that_does_not_add_up_fails(self):
+        with CaseFolder("model_error") as folder:
+            replace_in(folder / "model_error.txt", "0.1500 0.7000", "0.1500 0.9000")
+            with self.assertRaises(PlotError):
+                plot_error.read_error(folder / "model_error.txt")
+
+    def test_run_without_mismatch_samples_fails(self):
+        with tempfile.TemporaryDirectory() as run:
+            for corner in plot_runs.CORNERS:
+                shutil.copytree(CASES / "model_error", Path(run) / "spec" / "model_error" / corner)
+            with self.assertRaises(PlotError):
+                plot_error.read_runs(run)
+
+
+# ----------------------------------------------------------------------------
+# Reading noise
+# ----------------------------------------------------------------------------
+
+class NoiseTest(unittest.TestCase):
+
+    def test_density_known(self):
+        spectrum = plot_noise.read_noise(CASES / "noise")
+        frequency, density = spectrum["frequency"], spectrum["density"]
+        self.assertEqual(len(frequency), 25)
+        self.assertAlmostEqual(spectrum["reading_c"], 0.4004)
+        self.assertAlmostEqual(spectrum["gain_v_per_c"], 1e-3)
+
+        # 1 Hz: VTEMP, the ramp's 1e-6 relative at 0.31 V, the comparator's input
+        expected = 1.01e-10 / (1 + 1e-6) + 1e-12 * 0.31 ** 2 + 1.1e-11 / (1 + 1e-10)
+        self.assertAlmostEqual(density[0] / expected, 1, delta=1e-5)
+
+        # 100 MHz: 5120 ramp periods of 51.2 us, where the ramp's sinc is zero
+        expected = 1e-12 / (1 + 1e10) + 1e-12 / (1 + 1e6)
+        self.assertAlmostEqual(density[-1] / expected, 1, delta=1e-4)
+
+    def test_missing_spectrum_fails(self):
+        with CaseFolder("noise") as folder:
+            (folder / "noise" / "ramp_noise.txt").unlink()
+            with self.assertRaises(PlotError):
+                plot_noise.read_noise(folder)
+
+    def test_garbled_spectrum_fails(self):
+        with CaseFolder("noise") as folder:
+            with (folder / "noise" / "vtemp_noise.txt").open("a") as spectrum:
+                spectrum.write("1.000000e+09 nan\n")
+            with self.assertRaises(PlotError):
+                plot_noise.read_noise(folder)
+
+    def test_missing_printed_gain_fails(self):
+        with CaseFolder("noise") as folder:
+            replace_in(folder / "command.log", "gain_mv_per_c = 1\n", "")
+            with self.assertRaises(PlotError):
+                plot_noise.read_noise(folder)
+
+    def test_spectra_that_miss_the_printed_figure_fail(self):
+        with CaseFolder("noise") as folder:
+            replace_in(folder / "command.log", "reading_noise_c = 0.4004", "reading_noise_c = 0.5004")
+            with self.assertRaises(PlotError):
+                plot_noise.read_noise(folder)
+
+    def test_missing_deck_output_fails(self):
+        with CaseFolder("noise") as folder:
+            (folder / "noise" / "run.log").unlink()
+            with self.assertRaises(PlotError):
+                plot_noise.read_noise(folder)
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+class StartupTest(unittest.TestCase):
+
+    def test_waveforms_known(self):
+        waves = plot_startup.read_startup(CASES / "startup")
+        self.assertEqual(len(waves["time_s"]), 11)
+        self.assertAlmostEqual(waves["time_s"][-1], 200e-6)
+        self.assertAlmostEqual(waves["supply_v"][3], 1.2)
+        self.assertAlmostEqual(waves["vtemp_v"][-1], 0.3612)
+        self.assertAlmostEqual(waves["core_drop_v"][3], 0.1)
+        self.assertAlmostEqual(waves["core_final_v"], 0.09)
+        self.assertAlmostEqual(waves["vtemp_final_v"], 0.3612)
+        self.assertAlmostEqual(waves["start_s"], 1e-5)
+        self.assertAlmostEqual(waves["vtemp_settle_us"], 100)
+
+    def test_missing_waveforms_fail(self):
+        with CaseFolder("startup") as folder:
+            (folder / "startup_waveforms.txt").unlink()
+            with self.assertRaises(PlotError):
+                plot_startup.read_startup(folder)
+
+    def test_garbled_waveforms_fail(self):
+        with CaseFolder("startup") as folder:
+            replace_in(folder / "startup_waveforms.txt", "0.3550", "0.35S0")
+            with self.assertRaises(PlotError):
+                plot_startup.read_startup(folder)
+
+    def test_other_vectors_fail(self):
+        with CaseFolder("startup") as folder:
+            replace_in(folder / "startup_waveforms.txt", "v(vtemp_ramp)", "v(vtemp_seq)")
+            with self.assertRaises(PlotError):
+                plot_startup.read_startup(folder)
+
+    def test_falling_time_fails(self):
+        with CaseFolder("startup") as folder:
+            replace_in(folder / "startup_waveforms.txt", " 8.0e-05", " 5.0e-05")
+            with self.assertRaises(PlotError):
+                plot_startup.read_startup(folder)
+
+    def test_missing_final_value_fails(self):
+        with CaseFolder("startup") as folder:
+            replace_in(folder / "run.log", "vt_final", "vt_first")
+            with self.assertRaises(PlotError):
+                plot_startup.read_startup(folder)
+
+
+# ----------------------------------------------------------------------------
+# Layout, from a GDS written here, since the project commits none
+# ----------------------------------------------------------------------------
+
+class LayoutTest(unittest.TestCase):
+
+    def setUp(self):
+        self.temporary = tempfile.TemporaryDirectory()
+        self.folder = Path(self.temporary.name)
+
+    def tearDown(self):
+        self.temporary.cleanup()
+
+    def write_gds(self, top="ptat_core"):
+        library = gdstk.Library()
+        cell = library.new_cell(top)
+        cell.add(gdstk.rectangle((0, 0), (10, 20), layer=8, datatype=0))
+        cell.add(gdstk.rectangle((2, 2), (4, 6), layer=1, datatype=0))
+        cell.add(gdstk.rectangle((0, 0), (1, 1), layer=63, datatype=0))
+        path = self.folder / "core.gds"
+        library.write_gds(str(path))
+        return path
+
+    def test_shapes_and_box_known(self):
+        shapes, box = plot_layout.read_layout(self.write_gds())
+        self.assertEqual(sorted(shapes), [(1, 0), (8, 0)])
+        self.assertEqual(len(shapes[(8, 0)]), 1)
+        np.testing.assert_allclose(box, [(0, 0), (10, 20)])
+
+    def test_missing_gds_fails(self):
+        with self.assertRaises(PlotError):
+            plot_layout.read_layout(self.folder / "none.gds")
+
+    def test_garbled_gds_fails(self):
+        path = self.folder / "garbled.gds"
+        path.write_bytes(b"not a stream file\n" * 20)
+        with self.assertRaises(PlotError):
+            plot_layout.read_layout(path)
+
+    def test_other_top_cell_fails(self):
+        with self.assertRaises(PlotError):
+            plot_layout.read_layout(self.write_gds(top="ramp_gen"))
+
+
+if __name__ == "__main__":
+    unittest.main()
