@@ -39,13 +39,16 @@ class PlotError(Exception):
 # Run folders
 # ----------------------------------------------------------------------------
 
-def parse_run(program, description):
+def parse_run(program, description, ranges=None):
     parser = argparse.ArgumentParser(prog=program, description=description)
     parser.add_argument("run", nargs="?", default=str(CI_RUN),
                         help="output folder of signoff run or signoff sim "
                              "(default: the CI run, build/signoff/thermometer)")
     parser.add_argument("--pictures", default=str(DOC),
                         help="folder for the pictures (default: doc/)")
+    if ranges:
+        parser.add_argument("--range", action="append", choices=ranges,
+                            help="draw this range only, once for each range wanted")
     arguments = parser.parse_args()
     if not Path(arguments.pictures).is_dir():
         raise PlotError(f"the folder {arguments.pictures} is missing")

@@ -74,13 +74,17 @@ def read_codes(log, range_name):
 # Picture
 # ----------------------------------------------------------------------------
 
-def plot(run, range_name, output):
+def read_runs(run, range_name):
     bench   = PLOTS[range_name]["bench"]
-    full    = PLOTS[range_name]["full"]
     folders = {corner: run_folder(run, bench, corner) for corner in CORNERS}
     sweeps  = {corner: read_codes(folder / "command.log", range_name)
                for corner, folder in folders.items()}
-    source  = one_source(folders.values())
+    return sweeps, one_source(folders.values())
+
+
+def plot(run, range_name, sweeps, source, output):
+    bench = PLOTS[range_name]["bench"]
+    full  = PLOTS[range_name]["full"]
 
     figure, axes = new_figure()
     line = np.linspace(-40, 125, 50)
@@ -101,9 +105,15 @@ def plot(run, range_name, output):
 
 
 def main():
-    arguments = parse_run(PROGRAM, "Draws the transfer curves of both ranges.")
-    for range_name in PLOTS:
-        plot(arguments.run, range_name, Path(arguments.pictures) / PLOTS[range_name]["picture"])
+    arguments = parse_run(PROGRAM, "Draws the transfer curves of both ranges.",
+                          ranges=sorted(PLOTS))
+    ranges = arguments.range or list(PLOTS)
+
+    # every input read before the first picture is written
+    inputs = {range_name: read_runs(arguments.run, range_name) for range_name in ranges}
+    for range_name, (sweeps, source) in inputs.items():
+        plot(arguments.run, range_name, sweeps, source,
+             Path(arguments.pictures) / PLOTS[range_name]["picture"])
 
 
 if __name__ == "__main__":
