@@ -272,16 +272,97 @@ and twelve mismatch samples spread the untrimmed fine code at 27 C by
 devices are silent in transient. They are not yet part of the trimmed error,
 and they stand in the pending list until the model carries them.
 
-5 Transfer curves
-=================
+5 Curves
+========
 
-The curves below are the codes of the fine_span and fast_sweep benches of the
-CI run at the three corners, with the nominal transfer dotted. They are drawn
-by doc/plot_transfer.py.
+``make plots`` draws the pictures of this section from the runs of the last
+``make test`` (build/signoff/thermometer), or from another signoff output
+folder given as RUN, and the note under each picture names the folder it was
+drawn from. The pictures in this revision do not come from a CI run. They
+come from ``signoff sim`` runs of single benches on commit cac492c, each at
+the corners tt, slow and fast, with the script of each subsection given the
+bench's own folder. The figures that the transistor benches printed in
+these runs agree with those of section 4 to the digits given there, except
+V_TEMP's settling at the slow corner, printed as 71.6 us against the 71 us
+of the table.
+
+5.1 Transfer curves
+-------------------
+
+The curves below are the codes of the fine_span and fast_sweep benches at
+the three corners, with the nominal transfer dotted. They come from the
+whole circuit, with the PTAT core extracted and the other blocks on their
+schematics, in ``signoff sim signoff/thermometer.toml fine_span --corner
+tt,slow,fast --samples 0`` and the same for fast_sweep. doc/plot_transfer.py
+draws them.
 
 .. image:: fine_transfer.png
 
 .. image:: fast_transfer.png
+
+5.2 Error after trim
+--------------------
+
+The figure below gives the fine range's error after the 0 and 85 C trim of
+section 3.2 from the model, at the three corners and for the ten mismatch
+samples at tt. The solid lines are the systematic part, which carries the
+quantisation of the integer codes. The dashed lines are the bound that the
+trimmed_error rows judge, the systematic part plus 3 sigma of noise, taken
+as the largest of all the runs at each temperature. The model takes its
+parameters from runs of the blocks with the PTAT core extracted, in
+``signoff sim signoff/thermometer.toml model_error --corner tt,slow,fast``.
+doc/plot_error.py draws it. The run printed trimmed_error_c of 1.49 C at tt,
+1.67 C at slow and 1.55 C at fast, and 1.43 to 1.55 C over the ten samples
+at tt.
+
+That run also drew ten mismatch samples at the slow and fast corners, which
+the figure leaves out, since the CI run draws them at tt only. Three of the
+slow samples stopped in the model's noise step, where the comparator's gain
+at 1 Hz read 1e-10 to 1.5e-10, and gave no table. The other seven slow
+samples gave 1.17 to 1.78 C of bound (trimmed_error_c), and the ten fast
+samples 1.38 to 1.88 C.
+
+.. image:: trimmed_error.png
+
+5.3 Reading noise
+-----------------
+
+The figure below gives the noise of one reading referred to V_TEMP at the
+three corners. It is an estimate from .noise of the three blocks at the
+corner's operating point, since ngspice devices are silent in transient. The
+ramp's current noise is averaged over the time to the crossing, and the
+comparator's output noise is referred to its input by its low-frequency
+gain, as in benches/noise.py. The integral of each curve from 1 Hz, divided
+by the V_TEMP gain, is the reading noise that the noise bench prints, and
+the script stops if the two differ by more than 1 %. The runs are
+``signoff sim signoff/thermometer.toml noise --corner tt,slow,fast
+--samples 0`` with the PTAT core extracted and the other blocks on their
+schematics. doc/plot_noise.py draws it.
+
+.. image:: reading_noise.png
+
+5.4 Start-up
+------------
+
+The figure below gives the start-up of the PTAT core from a 10 us supply
+ramp at the three corners. The upper part shows the supply and the core's
+current, each as a share of its final value, over the first 20 us. The lower
+part shows the distance of V_TEMP from its final value in C, at the bench's
+1.1 mV/C, over the whole run, with the 0.1 C band of the power-up time
+dotted. The runs are ``signoff sim signoff/thermometer.toml startup --corner
+tt,slow,fast --samples 0`` on the extracted core, whose run folders hold
+startup_waveforms.txt from the bench's wrdata line. doc/plot_startup.py
+draws it.
+
+.. image:: startup.png
+
+5.5 Layout of the PTAT core
+---------------------------
+
+The picture below is the drawn PTAT core, from build/layout/ptat_core.gds
+as ``make layout`` writes it. doc/plot_layout.py draws it.
+
+.. image:: ptat_core_layout.png
 
 6 Open items
 ============

@@ -74,8 +74,10 @@ logic's share, estimated at 6 to 8 uA at 10 MHz, stays a pending row until its m
 netlist is simulated on transistors.
 
 Every item not yet met or not yet built stands in `signoff/pending`, which CI prints. The
-transfer curves of both ranges are in `doc/fine_transfer.png` and `doc/fast_transfer.png`, drawn
-by `make plots` from the codes of the CI run above.
+transfer curves of both ranges, the model's error after trim, the reading-noise spectrum and
+the core's start-up are drawn by `make plots` into `doc/` (datasheet, section 5). The pictures
+now in `doc/` come from `signoff sim` runs of single benches on commit cac492c, not from the CI
+run above, and the note under each picture names its run folder.
 
 ## 2 Tools and commands
 
@@ -95,7 +97,7 @@ the model and the logic flow are built.
 | `make blocks` | runs the block benches core_dc and ramp_start at the three corners (no rows, recorded in the design notes) |
 | `make -j4 crossings` | runs the startup, core_dc, ramp_start, noise and conversion benches at the four crossed corners of `benches/crossings.toml`, outside CI (results in the design notes, section 8) |
 | `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
-| `make plots` | draws the datasheet curves from the codes of the last `make test`, and the core's layout picture |
+| `make plots` | draws the datasheet pictures from the runs of the last `make test` (or `RUN=FOLDER`, another signoff output folder), the block diagram and the core's layout picture |
 
 The whole `.ci/run` took 23 minutes 58 seconds on 8 cores in its last run on a clean clone (commit b676883), with the package installation.
 
@@ -110,8 +112,8 @@ The files of the project are laid out as follows.
 | `rtl/` | the control logic thermometer_ctrl and its d_cosim wrapper |
 | `benches/` | ngspice decks (conversion, powerup, line, startup, core_dc, ramp_start, noise, single_conversion), the temperature-sweep runner sweep.py, the noise runner noise.py and the crossed corners crossings.toml |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the sweep runner, the noise runner and the rule check, the logic benches, planted faults and hand-written test cases |
-| `doc/` | datasheet, design review table, design notes, and the datasheet curves with their generator |
+| `tests/` | unit tests of the sweep runner, the noise runner, the rule check, the model and the plot scripts' readers, the logic benches, planted faults and hand-written test cases |
+| `doc/` | datasheet, design review table, design notes, and the datasheet pictures with their scripts |
 
 ## 4 References
 
