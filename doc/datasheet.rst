@@ -31,8 +31,8 @@ its filter plates). The transistor benches simulate its extracted netlist
 with estimated wire loads, and the control logic as RTL in d_cosim. The error
 after trim comes from the behavioural model in model/, which takes its
 parameters from runs of the same blocks at the same corner. Each table and
-each figure names its bench, its run and whether it comes from the model,
-the schematics or the extracted layout.
+each figure drawn from runs names its bench, its run and whether it comes
+from the model, the schematics or the extracted layout.
 
 1.1 Block diagram
 -----------------

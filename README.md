@@ -75,7 +75,7 @@ netlist is simulated on transistors.
 
 Every item not yet met or not yet built stands in `signoff/pending`, which CI prints. The
 transfer curves of both ranges, the model's error after trim, the reading-noise spectrum and
-the core's start-up are drawn by `make plots` into `doc/` (datasheet, section 5). The pictures
+the core's start-up are drawn by `make plots` into `doc/` (datasheet, section 5). Those pictures
 now in `doc/` come from `signoff sim` runs of single benches on commit cac492c, not from the CI
 run above, and the note under each picture names its run folder.
 
