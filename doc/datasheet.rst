@@ -176,8 +176,10 @@ The host must keep to these rules.
 2. RANGE may change only while ENABLE is low. Every VALID code then belongs
    to the range that was set when ENABLE last rose.
 3. ENABLE and RANGE reach the logic's flops without a synchroniser, so the
-   host drives them from the CLK domain. Their setup and hold times come
-   from the logic flow, which is not run yet (section 6).
+   host drives them from the CLK domain. Each may change from a rising CLK
+   edge until 60 ns after it, and must then hold until the next rising
+   edge. The logic flow times them against exactly that window at the slow
+   and fast corners (logic_flow).
 4. The first conversion should start at least 80 us after VDD reaches
    1.08 V (section 3.3).
 5. The host's 200 nA sink must work with the IREF pin down to 0.1 V, which
