@@ -58,8 +58,10 @@ Vinm         inm         inm_servo 0 ac 1
 
 * gmin of 1e-14 S: with the default 1e-12 S, gmin stepping met a singular
 * matrix at the rppd nodes at ss, -40 C and 1.32 V, and the fallback transient
-* cannot balance the comparator through the servo's 1e12 s time constant
-.option gmin=1e-14
+* cannot balance the comparator through the servo's 1e12 s time constant.
+* Three of ten mismatch samples at the slow corner met the same failure with
+* it; a 1e14 Ohm shunt at every node lets Newton converge in all of them.
+.option gmin=1e-14 rshunt=1e14
 
 .control
 set num_threads=1
