@@ -10,7 +10,7 @@ CONFIG    = signoff/thermometer.toml
 RTL_DIR   = rtl
 BUILD_RTL = build/rtl
 
-.PHONY: all rtl layout layout-rules conversion blocks crossings unit logic-sim test plots clean
+.PHONY: all rtl gates layout layout-rules conversion blocks crossings unit logic-sim test plots clean
 
 # ----------------------------------------------------------------------------
 # Main job, one conversion of each range at tt, no mismatch
@@ -18,7 +18,7 @@ BUILD_RTL = build/rtl
 
 all: conversion
 
-conversion: rtl
+conversion: rtl gates
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
@@ -45,10 +45,10 @@ CROSSED_BENCHES  = startup core_dc ramp_start noise conversion
 # Every bench and corner runs even after a miss, and make fails at the end.
 # conversion_typical is a row at tt and 27 C, so it misses at every crossed
 # corner, whose temperature is -40 or 125 C.
-crossings: rtl layout
+crossings: rtl gates layout
 	$(MAKE) -k $(addprefix crossing-,$(CROSSED_CORNERS))
 
-crossing-%: rtl layout
+crossing-%: rtl gates layout
 	status=0; \
 	for bench in $(CROSSED_BENCHES); do \
 	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $* --samples 0 -j 1 \
@@ -70,6 +70,18 @@ $(BUILD_RTL)/thermometer_ctrl.vvp: $(RTL_DIR)/thermometer_ctrl_cosim.sv $(RTL_DI
 logic-sim:
 	$(PYTHON) tests/logic/run_logic_sim.py
 
+# The conversion bench's post runs the synthesised netlist on the kit's
+# cells. GATE_NETLIST is the flow's synthesis output; point it elsewhere
+# with make gates GATE_NETLIST=PATH.
+GATE_NETLIST ?= build/flow/results/ihp-sg13g2/thermometer_ctrl/base/1_2_yosys.v
+STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+BUILD_GATES   = build/gates
+
+# written at every make, so a changed GATE_NETLIST never leaves an old copy
+gates:
+	@test -f $(GATE_NETLIST) || { echo "gates: $(GATE_NETLIST) is missing; the flow's make synth writes it" >&2; exit 1; }
+	$(PYTHON) benches/gate_netlist.py $(GATE_NETLIST) --kit $(STDCELL_SPICE) -o $(BUILD_GATES)/thermometer_ctrl.spice
+
 # ----------------------------------------------------------------------------
 # Drawn PTAT core
 # ----------------------------------------------------------------------------
@@ -90,7 +102,7 @@ unit:
 
 # signoff runs every bench at every corner and ends with its verdict; the
 # drawn core is signed off on its own first, since the benches simulate it
-test: rtl layout layout-rules unit
+test: rtl gates layout layout-rules unit
 	$(SIGNOFF) run signoff/ptat_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
