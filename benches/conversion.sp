@@ -4,9 +4,10 @@ conversion: one fast and one fine conversion of the whole thermometer
 * ============================================================================
 * Rows conversion_typical, supply_current and untrimmed_spread. The analog
 * blocks and the crossing cells are transistors; the control logic runs in
-* d_cosim and draws no current, so supply_ua leaves the logic's own share
-* out. With the core extracted, one run takes about 3 minutes of one core
-* at tt.
+* d_cosim and draws no current, so the deck prints the analog share of the
+* supply, and its post benches/logic_supply.py adds the logic's share from
+* the gate netlist on transistors and prints supply_ua. With the core
+* extracted, one run takes about 3 minutes of one core at tt.
 
 .include $ROOT/benches/bench_top.inc
 
@@ -29,7 +30,7 @@ set num_threads=1
 * default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
 * 50 pF filter settles in about 70 us, so the fallback runs 200 us.
 optran 1 1 1 100n 200u 0
-save v(temper_node) v(code_a) v(valid_a) v(ramp_rst_a) i(vmeter_vdd) i(vmeter_vddd) v(ramp) v(vtemp) v(cmp_pin) v(overflow_a) v(underflow_a)
+save v(temper_node) v(code_a) v(valid_a) v(ramp_rst_a) i(vmeter_vdd) i(vmeter_vddd) v(ramp) v(vtemp) v(cmp_pin) v(overflow_a) v(underflow_a) v(clock_a)
 * Steps of at most 20 ns: the clock's edges set breakpoints every 50 ns, and
 * the codes at tt and slow equal those of 5 ns steps in two thirds of the
 * time.
@@ -69,15 +70,38 @@ meas tran ivdd_fast  avg i(vmeter_vdd)  from=start_fast to=end_fast
 meas tran ivddd_fast avg i(vmeter_vddd) from=start_fast to=end_fast
 meas tran ivdd_fine  avg i(vmeter_vdd)  from=start_fine to=end_fine
 meas tran ivddd_fine avg i(vmeter_vddd) from=start_fine to=end_fine
-let supply_fast = (ivdd_fast + ivddd_fast)*1e6
-let supply_fine = (ivdd_fine + ivddd_fine)*1e6
-let supply_ua = max(supply_fast, supply_fine)
+let supply_analog_fast_ua = (ivdd_fast + ivddd_fast)*1e6
+let supply_analog_fine_ua = (ivdd_fine + ivddd_fine)*1e6
+let supply_analog_ua = max(supply_analog_fast_ua, supply_analog_fine_ua)
+
+* ----------------------------------------------------------------------------
+* Clocks of each phase, for the logic's share in the post
+* ----------------------------------------------------------------------------
+
+meas tran clock_rise_2  when v(clock_a)={0.5*vddd} rise=2
+meas tran clock_rise_12 when v(clock_a)={0.5*vddd} rise=12
+let clock_period_ns = (clock_rise_12 - clock_rise_2)/10*1e9
+
+* reset phase from the first clock edge after ENABLE rises to the release
+meas tran first_edge_fast when v(clock_a)={0.5*vddd} td=1.001u rise=1
+meas tran first_edge_fine when v(clock_a)={0.5*vddd} td=30.001u rise=1
+let reset_clocks_fast = (start_fast - first_edge_fast)/(clock_period_ns*1e-9) + 1
+let reset_clocks_fine = (start_fine - first_edge_fine)/(clock_period_ns*1e-9) + 1
+let ramp_clocks_fast  = (end_fast - start_fast)/(clock_period_ns*1e-9)
+let ramp_clocks_fine  = (end_fine - start_fine)/(clock_period_ns*1e-9)
 
 echo "code_fast = $&code_fast"
 echo "code_fine = $&code_fine"
 echo "fine_flags = $&flag_fine"
 echo "reading_error_c = $&reading_error_c"
-echo "supply_ua = $&supply_ua"
+echo "supply_analog_fast_ua = $&supply_analog_fast_ua"
+echo "supply_analog_fine_ua = $&supply_analog_fine_ua"
+echo "supply_analog_ua = $&supply_analog_ua"
+echo "clock_period_ns = $&clock_period_ns"
+echo "reset_clocks_fast = $&reset_clocks_fast"
+echo "reset_clocks_fine = $&reset_clocks_fine"
+echo "ramp_clocks_fast = $&ramp_clocks_fast"
+echo "ramp_clocks_fine = $&ramp_clocks_fine"
 .endc
 
 .end
