@@ -4,7 +4,7 @@
 # ============================================================================
 # Post script of the conversion bench. The whole fast and fine sequences of
 # the deck (135 us) are not simulated on transistors: the gate netlist
-# costs about 90 s of one core per microsecond of transient at tt, so the
+# costs 75 to 95 s of one core per microsecond of transient at tt, so the
 # two sequences would take over three hours a run. One short conversion of
 # the gate netlist gives the VDDD charge of one clock in each phase, and the
 # clock counts that the deck printed carry it to the deck's conversions.
