@@ -231,11 +231,12 @@ The fine ramp and the capacitor move with the cap_cmim corner (plus and minus
 10 %), so the fine code range shifts between corners. The two-point trim
 removes that shift, and the fine code stays within 1 to 1022 at every corner
 with 3 sigma of mismatch (design notes, section 7.5). At tt the supply
-current while converting is 15.3 uA with the logic left out (conversion),
-and twelve mismatch samples spread the untrimmed fine code at 27 C by
-6.22 codes sigma. The noise figures are estimates from .noise, since ngspice
-devices are silent in transient. They are not yet part of the trimmed error,
-and they stand in the pending list until the model carries them.
+current while converting is 24.0 uA (conversion), of which 8.7 uA is the
+control logic, taken from its gate netlist on transistors. Twelve mismatch
+samples spread the untrimmed fine code at 27 C by 6.22 codes sigma. The
+noise figures are estimates from .noise, since ngspice devices are silent in
+transient. They are not yet part of the trimmed error, and they stand in the
+pending list until the model carries them.
 
 5 Transfer curves
 =================
@@ -254,5 +255,6 @@ by doc/plot_transfer.py.
 These items are open, each with a row in signoff/pending.
 The behavioural model and its rows (trimmed_error under corners and mismatch,
 model_agreement) are not built. The logic's stock OpenROAD flow is not run, so
-its routing and slack rows are not measured, and its supply current is not in
-supply_ua. The noise estimate of section 4 is not in the trimmed error.
+its routing and slack rows are not measured, and its supply current comes
+from the synthesised netlist without routed wire loads. The noise estimate
+of section 4 is not in the trimmed error.

@@ -755,6 +755,152 @@ fine_span at each corner.
 Taken as a fixed 19 codes (3 times 6.22) instead, the range is narrower
 still. No corner comes near either end.
 
+7.6 Supply current of the control logic
+---------------------------------------
+
+The whole-circuit benches run the control logic in d_cosim, which draws no
+current, so the conversion deck prints only the analog share of the supply:
+the VDD and VDDD currents averaged over each conversion's ramp, from the
+release to VALID, as supply_analog_fast_ua and supply_analog_fine_ua. The
+deck's post, benches/logic_supply.py, adds the logic's share and prints
+supply_ua, the larger of the two conversions' sums. The logic's share comes
+from the synthesised gate netlist on the kit's standard cells as
+transistors. ``make gates`` types the netlist out as one subcircuit with
+benches/gate_netlist.py, and the post runs it through one short conversion
+at the deck's corner and clock.
+
+The post's deck, benches/logic_supply.sp, drives the gate netlist as the
+sketch below shows. The host's inputs have 1 ns edges through 50 Ohm, as in
+bench_top.inc, and the comparator edge passes its own sg13g2_buf_1 crossing
+cell. The synthesised netlist has no clock tree, so one sg13g2_buf_8 on the
+metered VDDD stands for the tree that the flow adds. The crossing cells have
+a supply of their own, since the deck already counts them.
+
+::
+
+                                          VDDD, metered
+                                               |
+   CLK --50 Ohm--+--[buf_8]--+--clk------>+------------------+
+               20 fF       40 fF          | thermometer_ctrl |--RAMP_RST--+--[buf_1]--10 fF
+   RST_N, ENABLE, RANGE --50 Ohm--------->|   gate netlist   |--RAMP_FAST-+--[buf_1]--10 fF
+   edge --10 kOhm--[buf_1]--+--cmp------->|                  |          10 fF each
+                          10 fF           +------------------+--CODE, VALID, OVERFLOW,
+                                                                UNDERFLOW--20 fF each
+
+The loads are estimates, all of them the kit's cparasitic, and the table
+gives each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Net
+     - Load
+     - Reason
+   * - clk, after the buffer
+     - 40 fF
+     - about 400 um of clock route to the 30 flops
+   * - CLK, before the buffer
+     - 20 fF
+     - the host's route to the pin
+   * - RAMP_RST and RAMP_FAST
+     - 10 fF and one sg13g2_buf_1
+     - the long route to the crossing cells at the analog blocks
+   * - CODE, VALID, OVERFLOW, UNDERFLOW
+     - 20 fF each
+     - the routes to the host's registers
+   * - cmp
+     - 10 fF
+     - the route from the comparator's crossing cell
+
+The whole fast and fine sequences of the conversion deck (135 us) are not
+simulated on transistors. The gate netlist costs 75 to 95 s of one core per
+microsecond of transient at tt with the project's reltol 1e-4 and gear, so
+the two sequences would take over three hours a run, and CI runs the bench
+13 times (tt and 12 mismatch samples). The short run instead holds the
+reset release, ENABLE, RANGE, the reset phase of 17 clocks, the 2 latency
+clocks, 8 counts, a comparator edge, the finish clock and the clock where
+VALID falls, 31 clocks in 3.125 us. The logic's counter sets every phase
+length but the counts. Each clock's VDDD charge is integrated over one
+period from a quarter period before its rising edge, so that it holds one
+rising and one falling edge, and the post averages the charge of the
+clocks of each phase. It checks that the gate netlist released the ramp,
+raised VALID and gave code 8 at the expected edges, and fails otherwise.
+
+The post reads from the deck's output the clock period, each conversion's
+code, the clocks of its ramp and of its reset phase, and the analog share.
+It checks that each ramp lasted its code plus 3 clocks. Over the same ramp
+window as the analog share, the logic draws::
+
+   I_logic = (2 Q_latency + code Q_count + Q_finish) / ((code + 3) T),
+
+and supply_ua is the larger of the analog share plus I_logic over the two
+conversions. The reset phase and the VALID clock lie outside that window.
+They enter supply_logic_sequence_ua, the logic's current from ENABLE to the
+fall of VALID, which the post prints for comparison.
+
+The figures come from ``signoff sim signoff/thermometer.toml conversion
+--corner tt --samples 0`` on commit 4b6ec74, with the core extracted and the
+other analog blocks on their schematics. The gate netlist came from a scratch
+run of the stock OpenROAD flow's synthesis step (Yosys with the platform's
+script and a 100 ns clock), 115 cells with 30 sg13g2_dfrbpq_1, because the
+project's flow target is not built yet. The table gives the charges of one
+clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Phase
+     - Clocks in the short run
+     - VDDD charge a clock (fC)
+   * - reset phase
+     - 17
+     - 843.3
+   * - latency
+     - 2
+     - 933.1
+   * - count
+     - 8
+     - 865.6
+   * - finish
+     - 1
+     - 1250
+   * - VALID falling
+     - 1
+     - 855.2
+
+With codes 151 and 601 the logic draws 8.69 uA in the fast conversion and
+8.67 uA in the fine one, and the sums are 23.98 uA and 22.89 uA, so
+supply_ua is 23.98 uA against the 40 uA of supply_current. The codes (151
+and 601) and the reading error (1.69 C) are those of the run before the
+post was added. The bench took 5 minutes 52 seconds on one core, of which
+the short run took 238 s, against 1 minute 32 seconds before the post.
+
+Several parts of the figure are estimates. The counts 0 to 8 toggle 1.9
+counter bits a clock, against nearly 2 in counts of 151 and 601. The
+internal nets of the synthesised netlist have no wire load, and one buffer
+stands for the whole clock tree. In a scratch run of an earlier version of
+the deck, six reset clocks drew 19 % less VDDD charge when the host's
+source drove the clock pins without the buffer, so the tree's share is
+large, and the routed netlist of logic_flow should replace the estimate
+once the flow is built.
+
+The deck's reltol and method are the project's. In scratch runs, the
+charge of the first microsecond at reltol 1e-5 was 0.4 % below that at
+1e-4, trap at 1e-3 read the phase charges 4 to 9 % high, and gear at 3e-4
+stopped with 'timestep too small' on the clock pin at the slow and fast
+corners. The logic's rail has no series resistance, because with the 1 Ohm
+of bench_top.inc every scratch run stopped with 'timestep too small' within
+its first microsecond. At the slow corner each Newton iteration took about
+six times as long as at tt (0.6 us of the short run in 264 s at reltol
+3e-4), so ``make crossings`` has not been run with the post, and the supply
+figures of section 8 are the analog share alone. The mismatch samples of CI run the post too, and their figures are
+printed but judge no row. In a ``signoff sim`` run with ``--samples 2``,
+both samples ran the post (241 s and 256 s) and printed supply_ua of
+24.01 uA and 23.89 uA; the other ten samples of CI have not been run with
+it.
+
 8 Crossing runs
 ===============
 
@@ -856,7 +1002,7 @@ acts on the start-up node, which MS1 holds low once the loop runs.
      - 178, 707
      - 108, 427
      - 216, 859
-   * - conversion, supply_ua
+   * - conversion, supply_ua, analog share only (section 7.6)
      - 12.9
      - 19.1
      - 14.3

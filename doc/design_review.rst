@@ -103,8 +103,11 @@ stands in signoff/pending.
    * - R10
      - The supply figure cannot see the logic, which runs in d_cosim.
      - medium
-     - The README states that supply_ua leaves the logic out.
-     - Open: pending row until the mapped netlist is simulated.
+     - The conversion bench's post runs the synthesised gate netlist on the
+       kit's transistors through one short conversion and adds the logic's
+       share to supply_ua (design notes section 7.6).
+     - conversion, supply_ua 23.98 uA at tt, 8.69 uA of it the logic, met
+       in a signoff sim run; CI has not run the post yet.
 
 2 Second review of the plan
 ===========================

@@ -53,7 +53,7 @@ samples.
 | untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 6.22 codes | | | conversion | printed (stretch) |
 | supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.67 C | 0.68 C | 0.80 C | line | met |
 | supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line | met |
-| supply_current, larger of the two ranges | at most 40 uA | 15.3 uA | | | conversion | met, logic left out (see below) |
+| supply_current, larger of the two ranges | at most 40 uA | 24.0 uA | | | conversion, logic from its gate netlist (see below) | met |
 | core_settling | at most 5 us | 1.68 us | 3.06 us | 2.70 us | startup | met |
 | core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.71 us | 3.10 us | 3.07 us | startup | met |
 | startup_idle_current | at most 1 nA | 0.0034 nA | 0.0000013 nA | 0.33 nA | startup | met |
@@ -68,16 +68,32 @@ samples.
 The drawn core takes 42343 um2 (`signoff run signoff/ptat_core.toml`, which also runs its DRC,
 LVS and the startup bench at the three corners, and passes).
 
-The supply current leaves out the control logic. The logic runs in d_cosim and draws no
-current in ngspice, so supply_ua holds the analog blocks and the crossing cells only. The
-logic's share, estimated at 6 to 8 uA at 10 MHz, stays a pending row until its mapped sg13g2
-netlist is simulated on transistors.
+The supply_current figure does not come from the CI run above. It comes from a run of
+`signoff sim signoff/thermometer.toml conversion --corner tt --samples 0` on commit 4b6ec74,
+which took 5 minutes 52 seconds on one core. The conversion deck gives 15.29 uA for the analog
+blocks and the crossing cells, as in the CI run, and the deck's post adds 8.69 uA for the
+control logic, from its synthesised gate netlist on the kit's transistors. That netlist came
+from a scratch run of the stock OpenROAD flow's synthesis step, since the project's own flow
+target is not built yet. The post does not simulate the whole conversions on transistors. It
+runs one short conversion of the gate netlist, takes the charge of one clock in each phase, and
+carries it to the clock counts of the deck's conversions (design notes, section 7.6).
 
 Every item not yet met or not yet built stands in `signoff/pending`, which CI prints. The
 transfer curves of both ranges are in `doc/fine_transfer.png` and `doc/fast_transfer.png`, drawn
 by `make plots` from the codes of the CI run above.
 
-## 2 Tools and commands
+## 2 Views of the control logic
+
+The control logic is simulated in four views, each in the benches below.
+
+| View of the logic | Benches | What it gives |
+|---|---|---|
+| RTL in ngspice's d_cosim, through Icarus | conversion, powerup, fast_sweep, fine_span (whole circuit) | codes and timing of the whole circuit; the logic draws no current |
+| RTL in Icarus alone | logic_sim | logic_bench and logic_reset |
+| synthesised gate netlist on the kit's transistors | the post of the conversion bench, `benches/logic_supply.py` | the logic's share of supply_ua |
+| the flow's routed netlist | logic_flow | logic_routed and the setup and hold slack (pending) |
+
+## 3 Tools and commands
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, which judges every
 row of the specification), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
@@ -90,16 +106,19 @@ the model and the logic flow are built.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic for d_cosim and runs one fast and one fine conversion at tt, printing the codes |
-| `make test` | the test command of CI: builds the logic and the core's GDS, runs the unit tests, then `signoff run` whole on signoff/ptat_core.toml and signoff/thermometer.toml |
+| `make` | builds the logic for d_cosim and its gate netlist, and runs one fast and one fine conversion at tt, printing the codes and the supply current |
+| `make gates` | types the flow's synthesised netlist (`GATE_NETLIST`, by default the flow's 1_2_yosys.v under build/flow) out as build/gates/thermometer_ctrl.spice on the kit's cells |
+| `make test` | the test command of CI: builds the logic, its gate netlist and the core's GDS, runs the unit tests, then `signoff run` whole on signoff/ptat_core.toml and signoff/thermometer.toml |
 | `make blocks` | runs the block benches core_dc and ramp_start at the three corners (no rows, recorded in the design notes) |
 | `make -j4 crossings` | runs the startup, core_dc, ramp_start, noise and conversion benches at the four crossed corners of `benches/crossings.toml`, outside CI (results in the design notes, section 8) |
 | `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
 | `make plots` | draws the datasheet curves from the codes of the last `make test`, and the core's layout picture |
 
 The whole `.ci/run` took 23 minutes 58 seconds on 8 cores in its last run on a clean clone (commit b676883), with the package installation.
+That run predates the conversion bench's post, which adds about 4 minutes of one core to each
+of the bench's 13 runs in CI (tt and 12 mismatch samples). CI has not been run with the post.
 
-## 3 Files
+## 4 Files
 
 The files of the project are laid out as follows.
 
@@ -108,12 +127,12 @@ The files of the project are laid out as follows.
 | `spice/` | hand-written subcircuits: ptat_core, ramp_gen, comparator and the analog top thermometer_analog |
 | `layout/` | the gdstk script that draws the PTAT core, and rule_check.py, which measures LU.b and the wide-metal spacing of SG13G2 on a GDS |
 | `rtl/` | the control logic thermometer_ctrl and its d_cosim wrapper |
-| `benches/` | ngspice decks (conversion, powerup, line, startup, core_dc, ramp_start, noise, single_conversion), the temperature-sweep runner sweep.py, the noise runner noise.py and the crossed corners crossings.toml |
+| `benches/` | ngspice decks (conversion, powerup, line, startup, core_dc, ramp_start, noise, single_conversion, logic_supply), the temperature-sweep runner sweep.py, the noise runner noise.py, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py and the crossed corners crossings.toml |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the sweep runner, the noise runner and the rule check, the logic benches, planted faults and hand-written test cases |
+| `tests/` | unit tests of the sweep runner, the noise runner, the rule check, the gate netlist's typer and the logic's supply post, the logic benches, planted faults and hand-written test cases |
 | `doc/` | datasheet, design review table, design notes, and the datasheet curves with their generator |
 
-## 4 References
+## 5 References
 
 The design started from two published papers, cited here in translation from Korean.
 
