@@ -898,11 +898,14 @@ of bench_top.inc every scratch run stopped with 'timestep too small' within
 its first microsecond. At the slow corner each Newton iteration took about
 six times as long as at tt (0.6 us of the short run in 264 s at reltol
 3e-4), so ``make crossings`` has not been run with the post, and the supply
-figures of section 8 are the analog share alone. The mismatch samples of CI run the post too, and their figures are
-printed but judge no row. In a ``signoff sim`` run with ``--samples 2``,
-both samples ran the post (241 s and 256 s) and printed supply_ua of
-24.01 uA and 23.89 uA; the other ten samples of CI have not been run with
-it.
+figures of section 8 are the analog share alone.
+
+In a ``signoff sim`` run with ``--samples 2``, both samples ran the post
+(241 s and 256 s) and printed supply_ua of 24.01 uA and 23.89 uA. The
+twelve samples of CI would have added about 50 minutes of one core, so a
+mismatch sample (SIGNOFF_SEED set) now skips the gate netlist and prints no
+supply figure. The samples judge only the fine code's spread, and
+supply_current is judged on the nominal run.
 
 8 Crossing runs
 ===============
