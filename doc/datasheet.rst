@@ -318,12 +318,14 @@ doc/plot_error.py draws it. The run printed trimmed_error_c of 1.49 C at tt,
 1.67 C at slow and 1.55 C at fast, and 1.43 to 1.55 C over the ten samples
 at tt.
 
-That run also drew ten mismatch samples at the slow and fast corners, which
-the figure leaves out, since the CI run draws them at tt only. Three of the
-slow samples stopped in the model's noise step, where the comparator's gain
-at 1 Hz read 1e-10 to 1.5e-10, and gave no table. The other seven slow
-samples gave 1.17 to 1.78 C of bound (trimmed_error_c), and the ten fast
-samples 1.38 to 1.88 C.
+Ten mismatch samples at each of the slow and fast corners, outside CI,
+are left out of the figure, since the CI run draws samples at tt only. At
+the slow corner they gave 1.17 to 1.78 C of bound (``signoff sim
+signoff/thermometer.toml model_error --corner slow --samples 10``), and at
+the fast corner 1.38 to 1.88 C. Three of the slow samples had first
+stopped in the model's noise step, where the comparator could not be
+balanced, until the noise deck shunted every node with 1e14 Ohm (design
+notes, section 12.7).
 
 .. image:: trimmed_error.png
 

@@ -1496,3 +1496,17 @@ NMOS of the same size. At the fast corner the fine ramp then slows at the
 hot end: 25 codes overflow, and the trimmed error bound becomes 61.9 C
 (model_error, fast, on a patched copy). The fault is aimed at
 trimmed_error, whose bench is the short block runs of the model.
+
+12.7 Comparator balance in slow mismatch samples
+------------------------------------------------
+
+Ten mismatch samples of model_error at the slow corner, outside CI, gave
+no figure in three of them. Their noise step stopped with 'the
+comparator's gain at 1 Hz is 1e-10', because Newton found no operating
+point (singular matrix at rppd nodes of the core and the ramp's bias
+string, after gmin and source stepping), and the fallback transient left
+the comparator's servo unbalanced with its output at 0 V. With every node
+of the noise deck shunted by 1e14 Ohm (rshunt), Newton converges in all
+ten samples, which then give 1.17 to 1.78 C of bound, and the noise
+bench's figures at tt, slow and fast are unchanged to four digits
+(reading_noise_c 0.1183, 0.1043 and 0.1365 C).
