@@ -160,7 +160,7 @@ can be trimmed in the same steps, and no row covers its error after trim.
 The first conversion should start at least 80 us after VDD reaches 1.08 V,
 which is the power-up time of the thermometer. The core's current settles
 within 1 % in 1.7 to 3.1 us after VDD reaches 1.08 V, and V_TEMP then
-settles through its 50 pF filter to within 0.1 C in 52 to 71 us (startup
+settles through its 50 pF filter to within 0.1 C in 52 to 72 us (startup
 bench, sections 4 and 5.4). The comparator's bias settles within 1 %
 in about 44 us at the slow corner. The powerup bench converts three times
 from the 80 us wait at every corner, and the three codes agree.
@@ -191,74 +191,419 @@ The host must keep to these rules.
 4 Characteristics
 =================
 
-The rows of the specification are given with their figures in the README
-(section 1). The table below adds the characteristics of the blocks, each
-from ``signoff sim signoff/thermometer.toml BENCH --corner CORNER`` on the
-extracted core. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). At each corner the
-typ column holds the run without mismatch, and min and max hold the extremes
-of the mismatch samples where a row has them. The last column names the run
-and its source: the model, the schematics or the extracted layout.
+The table below gives the characteristics at the three corners. The corners
+are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff,
+1.32 V, 125 C, passives bcs). The typ column holds the run without mismatch,
+and min and max hold the extremes of the mismatch samples where the bench
+draws them. The last column names the run and the source. CI is the run of
+``make test`` on a clean clone of commit 5c1868b, and signoff sim is
+``signoff sim signoff/thermometer.toml BENCH --corner CORNER`` of a block
+bench that CI does not run, on the same circuits. The transistor figures
+come from the extracted PTAT core with the other blocks on their
+schematics, the model's from the model with its own block runs, and the
+logic's slack from its routed layout. The rows of the specification are
+given with their limits in the README, section 1.
 
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Figure (bench)                 | tt                       | slow                     | fast                     | Unit   | Run, source                   |
-|                                +--------+--------+--------+--------+--------+--------+--------+--------+--------+        |                               |
-|                                | min    | typ    | max    | min    | typ    | max    | min    | typ    | max    |        |                               |
-+================================+========+========+========+========+========+========+========+========+========+========+===============================+
-| V_TEMP at -40 C (core_dc)      |        | 0.2887 |        |        | 0.2901 |        |        | 0.2858 |        | V      | signoff sim, extracted layout |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| V_TEMP at 27 C (core_dc)       |        | 0.3609 |        |        | 0.3628 |        |        | 0.3575 |        | V      | signoff sim, extracted layout |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| V_TEMP at 125 C (core_dc)      |        | 0.4715 |        |        | 0.4733 |        |        | 0.4682 |        | V      | signoff sim, extracted layout |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| V_TEMP gain through the trim   |        | 1.099  |        |        | 1.102  |        |        | 1.097  |        | mV/C   | signoff sim, extracted layout |
-| points (core_dc)               |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| V_TEMP residual after the      |        | 0.74   |        |        | 0.83   |        |        | 0.91   |        | C      | signoff sim, extracted layout |
-| 0 and 85 C trim (core_dc)      |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| V_TEMP change for VDD 1.08 to  |        | 0.20   |        |        | 0.23   |        |        | 0.24   |        | %      | signoff sim, extracted layout |
-| 1.32 V, core alone (core_dc)   |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Reading noise from 1 Hz,       |        | 0.118  |        |        | 0.104  |        |        | 0.137  |        | C rms  | signoff sim, extracted layout |
-| .noise estimate (noise)        |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Flicker share of a reading,    |        | 0.071  |        |        | 0.066  |        |        | 0.076  |        | C rms  | signoff sim, extracted layout |
-| 1 Hz to 10 kHz (noise)         |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Fine ramp slope (ramp_start)   |        | 6.06   |        |        | 5.62   |        |        | 6.61   |        | mV/us  | signoff sim, extracted layout |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Fast ramp slope (ramp_start)   |        | 24.2   |        |        | 22.2   |        |        | 26.4   |        | mV/us  | signoff sim, extracted layout |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Fine ramp at full count        |        | 0.618  |        |        | 0.571  |        |        | 0.675  |        | V      | signoff sim, extracted layout |
-| (ramp_start)                   |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Ramp 100 ns after the release  |        | 0.25   |        |        | 0.51   |        |        | 0.003  |        | mV     | signoff sim, extracted layout |
-| (ramp_start)                   |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Ramp generator current with    |        | 638    |        |        | 639    |        |        | 645    |        | nA     | signoff sim, extracted layout |
-| IREF, fine range (ramp_start)  |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Core settling from a 10 us     |        | 1.68   |        |        | 3.06   |        |        | 2.70   |        | us     | signoff sim, extracted layout |
-| supply ramp (startup)          |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| V_TEMP within 0.1 C after the  |        | 62     |        |        | 71     |        |        | 52     |        | us     | signoff sim, extracted layout |
-| supply ramp (startup)          |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Restart of a stopped core with |        | 41     |        |        | 215    |        |        | 11     |        | us     | signoff sim, extracted        |
-| VDDSU up (startup)             |        |        |        |        |        |        |        |        |        |        | layout; slow from a scratch   |
-|                                |        |        |        |        |        |        |        |        |        |        | run, below                    |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Fine code range over -40 to    |        | 477 to |        |        | 525 to |        |        | 427 to |        | codes  | signoff sim, extracted layout |
-| 125 C (fine_span)              |        | 781    |        |        | 857    |        |        | 709    |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Fine-code residual after the   |        | 0.32   |        |        | 0.50   |        |        | 0.45   |        | C      | signoff sim, extracted layout |
-| 0 and 85 C trim, seven points  |        |        |        |        |        |        |        |        |        |        |                               |
-| (fine_span)                    |        |        |        |        |        |        |        |        |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
-| Fast code range over -40 to    |        | 119 to |        |        | 131 to |        |        | 107 to |        | codes  | signoff sim, extracted layout |
-| 125 C (fast_sweep)             |        | 196    |        |        | 215    |        |        | 178    |        |        |                               |
-+--------------------------------+--------+--------+--------+--------+--------+--------+--------+--------+--------+--------+-------------------------------+
+.. list-table::
+   :header-rows: 2
+   :widths: 30 6 6 6 6 6 6 6 6 6 7 19
+
+   * - Figure (bench)
+     - tt
+     -
+     -
+     - slow
+     -
+     -
+     - fast
+     -
+     -
+     - Unit
+     - Run, source
+   * -
+     - min
+     - typ
+     - max
+     - min
+     - typ
+     - max
+     - min
+     - typ
+     - max
+     -
+     -
+   * - V_TEMP at -40 C (core_dc)
+     -
+     - 0.2887
+     -
+     -
+     - 0.2901
+     -
+     -
+     - 0.2858
+     -
+     - V
+     - signoff sim, extracted layout
+   * - V_TEMP at 27 C (core_dc)
+     -
+     - 0.3609
+     -
+     -
+     - 0.3628
+     -
+     -
+     - 0.3575
+     -
+     - V
+     - signoff sim, extracted layout
+   * - V_TEMP at 125 C (core_dc)
+     -
+     - 0.4715
+     -
+     -
+     - 0.4733
+     -
+     -
+     - 0.4682
+     -
+     - V
+     - signoff sim, extracted layout
+   * - V_TEMP gain through the trim points (core_dc)
+     -
+     - 1.099
+     -
+     -
+     - 1.102
+     -
+     -
+     - 1.097
+     -
+     - mV/C
+     - signoff sim, extracted layout
+   * - Slope factor n_sf at -40 C (model_error)
+     -
+     - 1.66
+     -
+     -
+     - 1.62
+     -
+     -
+     - 1.70
+     -
+     -
+     - CI, model on extracted layout
+   * - Slope factor n_sf at 125 C (model_error)
+     -
+     - 1.70
+     -
+     -
+     - 1.68
+     -
+     -
+     - 1.73
+     -
+     -
+     - CI, model on extracted layout
+   * - V_TEMP change for VDD 1.08 to 1.32 V, core alone (core_dc)
+     -
+     - 0.20
+     -
+     -
+     - 0.23
+     -
+     -
+     - 0.24
+     -
+     - %
+     - signoff sim, extracted layout
+   * - Fine ramp slope (ramp_start)
+     -
+     - 6.06
+     -
+     -
+     - 5.62
+     -
+     -
+     - 6.61
+     -
+     - mV/us
+     - signoff sim, schematic
+   * - Fast ramp slope (ramp_start)
+     -
+     - 24.2
+     -
+     -
+     - 22.2
+     -
+     -
+     - 26.4
+     -
+     - mV/us
+     - signoff sim, schematic
+   * - Fine ramp at full count (ramp_start)
+     -
+     - 0.618
+     -
+     -
+     - 0.571
+     -
+     -
+     - 0.675
+     -
+     - V
+     - signoff sim, schematic
+   * - Ramp 100 ns after the release (ramp_start)
+     -
+     - 0.25
+     -
+     -
+     - 0.51
+     -
+     -
+     - 0.003
+     -
+     - mV
+     - signoff sim, schematic
+   * - Ramp generator current with IREF, fine range (ramp_start)
+     -
+     - 638
+     -
+     -
+     - 639
+     -
+     -
+     - 645
+     -
+     - nA
+     - signoff sim, schematic
+   * - Fine code range over -40 to 125 C (fine_span)
+     -
+     - 477 to 781
+     -
+     -
+     - 525 to 857
+     -
+     -
+     - 427 to 709
+     -
+     - codes
+     - CI, extracted layout
+   * - Least fine sensitivity (fine_span)
+     -
+     - 1.83
+     -
+     -
+     - 1.96
+     -
+     -
+     - 1.68
+     -
+     - codes/C
+     - CI, extracted layout
+   * - Fine code at 27 C, untrimmed (conversion)
+     - 594
+     - 601
+     - 613
+     -
+     -
+     -
+     -
+     -
+     -
+     - codes
+     - CI, extracted layout, 12 samples
+   * - Fast code range over -40 to 125 C (fast_sweep)
+     -
+     - 119 to 196
+     -
+     -
+     - 131 to 215
+     -
+     -
+     - 107 to 178
+     -
+     - codes
+     - CI, extracted layout
+   * - Error after trim, bound with 3 sigma of noise (model_error)
+     - 1.43
+     - 1.49
+     - 1.55
+     -
+     - 1.67
+     -
+     -
+     - 1.55
+     -
+     - C
+     - CI, model on extracted layout, 10 samples
+   * - Systematic part of the error after trim (model_error)
+     - 0.71
+     - 0.77
+     - 0.82
+     -
+     - 1.00
+     -
+     -
+     - 0.76
+     -
+     - C
+     - CI, model on extracted layout, 10 samples
+   * - Three sigma of noise after trim, ten years (model_error)
+     - 0.71
+     - 0.72
+     - 0.73
+     -
+     - 0.67
+     -
+     -
+     - 0.80
+     -
+     - C
+     - CI, model, .noise estimate
+   * - Model against transistor fast codes (model_fit)
+     -
+     - 1
+     -
+     -
+     - 0
+     -
+     -
+     - 1
+     -
+     - codes
+     - CI, model and extracted layout
+   * - Reading noise from 1 Hz (noise)
+     -
+     - 0.118
+     -
+     -
+     - 0.104
+     -
+     -
+     - 0.137
+     -
+     - C rms
+     - CI, extracted layout, .noise estimate
+   * - Flicker share of a reading, 1 Hz to 10 kHz (noise)
+     -
+     - 0.071
+     -
+     -
+     - 0.066
+     -
+     -
+     - 0.076
+     -
+     - C rms
+     - CI, extracted layout, .noise estimate
+   * - Crossing shift for VDD 1.08 to 1.32 V (line)
+     - 0.65
+     - 0.67
+     - 0.69
+     -
+     - 0.68
+     -
+     -
+     - 0.80
+     -
+     - C
+     - CI, extracted layout, 6 samples
+   * - Supply current while converting (conversion)
+     -
+     - 23.98
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - uA
+     - CI, extracted layout and gate netlist
+   * - Logic's share of the supply current (conversion)
+     -
+     - 8.69
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - uA
+     - CI, gate netlist on transistors
+   * - Core settling from a 10 us supply ramp (startup)
+     - 1.55
+     - 1.68
+     - 1.71
+     - 2.92
+     - 3.06
+     - 3.10
+     - 2.29
+     - 2.70
+     - 3.07
+     - us
+     - CI, extracted layout, 10 samples
+   * - Start-up current once the loop runs (startup)
+     - 0.0031
+     - 0.0034
+     - 0.0037
+     - 0.000001
+     - 0.000001
+     - 0.000002
+     - 0.32
+     - 0.33
+     - 0.35
+     - nA
+     - CI, extracted layout, 10 samples
+   * - V_TEMP within 0.1 C after the supply ramp (startup)
+     - 62
+     - 62
+     - 62
+     - 70
+     - 72
+     - 73
+     - 51
+     - 52
+     - 52
+     - us
+     - CI, extracted layout, 10 samples
+   * - Restart of a stopped core with VDDSU up (startup)
+     -
+     - 41
+     -
+     -
+     - 215
+     -
+     -
+     - 11
+     -
+     - us
+     - CI, extracted layout; slow from a scratch run, below
+   * - Setup slack of the logic, 5 % derate (logic_flow)
+     -
+     -
+     -
+     -
+     - 9.63
+     -
+     -
+     - 9.85
+     -
+     - ns
+     - CI, routed layout
+   * - Hold slack of the logic, 5 % derate (logic_flow)
+     -
+     -
+     -
+     -
+     - 0.396
+     -
+     -
+     - 0.137
+     -
+     - ns
+     - CI, routed layout
 
 The restart at the slow corner takes longer than the startup bench's
 200 us, which prints restarted = 0 there, and the figure comes from a
@@ -267,13 +612,16 @@ scratch run of the same deck over 600 us.
 The fine ramp and the capacitor move with the cap_cmim corner (plus and minus
 10 %), so the fine code range shifts between corners. The two-point trim
 removes that shift, and the fine code stays within 1 to 1022 at every corner
-with 3 sigma of mismatch (design notes, section 7.5). At tt the supply
-current while converting is 24.0 uA (conversion), of which 8.7 uA is the
-control logic, taken from its gate netlist on transistors. Twelve mismatch
-samples spread the untrimmed fine code at 27 C by 6.22 codes sigma. The
-noise figures are estimates from .noise, since ngspice devices are silent in
-transient. They are not yet part of the trimmed error, and they stand in the
-pending list until the model carries them.
+with 3 sigma of mismatch (design notes, section 7.5). The supply current is
+the larger of the two ranges' averages at tt; 15.29 uA of it is the analog
+blocks and the crossing cells, and the logic's share comes from one short
+conversion of its synthesised gate netlist on transistors, carried to the
+clock counts of the deck's conversions (design notes, section 7.6). The
+noise figures and the noise part of the error after trim are estimates from
+.noise, since ngspice devices are silent in transient. The n_sf figures are
+the slope factor that V_TEMP implies with the measured R_L/R, so they hold
+the pair's inversion level and the core's offsets as well (design notes,
+section 12.1).
 
 5 Curves
 ========
@@ -281,13 +629,8 @@ pending list until the model carries them.
 ``make plots`` draws the pictures of this section from the runs of the last
 ``make test`` (build/signoff/thermometer), or from another signoff output
 folder given as RUN, and the note under each picture names the folder it was
-drawn from. The pictures in this revision do not come from a CI run. They
-come from ``signoff sim`` runs of single benches on commit cac492c, each at
-the corners tt, slow and fast, with the script of each subsection given the
-bench's own folder. The figures that the transistor benches printed in
-these runs agree with those of section 4 to the digits given there, except
-V_TEMP's settling at the slow corner, printed as 71.6 us against the 71 us
-of the table.
+drawn from. The pictures in this revision come from the CI run of section 4,
+on a clean clone of commit 5c1868b.
 
 5.1 Transfer curves
 -------------------
@@ -295,9 +638,7 @@ of the table.
 The curves below are the codes of the fine_span and fast_sweep benches at
 the three corners, with the nominal transfer dotted. They come from the
 whole circuit, with the PTAT core extracted and the other blocks on their
-schematics, in ``signoff sim signoff/thermometer.toml fine_span --corner
-tt,slow,fast --samples 0`` and the same for fast_sweep. doc/plot_transfer.py
-draws them.
+schematics, in the CI run. doc/plot_transfer.py draws them.
 
 .. image:: fine_transfer.png
 
@@ -312,9 +653,8 @@ samples at tt. The solid lines are the systematic part, which carries the
 quantisation of the integer codes. The dashed lines are the bound that the
 trimmed_error rows judge, the systematic part plus 3 sigma of noise, taken
 as the largest of all the runs at each temperature. The model takes its
-parameters from runs of the blocks with the PTAT core extracted, in
-``signoff sim signoff/thermometer.toml model_error --corner tt,slow,fast``.
-doc/plot_error.py draws it. The run printed trimmed_error_c of 1.49 C at tt,
+parameters from runs of the blocks with the PTAT core extracted, in the CI
+run. doc/plot_error.py draws it. The run printed trimmed_error_c of 1.49 C at tt,
 1.67 C at slow and 1.55 C at fast, and 1.43 to 1.55 C over the ten samples
 at tt.
 
@@ -339,9 +679,8 @@ ramp's current noise is averaged over the time to the crossing, and the
 comparator's output noise is referred to its input by its low-frequency
 gain, as in benches/noise.py. The integral of each curve from 1 Hz, divided
 by the V_TEMP gain, is the reading noise that the noise bench prints, and
-the script stops if the two differ by more than 1 %. The runs are
-``signoff sim signoff/thermometer.toml noise --corner tt,slow,fast
---samples 0`` with the PTAT core extracted and the other blocks on their
+the script stops if the two differ by more than 1 %. The runs are those of
+the CI run, with the PTAT core extracted and the other blocks on their
 schematics. doc/plot_noise.py draws it.
 
 .. image:: reading_noise.png
@@ -354,9 +693,8 @@ ramp at the three corners. The upper part shows the supply and the core's
 current, each as a share of its final value, over the first 20 us. The lower
 part shows the distance of V_TEMP from its final value in C, at the bench's
 1.1 mV/C, over the whole run, with the 0.1 C band of the power-up time
-dotted. The runs are ``signoff sim signoff/thermometer.toml startup --corner
-tt,slow,fast --samples 0`` on the extracted core, whose run folders hold
-startup_waveforms.txt from the bench's wrdata line. doc/plot_startup.py
+dotted. The runs are those of the CI run on the extracted core, whose run
+folders hold startup_waveforms.txt from the bench's wrdata line. doc/plot_startup.py
 draws it.
 
 .. image:: startup.png
@@ -372,6 +710,8 @@ as ``make layout`` writes it. doc/plot_layout.py draws it.
 6 Open items
 ============
 
-These items are open, each with a row in signoff/pending.
-The behavioural model and its rows (trimmed_error under corners and mismatch,
-model_agreement) are not built.
+No row of the specification is open, and signoff/pending is empty. The
+stretch row of the error after trim (1.5 C) is met at tt only (1.49 C), and
+missed at the slow (1.67 C) and fast (1.55 C) corners. The flow's LVS of the
+control logic is not run, because the flow's make lvs fails as installed.
+The fast range's error after trim is not covered by the model.

@@ -844,11 +844,12 @@ fall of VALID, which the post prints for comparison.
 
 The figures come from ``signoff sim signoff/thermometer.toml conversion
 --corner tt --samples 0`` on commit 4b6ec74, with the core extracted and the
-other analog blocks on their schematics. The gate netlist came from a scratch
-run of the stock OpenROAD flow's synthesis step (Yosys with the platform's
-script and a 100 ns clock), 115 cells with 30 sg13g2_dfrbpq_1, because the
-project's flow target is not built yet. The table gives the charges of one
-clock.
+other analog blocks on their schematics, and the CI run of commit 5c1868b
+gave the same figures to four digits with the netlist of the flow's own
+``make synth``. The gate netlist of the first run came from a scratch run of
+the stock OpenROAD flow's synthesis step (Yosys with the platform's script
+and a 100 ns clock), 115 cells with 30 sg13g2_dfrbpq_1, and the flow's own
+synthesis gives 115 cells as well. The table gives the charges of one clock.
 
 .. list-table::
    :header-rows: 1
@@ -1262,9 +1263,9 @@ gives no figure unless check_setup is clean and every driver with a
 connected net carries parasitics. The worst setup and hold slacks are those
 of report_worst_slack, and each figure is the worse of the two corners.
 
-``signoff sim signoff/thermometer.toml logic_flow``, with ENABLE and RANGE
-synchronous to the clock, gave the figures in the table below, in 64 s on
-three cores.
+The logic_flow bench of the CI run of commit 5c1868b, with ENABLE and RANGE
+synchronous to the clock, gave the figures in the table below, with 60 s
+inside the flow's own steps on three cores.
 
 .. list-table::
    :header-rows: 1
@@ -1274,13 +1275,13 @@ three cores.
      - fast
      - Bench figure
    * - Worst setup slack
-     - 9.6380 ns
-     - 9.8525 ns
-     - 9.6380 ns
+     - 9.6339 ns
+     - 9.8511 ns
+     - 9.6339 ns
    * - Worst hold slack
-     - 0.4001 ns
-     - 0.1383 ns
-     - 0.1383 ns
+     - 0.3959 ns
+     - 0.1368 ns
+     - 0.1368 ns
    * - Violations (routing DRC, antenna, electrical, KLayout DRC)
      -
      -
@@ -1434,7 +1435,8 @@ model gives.
 
 The figures below come from ``signoff sim signoff/thermometer.toml
 model_error`` at each corner and with ten mismatch samples at tt, at commit
-85961c2, on the extracted core. The mismatch column gives the range over
+85961c2, on the extracted core, and the CI run of commit 5c1868b printed
+the same figures. The mismatch column gives the range over
 the ten samples, each trimmed on its own.
 
 .. list-table::
@@ -1486,7 +1488,10 @@ largest difference is 1 code, at -25 and -10 C, where the model's exact
 counts are 127.03 and 134.02, just above a code boundary, and the circuit
 gave the code below. The model's crossing there is at least 3 ns later than
 the circuit's, and a difference that small shows as one code only near a
-code boundary, which the row's one code allows.
+code boundary, which the row's one code allows. At the slow corner every
+code agrees, and at the fast corner the largest difference is 1 code, at
+-40 C (model 108, circuit 107). The CI run of commit 5c1868b gave the same
+differences.
 
 12.6 Planted fault
 ------------------

@@ -112,7 +112,7 @@ stands in signoff/pending.
        kit's transistors through one short conversion and adds the logic's
        share to supply_ua (design notes section 7.6).
      - conversion, supply_ua 23.98 uA at tt, 8.69 uA of it the logic, met
-       in a signoff sim run; CI has not run the post yet.
+       in the CI run of commit 5c1868b.
 
 2 Second review of the plan
 ===========================

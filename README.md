@@ -31,58 +31,68 @@ characteristics of each block.
 
 The table gives each row of the specification, and the project's own rows, at each corner, from
 the CI run of `signoff run signoff/thermometer.toml` (`make test`) on a clean clone of commit
-b676883, the parent of the commit that added this table. The PTAT core is extracted from its
-layout (capacitance only), the other blocks are schematics (kit devices, junction areas from the
-models, cparasitic wire loads) and the control logic runs in d_cosim. signoff calls the netlist of the whole
-circuit 'schematic' even with the core extracted, and 'configured' for the startup bench. No
-figure comes from the model yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C,
-passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Mismatch rows give the worst of their
-samples.
+5c1868b, whose last line was SIGNOFF PASS. The source column names the bench and what it
+simulates. In the transistor benches the PTAT core is extracted from its layout (capacitance
+only), the other blocks are schematics (kit devices, junction areas from the models, cparasitic
+wire loads) and the control logic runs in d_cosim. The model rows come from the behavioural
+model in `model/`, which takes its parameters from its own runs of the same blocks at the same
+corner and sample. signoff calls the netlist of the whole circuit 'schematic' even with the core
+extracted. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast
+(ff, 1.32 V, 125 C, passives bcs). Mismatch rows give the worst of their samples.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| fast_monotonic, least fast code step per 15 C | at least 1 | 7 | 7 | 6 | fast_sweep | met |
-| conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 1.69 C | | | conversion | met |
-| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.83 | 1.96 | 1.68 | fine_span | met |
-| fine_code_min | at least 1 | 477 | 525 | 427 | fine_span | met |
-| fine_code_max | at most 1022 | 781 | 857 | 709 | fine_span | met |
-| trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
-| trimmed_error_mismatch | at most 2.5 C | | | | model | **unmet, pending**: the model is not built |
-| trimmed_error_stretch | at most 1.5 C | | | | model | not measured (stretch) |
-| model_agreement | at most 1 code | | | | model_fit | **unmet, pending**: the model is not built |
-| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 6.22 codes | | | conversion | printed (stretch) |
-| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.67 C | 0.68 C | 0.80 C | line | met |
-| supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line | met |
-| supply_current, larger of the two ranges | at most 40 uA | 24.0 uA | | | conversion, logic from its gate netlist (see below) | met |
-| core_settling | at most 5 us | 1.68 us | 3.06 us | 2.70 us | startup | met |
-| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.71 us | 3.10 us | 3.07 us | startup | met |
-| startup_idle_current | at most 1 nA | 0.0034 nA | 0.0000013 nA | 0.33 nA | startup | met |
-| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0037 nA | 0.0000015 nA | 0.35 nA | startup | met |
-| code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup | met |
-| reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.118 | 0.104 | 0.137 | noise | met |
-| flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise | met |
+| fast_monotonic, least fast code step per 15 C | at least 1 | 7 | 7 | 6 | fast_sweep, whole circuit | met |
+| conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 1.69 C | | | conversion, whole circuit | met |
+| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.83 | 1.96 | 1.68 | fine_span, whole circuit | met |
+| fine_code_min | at least 1 | 477 | 525 | 427 | fine_span, whole circuit | met |
+| fine_code_max | at most 1022 | 781 | 857 | 709 | fine_span, whole circuit | met |
+| trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | 1.49 C | 1.67 C | 1.55 C | model_error, model | met |
+| trimmed_error_mismatch, ten samples, every sample | at most 2.5 C | 1.55 C | | | model_error, model | met |
+| trimmed_error_stretch | at most 1.5 C | 1.49 C | 1.67 C | 1.55 C | model_error, model | printed (stretch), missed at slow and fast |
+| model_agreement, model against transistor fast codes | at most 1 code | 1 | 0 | 1 | model_fit, model and whole circuit | met |
+| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 6.22 codes | | | conversion, whole circuit | printed (stretch) |
+| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.67 C | 0.68 C | 0.80 C | line, analog blocks | met |
+| supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line, analog blocks | met |
+| supply_current, larger of the two ranges | at most 40 uA | 23.98 uA | | | conversion, with the logic's gate netlist on transistors | met |
+| core_settling | at most 5 us | 1.68 us | 3.06 us | 2.70 us | startup, extracted core | met |
+| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.71 us | 3.10 us | 3.07 us | startup, extracted core | met |
+| startup_idle_current | at most 1 nA | 0.0034 nA | 0.0000013 nA | 0.33 nA | startup, extracted core | met |
+| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0037 nA | 0.0000015 nA | 0.35 nA | startup, extracted core | met |
+| code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup, whole circuit | met |
+| reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.118 | 0.104 | 0.137 | noise, analog blocks | met |
+| flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise, analog blocks | met |
 | logic_bench, failed checks | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic_sim, RTL in Icarus | met |
-| logic_routed, logic_setup_slack, logic_hold_slack, worst of the slow and fast corners | 0 violations, at least 0 ns | 0, 8.49 ns, 0.141 ns | | | logic_flow, stock OpenROAD flow | met in `signoff sim` at commit ca2f17f, not yet in a CI run |
+| logic_routed, violations after the stock flow | 0 | 0 | | | logic_flow, routed layout | met |
+| logic_setup_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 9.63 ns | | | logic_flow, routed layout | met |
+| logic_hold_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.137 ns | | | logic_flow, routed layout | met |
 
-The drawn core takes 42343 um2 (`signoff run signoff/ptat_core.toml`, which also runs its DRC,
-LVS and the startup bench at the three corners, and passes).
+The slack rows stand in the tt column because the flow script times both corners itself: the
+setup slack is 9.63 ns at the slow corner and 9.85 ns at the fast one, the hold slack 0.396 ns
+and 0.137 ns. The drawn core takes 42343 um2 (`signoff run signoff/ptat_core.toml`, which also
+runs its DRC, LVS and the startup bench at the three corners, and ends SIGNOFF PASS). The logic
+takes 152 cells of 2758 um2 in a core of 10239 um2.
 
-The supply_current figure does not come from the CI run above. It comes from a run of
-`signoff sim signoff/thermometer.toml conversion --corner tt --samples 0` on commit 4b6ec74,
-which took 5 minutes 52 seconds on one core. The conversion deck gives 15.29 uA for the analog
-blocks and the crossing cells, as in the CI run, and the deck's post adds 8.69 uA for the
-control logic, from its synthesised gate netlist on the kit's transistors. That netlist came
-from a scratch run of the stock OpenROAD flow's synthesis step, since the project's own flow
-target is not built yet. The post does not simulate the whole conversions on transistors. It
-runs one short conversion of the gate netlist, takes the charge of one clock in each phase, and
-carries it to the clock counts of the deck's conversions (design notes, section 7.6).
+Of the 23.98 uA of supply_current, 15.29 uA is the analog blocks and the crossing cells, from
+the conversion deck, and 8.69 uA is the control logic, which the deck's post adds from the
+flow's synthesised gate netlist on the kit's transistors. The post does not simulate the whole
+conversions on transistors, since the gate netlist costs 75 to 95 s of one core per microsecond.
+It runs one short conversion of the gate netlist, takes the charge of one clock in each phase,
+and carries it to the clock counts of the deck's conversions (design notes, section 7.6). The
+mismatch samples of the bench skip the post, since they judge only the code's spread.
 
-Every item not yet met or not yet built stands in `signoff/pending`, which CI prints. The
-transfer curves of both ranges, the model's error after trim, the reading-noise spectrum and
-the core's start-up are drawn by `make plots` into `doc/` (datasheet, section 5). Those pictures
-now in `doc/` come from `signoff sim` runs of single benches on commit cac492c, not from the CI
-run above, and the note under each picture names its run folder.
+The noise part of the trimmed error is an estimate: ngspice has no periodic noise analysis, so
+it comes from .noise of the three blocks at the corner's own temperature, with ten years of
+flicker wander between trim and reading (design notes, section 12.2). The stretch row of
+1.5 C is met at tt only.
+
+`signoff/pending`, which CI prints, is empty: every row, cell and planted fault of the
+specification is built and met. The four planted faults are startup_lv_pullup (circuit, caught
+by startup_idle_current), reset_switch_lv (circuit, caught by the model's trimmed_error),
+pair_diode_open (layout, caught by LVS of the core) and count_latency (logic, caught by
+logic_bench). `make plots` draws the datasheet's pictures in `doc/` from the run folders of the
+last `make test`, and the pictures now in `doc/` come from the CI run above.
 
 ## 2 Views of the control logic
 
@@ -90,36 +100,39 @@ The control logic is simulated in four views, each in the benches below.
 
 | View of the logic | Benches | What it gives |
 |---|---|---|
-| RTL in ngspice's d_cosim, through Icarus | conversion, powerup, fast_sweep, fine_span (whole circuit) | codes and timing of the whole circuit; the logic draws no current |
+| RTL in ngspice's d_cosim, through Icarus | conversion, powerup, fast_sweep, fine_span, model_fit (whole circuit) | codes and timing of the whole circuit; the logic draws no current |
 | RTL in Icarus alone | logic_sim | logic_bench and logic_reset |
-| synthesised gate netlist on the kit's transistors | the post of the conversion bench, `benches/logic_supply.py` | the logic's share of supply_ua |
-| the flow's routed netlist | logic_flow | logic_routed and the setup and hold slack (pending) |
+| the flow's synthesised gate netlist on the kit's transistors | the post of the conversion bench, `benches/logic_supply.py` | the logic's share of supply_ua |
+| the flow's routed layout | logic_flow | logic_routed and the setup and hold slack |
 
 ## 3 Tools and commands
 
 The project needs these tools on the PATH: `signoff` (the project's sign-off, which judges every
 row of the specification), ngspice 45 with XSPICE d_cosim, Icarus Verilog 13, the IHP SG13G2 kit
 under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib, gdstk and the klayout
-module. `.ci/run` installs the Debian and Python packages and stops if a tool is missing.
-The logic_flow bench (`flow/run_flow.py`, also `make flow`) needs OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Yosys, OpenROAD and KLayout, and leaves out LVS because the flow's `make lvs` fails as installed (design notes, section 11).
+module. The logic_flow bench (`flow/run_flow.py`, also `make flow`) and `make synth` need
+OpenROAD-flow-scripts under `$FLOW_HOME` with its ihp-sg13g2 platform, Yosys, OpenROAD and
+KLayout. The flow's LVS is left out, because the flow's `make lvs` fails as installed: the
+platform names no LVS deck (design notes, section 11). `.ci/run` installs the Debian and Python
+packages and stops if a tool is missing.
 
 `signoff` ends its report with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the pending list, and the thermometer ends there until
-the model is built.
+means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the logic for d_cosim and its gate netlist, and runs one fast and one fine conversion at tt, printing the codes and the supply current |
-| `make gates` | types the flow's synthesised netlist (`GATE_NETLIST`, by default the flow's 1_2_yosys.v under build/flow) out as build/gates/thermometer_ctrl.spice on the kit's cells |
+| `make synth` | runs the stock flow's synthesis of the control logic into build/flow |
+| `make flow` | runs the whole stock flow of the control logic and prints the logic_flow figures, outside signoff |
+| `make gates` | synthesises, then types the synthesised netlist (`GATE_NETLIST`, by default the flow's 1_2_yosys.v under build/flow) out as build/gates/thermometer_ctrl.spice on the kit's cells |
 | `make test` | the test command of CI: builds the logic, its gate netlist and the core's GDS, runs the unit tests, then `signoff run` whole on signoff/ptat_core.toml and signoff/thermometer.toml |
 | `make blocks` | runs the block benches core_dc and ramp_start at the three corners (no rows, recorded in the design notes) |
 | `make -j4 crossings` | runs the startup, core_dc, ramp_start, noise and conversion benches at the four crossed corners of `benches/crossings.toml`, outside CI (results in the design notes, section 8) |
 | `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
 | `make plots` | draws the datasheet pictures from the runs of the last `make test` (or `RUN=FOLDER`, another signoff output folder), the block diagram and the core's layout picture |
 
-The whole `.ci/run` took 23 minutes 58 seconds on 8 cores in its last run on a clean clone (commit b676883), with the package installation.
-That run predates the conversion bench's post, which adds about 4 minutes of one core to each
-of the bench's 13 runs in CI (tt and 12 mismatch samples). CI has not been run with the post.
+The whole `.ci/run` took 25 minutes 16 seconds on 8 cores in its run on a clean clone of commit
+5c1868b, with the package installation.
 
 ## 4 Files
 
@@ -130,6 +143,8 @@ The files of the project are laid out as follows.
 | `spice/` | hand-written subcircuits: ptat_core, ramp_gen, comparator and the analog top thermometer_analog |
 | `layout/` | the gdstk script that draws the PTAT core, and rule_check.py, which measures LU.b and the wide-metal spacing of SG13G2 on a GDS |
 | `rtl/` | the control logic thermometer_ctrl and its d_cosim wrapper |
+| `model/` | the error model (thermometer_model.py), its block runs and decks, and the model_error and model_fit benches |
+| `flow/` | the stock OpenROAD flow's configuration, SDC, run script and timing script of the control logic |
 | `benches/` | ngspice decks (conversion, powerup, line, startup, core_dc, ramp_start, noise, single_conversion, logic_supply), the temperature-sweep runner sweep.py, the noise runner noise.py, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py and the crossed corners crossings.toml |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the sweep runner, the noise runner, the rule check, the model, the flow script's report reading, the gate netlist's typer, the logic's supply post and the plot scripts' readers, the logic benches, planted faults and hand-written test cases |
