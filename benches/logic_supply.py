@@ -9,7 +9,6 @@
 # the gate netlist gives the VDDD charge of one clock in each phase, and the
 # clock counts that the deck printed carry it to the deck's conversions.
 
-import math
 import os
 import re
 import sys
@@ -20,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import spice_run                                                # noqa: E402
 from spice_run import RunError, environment_value, run_ngspice  # noqa: E402
 
 ROOT      = Path(__file__).resolve().parents[1]
@@ -58,7 +58,6 @@ RAMP_EXTRA_CLOCKS = 3
 
 INTEGER_TOLERANCE = 0.1
 
-VALUE_LINE = r"^{} = (\S+)\s*$"
 TEMP_LINE  = re.compile(r"^[ \t]*\.temp\b.*$", re.I | re.M)
 VDDD_LINE  = re.compile(r"^\s*\.param\s+vddd\s*=\s*\{?\s*([0-9.eE+-]+)\s*\}?\s*$", re.I | re.M)
 
@@ -74,16 +73,7 @@ class SupplyError(RunError):
 # ----------------------------------------------------------------------------
 
 def printed_value(name, output):
-    found = re.findall(VALUE_LINE.format(re.escape(name)), output, re.M)
-    if len(found) != 1:
-        raise SupplyError(f"the deck printed {len(found)} lines of {name}, not exactly one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SupplyError(f"{name} is not a number: '{found[0]}'") from None
-    if not math.isfinite(value):
-        raise SupplyError(f"{name} is {found[0]}")
-    return value
+    return spice_run.printed_value(name, output, SupplyError)
 
 
 def whole_number(name, value):

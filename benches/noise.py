@@ -7,7 +7,6 @@
 # block at the corner's operating point.
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -16,6 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import spice_run                                                # noqa: E402
 from spice_run import RunError, environment_value, run_ngspice  # noqa: E402
 
 ROOT     = Path(__file__).resolve().parents[1]
@@ -38,7 +38,6 @@ RAMP_FULL_V    = 0.620
 FINE_FULL_S    = 102.4e-6
 
 TEMP_LINE = re.compile(r"^[ \t]*\.temp\b.*$", re.I | re.M)
-VALUE_LINE = r"^{} = (\S+)\s*$"
 
 
 class NoiseError(RunError):
@@ -154,16 +153,7 @@ def figures(shares, gain_v_per_c):
 # ----------------------------------------------------------------------------
 
 def printed_value(name, output):
-    found = re.findall(VALUE_LINE.format(re.escape(name)), output, re.M)
-    if len(found) != 1:
-        raise NoiseError(f"the run printed {len(found)} lines of {name}, not exactly one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise NoiseError(f"{name} is not a number: '{found[0]}'") from None
-    if not math.isfinite(value):
-        raise NoiseError(f"{name} is {found[0]}")
-    return value
+    return spice_run.printed_value(name, output, NoiseError)
 
 
 def build_deck(header, netlist, template):

@@ -2,6 +2,7 @@
 # spice_run.py   ngspice runs for the command benches
 # ============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -60,3 +61,17 @@ def run_ngspice(folder, deck):
         first = f", first error '{errors[0]}'" if errors else ""
         raise RunError(f"ngspice exit status {run.returncode}{first}, log in {log}")
     return run.stdout
+
+
+# one 'name = number' line of a run's echo, exactly once and finite
+def printed_value(name, output, error=RunError):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
+    if len(found) != 1:
+        raise error(f"the run printed {len(found)} lines of {name}, not exactly one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise error(f"{name} is not a number: '{found[0]}'") from None
+    if not math.isfinite(value):
+        raise error(f"{name} is {found[0]}")
+    return value

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import noise as noise_bench                                            # noqa: E402
-from spice_run import RunError, environment_value, run_ngspice         # noqa: E402
+from spice_run import RunError, environment_value, printed_value, run_ngspice  # noqa: E402
 from sweep import inline_project_files, with_temperature              # noqa: E402
 
 from thermometer_model import (Core, Crossing, ModelError,            # noqa: E402
@@ -64,16 +64,7 @@ def build_deck(title, header, netlist, template, temperature_c=None, parameters=
 
 
 def printed(name, output):
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
-    if len(found) != 1:
-        raise BlockError(f"the run printed {len(found)} lines of {name}, not exactly one")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise BlockError(f"{name} is not a number: '{found[0]}'") from None
-    if not math.isfinite(value):
-        raise BlockError(f"{name} is {found[0]}")
-    return value
+    return printed_value(name, output, BlockError)
 
 
 def read_table(path, columns, least_rows):
