@@ -51,8 +51,8 @@ def main():
         "trim_code_0c":        error["trim_codes"][0],
         "trim_code_85c":       error["trim_codes"][1],
         "code_27c":            int(thermometer.codes(27.0, "fine")[0]),
-        "slope_factor_m40c":   float(core._slope_factor(-40.0)),
-        "slope_factor_125c":   float(core._slope_factor(125.0)),
+        "slope_factor_m40c":   float(core.slope_factor[0]),
+        "slope_factor_125c":   float(core.slope_factor[-1]),
         "white_noise_c":       white_c,
         "flicker_noise_c":     flicker_c,
     }
