@@ -11,8 +11,10 @@ now in the circuit. Figures name the run that made them. Runs marked as
 scratch were made on the schematic while sizing, or on copies of a bench's
 deck, and their decks were not kept. Figures in sections 1 to 6 are from
 schematics with estimated wire loads unless they say otherwise. Sections 7,
-8 and 10 come from runs with the drawn core extracted, with the ramp
-generator and the comparator on their schematics. Section 11 comes from
+8, 10 and 12 come from runs with the drawn core extracted, with the ramp
+generator and the comparator on their schematics, and section 12 from the
+model on such runs. Section 11 comes from the routed layout of the control
+logic. Section 11 comes from
 the OpenROAD flow of the control logic, where scratch runs changed settings
 on make's command line or ran copies of the timing script, and were not
 kept.
