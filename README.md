@@ -132,7 +132,9 @@ means that everything that failed is on the pending list.
 | `make plots` | draws the datasheet pictures from the runs of the last `make test` (or `RUN=FOLDER`, another signoff output folder), the block diagram and the core's layout picture |
 
 The whole `.ci/run` took 25 minutes 16 seconds on 8 cores in its run on a clean clone of commit
-5c1868b, with the package installation.
+5c1868b, with the package installation. A second run on a clean clone of commit 93e2283, after
+a change of the figure readers' code, took 26 minutes 8 seconds, ended both configurations with
+SIGNOFF PASS and gave every figure of the table in section 1 unchanged.
 
 ## 4 Files
 
