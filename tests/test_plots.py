@@ -26,8 +26,13 @@ import plot_transfer                            # noqa: E402
 from plot_runs import PlotError                 # noqa: E402
 
 
+# The cases keep signoff's command.log and run.log as .txt files, since no
+# log is committed; a copy gives them back the names that the readers take.
+LOG_NAMES = {"command.txt": "command.log", "run.txt": "run.log"}
+
+
 class CaseFolder:
-    """A copy of one case folder, to spoil one file of it."""
+    """A copy of one case folder as a run folder, to read or spoil."""
 
     def __init__(self, case):
         self.case = CASES / case
@@ -36,6 +41,9 @@ class CaseFolder:
         self.temporary = tempfile.TemporaryDirectory()
         self.folder = Path(self.temporary.name) / self.case.name
         shutil.copytree(self.case, self.folder)
+        for path in list(self.folder.rglob("*.txt")):
+            if path.name in LOG_NAMES:
+                path.rename(path.with_name(LOG_NAMES[path.name]))
         return self.folder
 
     def __exit__(self, *exception):
@@ -56,17 +64,17 @@ def replace_in(path, old, new):
 class RunFolderTest(unittest.TestCase):
 
     def test_echo_and_meas_lines_read(self):
-        figures = plot_runs.printed_figures(CASES / "startup" / "run.log")
+        figures = plot_runs.printed_figures(CASES / "startup" / "run.txt")
         self.assertEqual(figures["t0"], 1e-5)
         self.assertEqual(figures["final_ramp"], 0.09)
         self.assertEqual(figures["vtemp_settle_us"], 100)
 
     def test_missing_log_fails(self):
         with self.assertRaises(PlotError):
-            plot_runs.printed_figures(CASES / "startup" / "no_such.log")
+            plot_runs.printed_figures(CASES / "startup" / "no_such.txt")
 
     def test_missing_figure_fails(self):
-        figures = plot_runs.printed_figures(CASES / "startup" / "run.log")
+        figures = plot_runs.printed_figures(CASES / "startup" / "run.txt")
         with self.assertRaises(PlotError):
             plot_runs.figure_of(figures, "restart_us", "run.log")
 
@@ -110,19 +118,19 @@ class RunFolderTest(unittest.TestCase):
 class TransferTest(unittest.TestCase):
 
     def test_fine_codes_known(self):
-        temperatures, codes = plot_transfer.read_codes(CASES / "fine_span" / "command.log", "fine")
+        temperatures, codes = plot_transfer.read_codes(CASES / "fine_span" / "command.txt", "fine")
         self.assertEqual(list(temperatures), [-40, 0, 25, 50, 85, 105, 125])
         self.assertEqual(list(codes), [480, 552, 600, 645, 708, 744, 780])
 
     def test_fast_codes_known(self):
-        temperatures, codes = plot_transfer.read_codes(CASES / "fast_sweep" / "command.log", "fast")
+        temperatures, codes = plot_transfer.read_codes(CASES / "fast_sweep" / "command.txt", "fast")
         self.assertEqual(list(temperatures), list(range(-40, 126, 15)))
         self.assertEqual(codes[0], 120)
         self.assertEqual(codes[-1], 196)
 
     def test_missing_log_fails(self):
         with self.assertRaises(PlotError):
-            plot_transfer.read_codes(CASES / "fine_span" / "no_such.log", "fine")
+            plot_transfer.read_codes(CASES / "fine_span" / "no_such.txt", "fine")
 
     def test_missing_temperature_fails(self):
         with CaseFolder("fine_span") as folder:
@@ -206,7 +214,8 @@ class ErrorTest(unittest.TestCase):
 class NoiseTest(unittest.TestCase):
 
     def test_density_known(self):
-        spectrum = plot_noise.read_noise(CASES / "noise")
+        with CaseFolder("noise") as folder:
+            spectrum = plot_noise.read_noise(folder)
         frequency, density = spectrum["frequency"], spectrum["density"]
         self.assertEqual(len(frequency), 25)
         self.assertAlmostEqual(spectrum["reading_c"], 0.4004)
@@ -259,7 +268,8 @@ class NoiseTest(unittest.TestCase):
 class StartupTest(unittest.TestCase):
 
     def test_waveforms_known(self):
-        waves = plot_startup.read_startup(CASES / "startup")
+        with CaseFolder("startup") as folder:
+            waves = plot_startup.read_startup(folder)
         self.assertEqual(len(waves["time_s"]), 11)
         self.assertAlmostEqual(waves["time_s"][-1], 200e-6)
         self.assertAlmostEqual(waves["supply_v"][3], 1.2)
