@@ -132,8 +132,11 @@ unit:
 # thermometer's last benches left cores idle. make fails if either fails.
 CORE_REPORT = build/ptat_core_signoff.txt
 
+# each configuration's commit beside its run folder, for the pictures
 test: rtl gates layout layout-rules unit
-	mkdir -p build
+	mkdir -p build/signoff
+	git describe --always --dirty --abbrev=7 > build/signoff/thermometer.commit
+	cp build/signoff/thermometer.commit build/signoff/ptat_core.commit
 	$(SIGNOFF) run signoff/ptat_core.toml > $(CORE_REPORT) 2>&1 & core=$$!; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	wait $$core; core_status=$$?; \
@@ -151,6 +154,7 @@ plots: layout
 	$(PYTHON) doc/plot_noise.py $(RUN)
 	$(PYTHON) doc/plot_startup.py $(RUN)
 	$(PYTHON) doc/plot_wake.py $(RUN)
+	$(PYTHON) doc/plot_remote.py $(RUN)
 	$(PYTHON) doc/plot_layout.py
 
 clean:

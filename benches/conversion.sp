@@ -10,6 +10,7 @@ conversion: one fast and one fine conversion of the whole thermometer
 * extracted, one run takes about 3 minutes of one core at tt.
 
 .include $ROOT/benches/bench_top.inc
+.include $ROOT/benches/channel_zero.inc
 
 * supplies at their corner values and a steady host sink
 Vsupply      supply      0 {vdd}

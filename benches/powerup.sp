@@ -8,6 +8,7 @@ powerup: three fine conversions after power-up
 * on one core.
 
 .include $ROOT/benches/bench_top.inc
+.include $ROOT/benches/channel_zero.inc
 
 * ----------------------------------------------------------------------------
 * Supplies, host sink and enable

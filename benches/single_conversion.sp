@@ -10,6 +10,7 @@ single_conversion: one conversion of the whole thermometer
 .param fast = 0
 
 .include $ROOT/benches/bench_top.inc
+.include $ROOT/benches/channel_zero.inc
 
 * supplies at their corner values and a steady host sink
 Vsupply      supply      0 {vdd}

@@ -11,6 +11,7 @@ wake: first fine codes after 1 ms and 100 ms asleep
 * of one core at tt and 6.4 at the slow corner (signoff sim, wake).
 
 .include $ROOT/benches/bench_top.inc
+.include $ROOT/benches/channel_zero.inc
 
 * supplies at their corner values
 Vsupply      supply      0 {vdd}

@@ -155,7 +155,7 @@ def plot(tables, mismatch, source, run, output):
     axes.set_title("Fine range, error after the 0 and 85 C trim, model", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=7, loc="lower center", ncol=2)
-    footnote(figure, f"{BENCH} bench, run {run_name(run)}, model on block runs with the {source}")
+    footnote(figure, f"{BENCH} bench, {run_name(run)}, model on block runs with the {source}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, output, PROGRAM)
 

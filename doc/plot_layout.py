@@ -12,7 +12,7 @@ from matplotlib.collections import PolyCollection
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from plot_runs import DOC, ROOT, PlotError, footnote, new_figure, run_main, run_name, save  # noqa: E402
+from plot_runs import DOC, ROOT, PlotError, footnote, new_figure, path_name, run_main, save  # noqa: E402
 
 PROGRAM = "plot_layout"
 LAYOUT  = ROOT / "build" / "layout" / "ptat_core.gds"
@@ -84,7 +84,7 @@ def plot(shapes, box, layout, output):
     axes.set_ylabel("y (um)")
     axes.set_title(f"{TOP}, {x2 - x1:.1f} x {y2 - y1:.1f} um")
     axes.legend(loc="upper right", fontsize=7, framealpha=0.9)
-    footnote(figure, f"drawn layout, {run_name(layout)} of make layout")
+    footnote(figure, f"drawn layout, {path_name(layout)} of make layout")
     figure.tight_layout(rect=(0, 0.02, 1, 1))
     save(figure, output, PROGRAM)
 

@@ -94,7 +94,7 @@ def plot(spectra, source, run, output):
     axes.grid(True, which="major", linewidth=0.4)
     axes.grid(True, which="minor", linewidth=0.2, alpha=0.5)
     axes.legend(fontsize=7, loc="lower left")
-    footnote(figure, f"{BENCH} bench, run {run_name(run)}, {source}, other blocks schematic")
+    footnote(figure, f"{BENCH} bench, {run_name(run)}, {source}, other blocks schematic")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, output, PROGRAM)
 

@@ -110,12 +110,27 @@ def sample_folders(run, bench, corner="tt"):
     return [folder for _, folder in sorted(numbered)]
 
 
-def run_name(run):
-    run = Path(run).resolve()
+def path_name(path):
+    path = Path(path).resolve()
     try:
-        return str(run.relative_to(ROOT))
+        return str(path.relative_to(ROOT))
     except ValueError:
-        return str(run)
+        return str(path)
+
+
+# A picture names its run by configuration and commit, never by the folder
+# of the machine that made it. make test writes the commit beside the run
+# folder, as build/signoff/NAME.commit; any other run needs that file too.
+def run_name(run):
+    run    = Path(run).resolve()
+    stamp  = run.with_name(run.name + ".commit")
+    if not stamp.is_file():
+        raise PlotError(f"{stamp} is missing; make test writes it, or write the run's commit there")
+    commit = stamp.read_text(errors="replace").strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}(-dirty)?", commit):
+        raise PlotError(f"{stamp} holds {commit!r}, not a commit")
+    configuration = run.name.split(".")[0]
+    return f"signoff/{configuration}.toml at commit {commit}"
 
 
 # ----------------------------------------------------------------------------
@@ -181,7 +196,7 @@ def save(figure, path, program):
     size = path.stat().st_size
     if size > MAX_BYTES:
         raise PlotError(f"{path} takes {size} bytes, over {MAX_BYTES}")
-    print(f"{program}: wrote {run_name(path)} ({size / 1000:.1f} kB)")
+    print(f"{program}: wrote {path_name(path)} ({size / 1000:.1f} kB)")
 
 
 # a missing or garbled input ends the script with its message and status 1

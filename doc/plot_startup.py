@@ -104,7 +104,7 @@ def plot(runs, source, run, output):
     for axes in (upper, lower):
         axes.grid(True, linewidth=0.4)
         axes.tick_params(labelsize=7)
-    footnote(figure, f"{BENCH} bench, run {run_name(run)}, {source}")
+    footnote(figure, f"{BENCH} bench, {run_name(run)}, {source}")
     figure.tight_layout(rect=(0, 0.03, 1, 1), h_pad=0.2)
     save(figure, output, PROGRAM)
 

@@ -99,7 +99,7 @@ def plot(run, range_name, sweeps, source, output):
     axes.set_title(f"{range_name.capitalize()} range, codes of the whole circuit", fontsize=10)
     axes.grid(True, linewidth=0.4)
     axes.legend(fontsize=8)
-    footnote(figure, f"{bench} bench, run {run_name(run)}, {source}, other blocks schematic")
+    footnote(figure, f"{bench} bench, {run_name(run)}, {source}, other blocks schematic")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, output, PROGRAM)
 

@@ -188,8 +188,8 @@ def corner_runs(run, options):
 def runs_text(runs):
     names = {corner: run_name(runs[corner]) for corner in CORNERS}
     if len(set(names.values())) == 1:
-        return f"run {names[CORNERS[0]]}"
-    return "runs " + ", ".join(names[corner] for corner in CORNERS)
+        return names[CORNERS[0]]
+    return ", ".join(f"{corner} {names[corner]}" for corner in CORNERS)
 
 
 # ----------------------------------------------------------------------------

@@ -260,9 +260,12 @@ class Thermometer:
         self.white_c   = white_c
         self.flicker_c = flicker_c
 
-    def exact_counts(self, temperature_c, range_name):
+    # the converter at the core's temperature unless given its own
+    def exact_counts(self, temperature_c, range_name, converter_c=None):
         crossing = self.crossings[range_name]
-        return crossing.time(temperature_c, self.core.vtemp(temperature_c)) / CLOCK_S
+        if converter_c is None:
+            converter_c = temperature_c
+        return crossing.time(converter_c, self.core.vtemp(temperature_c)) / CLOCK_S
 
     def codes(self, temperature_c, range_name):
         crossing = self.crossings[range_name]
@@ -294,3 +297,42 @@ class Thermometer:
             "flags":         int(np.count_nonzero(underflow | overflow)),
             "trim_codes":    (code_cold, code_hot),
         }
+
+
+# ----------------------------------------------------------------------------
+# Remote channel, converter apart from the core
+# ----------------------------------------------------------------------------
+
+# every 5 C of the converter's range, both ends included
+CONVERTER_GRID_C = np.arange(-40, 126, 5, dtype=float)
+
+
+def remote_error(thermometer, converter_grid_c=CONVERTER_GRID_C, grid_c=GRID_C,
+                 trim_points_c=TRIM_POINTS_C):
+    """Fine error of a remote core trimmed with the die uniform, read with the
+    converter at each temperature of converter_grid_c."""
+    converter_grid_c = np.asarray(converter_grid_c, dtype=float)
+    if converter_grid_c.ndim != 1 or converter_grid_c.size == 0:
+        raise ModelError("no converter temperatures")
+    if not np.all(np.isfinite(converter_grid_c)):
+        raise ModelError("a converter temperature is not finite")
+
+    code_cold = thermometer.trim_code(trim_points_c[0])
+    code_hot  = thermometer.trim_code(trim_points_c[1])
+    noise     = noise_sigma(grid_c, thermometer.white_c, thermometer.flicker_c, trim_points_c)
+
+    systematic = np.empty((converter_grid_c.size, np.size(grid_c)))
+    for row, converter_c in enumerate(converter_grid_c):
+        counts = thermometer.exact_counts(grid_c, "fine", np.full(np.shape(grid_c), converter_c))
+        fine, _, _ = codes(counts * CLOCK_S, "fine")
+        systematic[row] = readings(fine, code_cold, code_hot, trim_points_c) - grid_c
+
+    bound = np.abs(systematic) + NOISE_SIGMAS * noise
+    worst_row, worst_column = np.unravel_index(np.argmax(bound), bound.shape)
+    return {
+        "converter_c":  converter_grid_c,
+        "systematic_c": systematic,
+        "bound_c":      bound,
+        "worst_c":      float(bound[worst_row, worst_column]),
+        "worst_at":     (float(converter_grid_c[worst_row]), float(np.asarray(grid_c)[worst_column])),
+    }

@@ -182,6 +182,50 @@ class ThermometerTest(unittest.TestCase):
             thermometer.error()
 
 
+class RemoteTest(unittest.TestCase):
+
+    def test_flat_converter_reads_as_the_uniform_die(self):
+        thermometer = model.Thermometer(straight_core(), {"fine": flat_crossing(), "fast": flat_crossing(24e3)})
+        remote  = model.remote_error(thermometer)
+        uniform = thermometer.error()
+        self.assertAlmostEqual(remote["worst_c"], float(np.max(uniform["bound_c"])), places=9)
+        self.assertEqual(remote["bound_c"].shape, (len(model.CONVERTER_GRID_C), len(model.GRID_C)))
+
+    # 200 ns/C from the core and 20 ns/C of delay from the converter: the
+    # uniform trim takes 220 ns/C, so a reading errs by 20/220 of the
+    # converter's difference from the core, 15 C at 165 C apart
+    def test_converter_delay_drift_known_answer(self):
+        temperatures = (-40, 0, 40, 85, 125)
+        delay = [20e-9 * (value + 40) for value in temperatures]
+        drifting = model.Crossing(temperatures, [0.0] * 5, [6e3] * 5, delay)
+        thermometer = model.Thermometer(straight_core(), {"fine": drifting, "fast": flat_crossing(24e3)})
+        remote = model.remote_error(thermometer, converter_grid_c=[-40.0, 125.0])
+        grid = list(model.GRID_C)
+        cold_core_hot_converter = remote["systematic_c"][1][grid.index(-40.0)]
+        hot_core_cold_converter = remote["systematic_c"][0][grid.index(125.0)]
+        self.assertAlmostEqual(cold_core_hot_converter, 15.0, delta=0.5)
+        self.assertAlmostEqual(hot_core_cold_converter, -15.0, delta=0.5)
+        self.assertAlmostEqual(remote["worst_c"], 15.0, delta=0.5)
+
+    def test_worst_in_both_orders_of_the_converter_grid(self):
+        temperatures = (-40, 0, 40, 85, 125)
+        delay = [20e-9 * (value + 40) for value in temperatures]
+        drifting = model.Crossing(temperatures, [0.0] * 5, [6e3] * 5, delay)
+        thermometer = model.Thermometer(straight_core(), {"fine": drifting, "fast": flat_crossing(24e3)})
+        rising  = model.remote_error(thermometer, converter_grid_c=[27.0, 125.0])
+        falling = model.remote_error(thermometer, converter_grid_c=[125.0, 27.0])
+        self.assertAlmostEqual(rising["worst_c"], falling["worst_c"], places=12)
+        self.assertEqual(rising["worst_at"][0], 125.0)
+        self.assertEqual(falling["worst_at"][0], 125.0)
+
+    def test_missing_or_garbled_converter_grid_fails(self):
+        thermometer = model.Thermometer(straight_core(), {"fine": flat_crossing(), "fast": flat_crossing(24e3)})
+        with self.assertRaises(model.ModelError):
+            model.remote_error(thermometer, converter_grid_c=[])
+        with self.assertRaises(model.ModelError):
+            model.remote_error(thermometer, converter_grid_c=[27.0, float("nan")])
+
+
 class WorstTest(unittest.TestCase):
 
     def test_worst_in_both_orders(self):

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plot_error                               # noqa: E402
 import plot_layout                              # noqa: E402
 import plot_noise                               # noqa: E402
+import plot_remote                              # noqa: E402
 import plot_runs                                # noqa: E402
 import plot_startup                             # noqa: E402
 import plot_transfer                            # noqa: E402
@@ -99,6 +100,27 @@ class RunFolderTest(unittest.TestCase):
             names = [folder.name for folder in plot_runs.sample_folders(run, "model_error")]
             self.assertEqual(names, ["tt_sample_1", "tt_sample_2", "tt_sample_10"])
 
+    def test_run_named_by_configuration_and_commit(self):
+        with tempfile.TemporaryDirectory() as build:
+            run = Path(build) / "thermometer"
+            run.mkdir()
+            (Path(build) / "thermometer.commit").write_text("84164f5\n")
+            self.assertEqual(plot_runs.run_name(run), "signoff/thermometer.toml at commit 84164f5")
+            sim = Path(build) / "thermometer.sim.wake"
+            sim.mkdir()
+            (Path(build) / "thermometer.sim.wake.commit").write_text("84164f5-dirty")
+            self.assertEqual(plot_runs.run_name(sim), "signoff/thermometer.toml at commit 84164f5-dirty")
+
+    def test_run_without_or_with_a_garbled_commit_fails(self):
+        with tempfile.TemporaryDirectory() as build:
+            run = Path(build) / "thermometer"
+            run.mkdir()
+            with self.assertRaises(PlotError):
+                plot_runs.run_name(run)
+            (Path(build) / "thermometer.commit").write_text("/tmp/tmp.x1y2z3\n")
+            with self.assertRaises(PlotError):
+                plot_runs.run_name(run)
+
     def test_missing_run_folder_fails(self):
         with tempfile.TemporaryDirectory() as run:
             with self.assertRaises(PlotError):
@@ -157,6 +179,34 @@ class TransferTest(unittest.TestCase):
                 log.write("code_0c = 553\n")
             with self.assertRaises(PlotError):
                 plot_transfer.read_codes(folder / "command.log", "fine")
+
+
+class RemoteTest(unittest.TestCase):
+
+    def test_table_known(self):
+        table = plot_remote.read_remote(CASES / "model_error" / "remote_error.txt")
+        self.assertEqual(list(table["temperature_c"]), [-40, 0, 27, 85, 125])
+        self.assertAlmostEqual(table["bound_c"][-40.0][-1], 2.4)
+        self.assertAlmostEqual(table["bound_c"][125.0][0], 2.1)
+        self.assertAlmostEqual(table["bound_c"][27.0][2], 0.75)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(PlotError):
+            plot_remote.read_remote(CASES / "model_error" / "no_such.txt")
+
+    def test_garbled_or_other_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "remote_error.txt"
+            text = (CASES / "model_error" / "remote_error.txt").read_text()
+            path.write_text(text.replace("2.4000", "2.4O00"))
+            with self.assertRaises(PlotError):
+                plot_remote.read_remote(path)
+            path.write_text(text.replace("bound_converter_27c", "bound_converter_20c"))
+            with self.assertRaises(PlotError):
+                plot_remote.read_remote(path)
+            path.write_text(text.replace("0.9000 1.2000", "-0.9000 1.2000"))
+            with self.assertRaises(PlotError):
+                plot_remote.read_remote(path)
 
 
 # ----------------------------------------------------------------------------
