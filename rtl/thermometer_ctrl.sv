@@ -162,6 +162,11 @@ module thermometer_ctrl (
                 start     <= 1'b0;
                 pd_analog <= 1'b1;
 
+                // ramp_gen's fast-leg pull-up draws current while FAST is
+                // high, so FAST is low asleep; the next reset phase takes
+                // RANGE again
+                ramp_fast <= 1'b0;
+
             end else if (pd_analog) begin
                 // first clock of the wake
                 pd_analog <= 1'b0;

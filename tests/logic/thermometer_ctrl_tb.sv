@@ -264,18 +264,20 @@ module thermometer_ctrl_tb;
                 unknown_bits = unknown_bits + 1;
     endfunction
 
-    // outputs that sleep and wake must hold
-    logic [12:0] held_last = '0;
-    logic [12:0] held;
+    // outputs that sleep and wake must hold; ramp_fast falls at the sleep
+    // edge and stays low through the wake
+    logic [11:0] held_last = '0;
+    logic [11:0] held;
 
     int   sleeps       = 0;
+    int   fast_sleeps  = 0;
     int   sleep_aborts = 0;
     int   wakes        = 0;
 
     always @(negedge clk) begin
         check(unknown_bits({ramp_rst, ramp_fast, pd_analog, start, code, valid, overflow,
                             underflow}) == 0, "outputs known");
-        held = {ramp_fast, code, overflow, underflow};
+        held = {code, overflow, underflow};
 
         check(gated_edges - gated_last == (gate_open ? 1 : 0),
               $sformatf("%0d gated clock edges, gate %s", gated_edges - gated_last,
@@ -295,7 +297,10 @@ module thermometer_ctrl_tb;
             // sleep, asleep or wake
             check(ramp_rst === 1'b1, "ramp_rst high asleep and in the wake");
             check(valid === 1'b0, "no valid asleep or in the wake");
-            check(held === held_last, "code, flags and ramp_fast held asleep and in the wake");
+            check(held === held_last, "code and flags held asleep and in the wake");
+            check(ramp_fast === 1'b0 || power == AWAKE, "ramp_fast low asleep and in the wake");
+            if (power == ASLEEP && pd_analog_last !== 1'b1 && ramp_fast_last === 1'b1)
+                fast_sleeps = fast_sleeps + 1;
             case (power)
                 ASLEEP: begin
                     check(pd_analog === 1'b1, "pd_analog high asleep");
@@ -380,7 +385,8 @@ module thermometer_ctrl_tb;
         if (!(!rst_n || reset_at_edge || power_edge))
             check(pd_analog === 1'b0 && start === 1'b0, "pd_analog and start low while awake");
 
-        if (ramp_fast !== ramp_fast_last)
+        // the sleep edge dumps the ramp, so ramp_fast may fall there
+        if (ramp_fast !== ramp_fast_last && !(power == ASLEEP && pd_analog_last !== 1'b1))
             check(ramp_rst === 1'b1 && ramp_rst_last === 1'b1,
                   "ramp_fast changes only inside the ramp reset");
 
@@ -950,12 +956,14 @@ module thermometer_ctrl_tb;
         check(aborts_before_pd == 11, $sformatf("%0d aborts seen", aborts_before_pd));
         check(sleep_aborts == 11, $sformatf("%0d conversions abandoned by PD", sleep_aborts));
         check(timed_wakes == 23 && !timing_wake, $sformatf("%0d wakes timed", timed_wakes));
+        check(fast_sleeps >= 2, $sformatf("%0d sleeps from the fast range", fast_sleeps));
         check(overflows >= 6 && underflows >= 5,
               $sformatf("%0d overflows and %0d underflows seen", overflows, underflows));
         $display("logic bench: %0d codes, %0d aborts, %0d overflows, %0d underflows",
                  codes, aborts, overflows, underflows);
         $display("logic bench: %0d sleeps, %0d wakes, %0d conversions abandoned by PD, %0d wakes timed",
                  sleeps, wakes, sleep_aborts, timed_wakes);
+        $display("logic bench: %0d sleeps from the fast range, ramp_fast low asleep", fast_sleeps);
         $display("logic bench: %0d checks, %0d failed", checks, failures);
         $display("logic bench complete");
         $finish;
