@@ -12,6 +12,7 @@ import shutil
 import signal
 import subprocess
 import sys
+import tempfile
 import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -50,6 +51,14 @@ STOP_GRACE_S  = 5
 CLEAN_BOUND_S = 60
 
 TOOLS = ["make", "yosys", "openroad", "klayout"]
+
+# Yosys's ABC pass hangs for good without TERM when TMPDIR is long: ABC
+# echoes 'source $TMPDIR/yosys-abc-XXXXXX/abc.script', and a line near 80
+# characters stalls yosys on its pipe. Each run therefore gets a fresh
+# folder directly under /tmp, whatever the work folder's depth.
+TEMPORARY_ROOT   = "/tmp"
+TEMPORARY_PREFIX = "orfs-"
+TEMPORARY_BOUND  = 30
 
 # the kit's clock gate that rtl/thermometer_ctrl.sv instances
 CLOCK_GATE  = "sg13g2_lgcp_1"
@@ -270,6 +279,10 @@ def run_bounded(command, log, bound_s, **options):
         except subprocess.TimeoutExpired:
             stop_group(process)
             raise StepTimeout(f"passed its {bound_s} s bound") from None
+        except BaseException:
+            # a stop of this script stops the step too
+            stop_group(process)
+            raise
 
 
 def stop_group(process):
@@ -329,19 +342,33 @@ class Run:
         self.results   = self.work / "results" / PLATFORM / DESIGN / VARIANT
         self.reports   = self.work / "reports" / PLATFORM / DESIGN / VARIANT
         self.logs      = self.work / "logs" / PLATFORM / DESIGN / VARIANT
+        self.temporary = None
+
+    # Yosys keeps merged Liberty in the temporary folder across runs, so a
+    # run's own folder, removed on leaving, keeps runs apart as well
+    def __enter__(self):
+        self.temporary = Path(tempfile.mkdtemp(prefix=TEMPORARY_PREFIX, dir=TEMPORARY_ROOT))
+        if len(str(self.temporary)) > TEMPORARY_BOUND:
+            self.__exit__(None, None, None)
+            raise FlowError(f"the temporary folder {self.temporary} is longer than "
+                            f"{TEMPORARY_BOUND} characters")
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if self.temporary is not None:
+            shutil.rmtree(self.temporary, ignore_errors=True)
+        return False
 
     def environment(self):
+        if self.temporary is None or not self.temporary.is_dir():
+            raise FlowError("the run has no temporary folder")
         environment = dict(os.environ)
 
         # make's own flags from an enclosing make would reach the flow's make
         for name in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS", "MAKEOVERRIDES"):
             environment.pop(name, None)
 
-        # Yosys keeps merged Liberty in the temporary folder across runs, so
-        # each run gets its own temporary folder inside the work folder
-        temporary = self.work / "tmp"
-        temporary.mkdir(parents=True, exist_ok=True)
-        environment["TMPDIR"] = str(temporary)
+        environment["TMPDIR"] = str(self.temporary)
         return environment
 
     def check_tools(self):
@@ -480,6 +507,36 @@ def step_bound(text):
     return step, float(seconds)
 
 
+def flow(run, synth_only, bounds):
+    run.check_tools()
+    if synth_only:
+        reruns = run.make("synth", bounds)
+        netlist = run.results / "1_2_yosys.v"
+        if not netlist.is_file():
+            raise FlowError(f"synthesis left no {netlist}")
+        synthesised_gates(read_text(netlist))
+        print(f"run_flow: netlist in {netlist}", file=sys.stderr)
+        return {"reruns": reruns}
+
+    # LVS is left out. The flow's make lvs fails as installed: the platform
+    # names no LVS deck, and the target only writes 'LVS not supported on
+    # this platform' where its result belongs.
+    start = time.monotonic()
+    reruns = 0
+    for step in FLOW_STEPS + ("drc",):
+        reruns += run.make(step, bounds)
+        if step == "synth":
+            synthesised_gates(read_text(run.results / "1_2_yosys.v"))
+    figures = run.measure()
+    figures["flow_seconds"] = round(time.monotonic() - start)
+    figures["reruns"] = reruns
+    return figures
+
+
+def stopped(number, frame):
+    raise SystemExit(128 + number)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="stock OpenROAD flow of the control logic")
     parser.add_argument("--work", help="work folder, emptied first (default: $SIGNOFF_DIR/orfs)")
@@ -501,35 +558,17 @@ def main(argv=None):
     # nothing of an earlier run is read
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    run = Run(work)
 
+    # a stop from outside unwinds, so the temporary folder goes too
+    previous = signal.signal(signal.SIGTERM, stopped)
     try:
-        run.check_tools()
-        if arguments.synth_only:
-            reruns = run.make("synth", bounds)
-            netlist = run.results / "1_2_yosys.v"
-            if not netlist.is_file():
-                raise FlowError(f"synthesis left no {netlist}")
-            synthesised_gates(read_text(netlist))
-            print(f"run_flow: netlist in {netlist}", file=sys.stderr)
-            print_figures({"reruns": reruns})
-            return 0
-
-        # LVS is left out. The flow's make lvs fails as installed: the platform
-        # names no LVS deck, and the target only writes 'LVS not supported on
-        # this platform' where its result belongs.
-        start = time.monotonic()
-        reruns = 0
-        for step in FLOW_STEPS + ("drc",):
-            reruns += run.make(step, bounds)
-            if step == "synth":
-                synthesised_gates(read_text(run.results / "1_2_yosys.v"))
-        figures = run.measure()
-        figures["flow_seconds"] = round(time.monotonic() - start)
-        figures["reruns"] = reruns
+        with Run(work) as run:
+            figures = flow(run, arguments.synth_only, bounds)
     except FlowError as error:
         print(f"run_flow: {error}", file=sys.stderr)
         return 1
+    finally:
+        signal.signal(signal.SIGTERM, previous)
 
     print_figures(figures)
     return 0

@@ -378,6 +378,94 @@ class HungSynthesisTest(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
+# Temporary folder
+# ----------------------------------------------------------------------------
+
+# A stand-in yosys that notes its TMPDIR and whether that folder exists,
+# and fails, so that the run ends on a failure
+RECORDING_STAND_IN = """#!/bin/sh
+if [ "$1" = "-V" ]; then
+    echo "Yosys stand-in"
+    exit 0
+fi
+if [ -d "$TMPDIR" ]; then
+    echo "$TMPDIR present" >> "$STAND_IN_RECORD"
+else
+    echo "$TMPDIR absent" >> "$STAND_IN_RECORD"
+fi
+exit 1
+"""
+
+
+class TemporaryFolderTest(unittest.TestCase):
+
+    def deep_work(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        work = Path(folder.name)
+        while len(str(work)) < 200:
+            work = work / "deep_work_folder"
+        self.assertGreaterEqual(len(str(work)), 200)
+        return Path(folder.name), work
+
+    def test_short_folder_for_a_deep_work_folder(self):
+        _, work = self.deep_work()
+        work.mkdir(parents=True)
+        with run_flow.Run(work) as run:
+            temporary = Path(run.environment()["TMPDIR"])
+            self.assertLessEqual(len(str(temporary)), 30)
+            self.assertTrue(temporary.is_dir())
+            self.assertEqual(temporary.parent, Path("/tmp"))
+        self.assertFalse(temporary.exists())
+
+    def test_runs_get_folders_of_their_own(self):
+        _, work = self.deep_work()
+        work.mkdir(parents=True)
+        with run_flow.Run(work) as first, run_flow.Run(work) as second:
+            self.assertNotEqual(first.environment()["TMPDIR"], second.environment()["TMPDIR"])
+
+    def test_folder_removed_after_an_error(self):
+        _, work = self.deep_work()
+        work.mkdir(parents=True)
+        with self.assertRaises(FlowError):
+            with run_flow.Run(work) as run:
+                temporary = Path(run.environment()["TMPDIR"])
+                (temporary / "yosys-abc-left").mkdir()
+                raise FlowError("step failed")
+        self.assertFalse(temporary.exists())
+
+    def test_environment_outside_a_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(FlowError):
+                run_flow.Run(folder).environment()
+
+    def test_failed_synthesis_saw_a_short_folder_and_removed_it(self):
+        if not os.environ.get("FLOW_HOME"):
+            self.fail("FLOW_HOME is not set; the test needs the OpenROAD flow")
+        base, work = self.deep_work()
+        stand_in = base / "yosys"
+        stand_in.write_text(RECORDING_STAND_IN)
+        stand_in.chmod(0o755)
+        record = base / "record.txt"
+
+        # TMPDIR outside is as long as the work folder
+        environment = {"YOSYS_EXE": str(stand_in), "STAND_IN_RECORD": str(record),
+                       "TMPDIR": str(work)}
+        output, errors = io.StringIO(), io.StringIO()
+        with mock.patch.dict(os.environ, environment), redirect_stdout(output), redirect_stderr(errors):
+            status = run_flow.main(["--work", str(work), "--synth-only", "--bound", "synth=20"])
+        self.assertEqual(status, 1)
+        self.assertIn("exit status", errors.getvalue())
+
+        lines = record.read_text().split("\n")
+        self.assertEqual(len(lines[0].split()), 2, lines)
+        folder, state = lines[0].split()
+        self.assertEqual(state, "present")
+        self.assertLessEqual(len(folder), 30)
+        self.assertFalse(Path(folder).exists())
+
+
+# ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 
