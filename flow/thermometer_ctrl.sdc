@@ -27,9 +27,9 @@ set_load 0.01 [all_outputs]
 # Host inputs, synchronous to clk
 # ----------------------------------------------------------------------------
 
-# The host launches enable and range from its own clk domain within 60 ns
-# of a rising edge; the minimum of 0 leaves hold to the flow's own repair
-set host_inputs     [get_ports {enable range}]
+# The host launches enable, range and ch from its own clk domain within
+# 60 ns of a rising edge; the minimum of 0 leaves hold to the flow's own repair
+set host_inputs     [get_ports {enable range ch[*]}]
 set host_input_max  60.0
 set host_input_min  0.0
 

@@ -10,11 +10,15 @@ module thermometer_ctrl (
     input  logic       enable,
     input  logic       range,
     input  logic       pd,
+    input  logic [1:0] ch,
     input  logic       cmp,
     output logic       ramp_rst,
     output logic       ramp_fast,
     output logic       pd_analog,
-    output logic       start,
+    output logic [3:0] pd_core,
+    output logic [3:0] start_core,
+    output logic [3:0] sel,
+    output logic [1:0] code_ch,
     output logic [9:0] code,
     output logic       valid,
     output logic       overflow,
@@ -34,6 +38,8 @@ module thermometer_ctrl (
     // ramp is released 370 to 371 clocks after PD's falling edge.
     localparam logic [9:0] START_LAST   = 10'd31;    // START high 32 clocks
     localparam logic [9:0] WAKE_LAST    = 10'd350;   // last wake clock
+
+    localparam logic [3:0] FIRST_CORE   = 4'b0001;   // sel after reset
 
     // ------------------------------------------------------------------------
     // Clock gate
@@ -138,29 +144,68 @@ module thermometer_ctrl (
     assign early        = latency_done & sync_cmp;
     assign finish       = measuring & (sync_cmp | full_scale);
 
+    // ------------------------------------------------------------------------
+    // Channel
+    // ------------------------------------------------------------------------
+
+    // sel holds the registered channel one-hot, so ch_reg is its code.
+    // pd_core is all low only from reset to the first registration, while
+    // every core runs from its own power-up and counts as settled.
+    logic [1:0] ch_reg;
+    logic [3:0] chosen;
+    logic       all_awake;
+    logic       changed;
+    logic       settled;
+    logic       channel_wake;
+    logic       registering;
+    logic       needs_wake;
+
+    assign ch_reg      = {sel[3] | sel[2], sel[3] | sel[1]};
+    assign chosen      = FIRST_CORE << ch;
+    assign all_awake   = ~|pd_core;
+    assign changed     = ~|(chosen & sel);
+    assign needs_wake  = !all_awake & (changed | !settled);
+
+    // CH is taken on the first two clocks of a reset phase: the first
+    // clock out of idle, which follows ENABLE's rise or a wake's end,
+    // and the clock where RANGE is taken
+    assign registering = !ramp_run & (count <= SETTLE_FIRST);
+
+    // ------------------------------------------------------------------------
+    // Sequencer registers
+    // ------------------------------------------------------------------------
+
     always_ff @(posedge gated_clk or negedge reset_n) begin
         if (!reset_n) begin
-            count     <= '0;
-            ramp_run  <= 1'b0;
-            counting  <= 1'b0;
-            ramp_fast <= 1'b0;
-            pd_analog <= 1'b0;
-            start     <= 1'b0;
-            code      <= '0;
-            valid     <= 1'b0;
-            overflow  <= 1'b0;
-            underflow <= 1'b0;
+            count        <= '0;
+            ramp_run     <= 1'b0;
+            counting     <= 1'b0;
+            ramp_fast    <= 1'b0;
+            pd_analog    <= 1'b0;
+            pd_core      <= '0;
+            start_core   <= '0;
+            sel          <= FIRST_CORE;
+            settled      <= 1'b1;
+            channel_wake <= 1'b0;
+            code         <= '0;
+            code_ch      <= '0;
+            valid        <= 1'b0;
+            overflow     <= 1'b0;
+            underflow    <= 1'b0;
         end else begin
             valid <= 1'b0;
 
             if (pd_sync) begin
                 // sleep: abort as for enable low, no valid; the gate
                 // closes before the next edge
-                count     <= '0;
-                ramp_run  <= 1'b0;
-                counting  <= 1'b0;
-                start     <= 1'b0;
-                pd_analog <= 1'b1;
+                count        <= '0;
+                ramp_run     <= 1'b0;
+                counting     <= 1'b0;
+                start_core   <= '0;
+                pd_analog    <= 1'b1;
+                pd_core      <= '1;
+                settled      <= 1'b0;
+                channel_wake <= 1'b0;
 
                 // ramp_gen's fast-leg pull-up draws current while FAST is
                 // high, so FAST is low asleep; the next reset phase takes
@@ -168,20 +213,32 @@ module thermometer_ctrl (
                 ramp_fast <= 1'b0;
 
             end else if (pd_analog) begin
-                // first clock of the wake
-                pd_analog <= 1'b0;
-                start     <= 1'b1;
-                counting  <= 1'b1;
-                count     <= '0;
+                // first clock of the wake, CH registered
+                pd_analog  <= 1'b0;
+                sel        <= chosen;
+                pd_core    <= ~chosen;
+                start_core <= chosen;
+                counting   <= 1'b1;
+                count      <= '0;
+
+            end else if (waking && channel_wake && !enable) begin
+                // A wake for a change of channel belongs to its conversion,
+                // so enable low aborts it and the core stays unsettled
+                count        <= '0;
+                counting     <= 1'b0;
+                start_core   <= '0;
+                channel_wake <= 1'b0;
 
             end else if (waking) begin
-                // wake count, whatever enable does
+                // wake count; after PD, whatever enable does
                 count <= count + 1'b1;
                 if (count == START_LAST)
-                    start <= 1'b0;
+                    start_core <= '0;
                 if (count == WAKE_LAST) begin
-                    counting <= 1'b0;
-                    count    <= '0;
+                    counting     <= 1'b0;
+                    count        <= '0;
+                    settled      <= 1'b1;
+                    channel_wake <= 1'b0;
                 end
 
             end else if (!enable) begin
@@ -193,6 +250,7 @@ module thermometer_ctrl (
             end else if (finish || early) begin
                 // code out, next reset phase starts here
                 code      <= early ? '0 : count;
+                code_ch   <= ch_reg;
                 overflow  <= !early & !sync_cmp;
                 underflow <= early;
                 valid     <= 1'b1;
@@ -204,8 +262,25 @@ module thermometer_ctrl (
                 counting <= 1'b1;
                 count    <= '0;
 
+            end else if (registering && needs_wake) begin
+                // new or unsettled core: the old one sleeps on this edge,
+                // and the wake runs before the reset phase starts again
+                sel          <= chosen;
+                pd_core      <= ~chosen;
+                start_core   <= chosen;
+                settled      <= 1'b0;
+                channel_wake <= 1'b1;
+                counting     <= 1'b1;
+                count        <= '0;
+
             end else begin
                 count <= count + 1'b1;
+
+                // the first registration after reset sleeps the other cores
+                if (registering) begin
+                    sel     <= chosen;
+                    pd_core <= ~chosen;
+                end
 
                 // range is taken one clock into the reset phase, away from
                 // the ramp_rst edges, and held until the next reset phase

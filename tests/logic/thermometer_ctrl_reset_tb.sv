@@ -11,8 +11,8 @@ module thermometer_ctrl_reset_tb;
     // ------------------------------------------------------------------------
 
     localparam real         PERIOD       = 100.0;    // ns, 10 MHz
-    localparam logic [16:0] RESET_VALUES = 17'h10000; // ramp_rst high, rest low
-    localparam logic [16:0] ASLEEP_MASK  = 17'h14000; // ramp_rst and pd_analog
+    localparam logic [29:0] RESET_VALUES = 30'h2000_8000; // ramp_rst and sel[0] high, rest low
+    localparam logic [29:0] ASLEEP_MASK  = 30'h2F80_0000; // ramp_rst, pd_analog, pd_core
     localparam int          CROSSING     = 300;       // clocks after the release
     localparam int          WAKE_CLOCKS  = 371;       // PD falling to the release
 
@@ -29,43 +29,52 @@ module thermometer_ctrl_reset_tb;
     logic        enable         = 1'bx;
     logic        range          = 1'bx;
     logic        pd             = 1'bx;
+    logic [1:0]  ch             = 2'bxx;
     logic        cmp_stopped    = 1'bx;
     logic        cmp_running    = 1'bx;
-    logic [16:0] outputs_stopped;
-    logic [16:0] outputs_running;
+    logic [29:0] outputs_stopped;
+    logic [29:0] outputs_running;
 
     thermometer_ctrl dut_stopped (
-        .clk       (clk_stopped),
-        .rst_n     (rst_n_stopped),
-        .enable    (enable),
-        .range     (range),
-        .pd        (pd),
-        .cmp       (cmp_stopped),
-        .ramp_rst  (outputs_stopped[16]),
-        .ramp_fast (outputs_stopped[15]),
-        .pd_analog (outputs_stopped[14]),
-        .start     (outputs_stopped[13]),
-        .code      (outputs_stopped[12:3]),
-        .valid     (outputs_stopped[2]),
-        .overflow  (outputs_stopped[1]),
-        .underflow (outputs_stopped[0])
+        .clk        (clk_stopped),
+        .rst_n      (rst_n_stopped),
+        .enable     (enable),
+        .range      (range),
+        .pd         (pd),
+        .ch         (ch),
+        .cmp        (cmp_stopped),
+        .ramp_rst   (outputs_stopped[29]),
+        .ramp_fast  (outputs_stopped[28]),
+        .pd_analog  (outputs_stopped[27]),
+        .pd_core    (outputs_stopped[26:23]),
+        .start_core (outputs_stopped[22:19]),
+        .sel        (outputs_stopped[18:15]),
+        .code_ch    (outputs_stopped[14:13]),
+        .code       (outputs_stopped[12:3]),
+        .valid      (outputs_stopped[2]),
+        .overflow   (outputs_stopped[1]),
+        .underflow  (outputs_stopped[0])
     );
 
     thermometer_ctrl dut_running (
-        .clk       (clk_running),
-        .rst_n     (rst_n_running),
-        .enable    (enable),
-        .range     (range),
-        .pd        (pd),
-        .cmp       (cmp_running),
-        .ramp_rst  (outputs_running[16]),
-        .ramp_fast (outputs_running[15]),
-        .pd_analog (outputs_running[14]),
-        .start     (outputs_running[13]),
-        .code      (outputs_running[12:3]),
-        .valid     (outputs_running[2]),
-        .overflow  (outputs_running[1]),
-        .underflow (outputs_running[0])
+        .clk        (clk_running),
+        .rst_n      (rst_n_running),
+        .enable     (enable),
+        .range      (range),
+        .pd         (pd),
+        .ch         (ch),
+        .cmp        (cmp_running),
+        .ramp_rst   (outputs_running[29]),
+        .ramp_fast  (outputs_running[28]),
+        .pd_analog  (outputs_running[27]),
+        .pd_core    (outputs_running[26:23]),
+        .start_core (outputs_running[22:19]),
+        .sel        (outputs_running[18:15]),
+        .code_ch    (outputs_running[14:13]),
+        .code       (outputs_running[12:3]),
+        .valid      (outputs_running[2]),
+        .overflow   (outputs_running[1]),
+        .underflow  (outputs_running[0])
     );
 
     always #(PERIOD / 2.0) clk_running = !clk_running;
@@ -79,21 +88,21 @@ module thermometer_ctrl_reset_tb;
     int          unknowns      = 0;
     int          failed        = 0;
     int          samples       = 0;
-    logic [16:0] seen_stopped  = '0;
-    logic [16:0] seen_running  = '0;
+    logic [29:0] seen_stopped  = '0;
+    logic [29:0] seen_running  = '0;
     int          codes_stopped = 0;
     int          codes_running = 0;
     int          codes_before_stopped;
     int          codes_before_running;
 
-    function automatic logic [16:0] unknown_mask(input logic [16:0] bits);
-        for (int i = 0; i < 17; i++)
+    function automatic logic [29:0] unknown_mask(input logic [29:0] bits);
+        for (int i = 0; i < 30; i++)
             unknown_mask[i] = (bits[i] !== 1'b0 && bits[i] !== 1'b1);
     endfunction
 
-    function automatic int ones(input logic [16:0] bits);
+    function automatic int ones(input logic [29:0] bits);
         ones = 0;
-        for (int i = 0; i < 17; i++)
+        for (int i = 0; i < 30; i++)
             ones = ones + (bits[i] === 1'b1);
     endfunction
 
@@ -147,13 +156,13 @@ module thermometer_ctrl_reset_tb;
     int ramp_clocks_running = 0;
 
     always @(posedge clk_stopped) begin
-        ramp_clocks_stopped = (outputs_stopped[16] === 1'b0) ? ramp_clocks_stopped + 1 : 0;
+        ramp_clocks_stopped = (outputs_stopped[29] === 1'b0) ? ramp_clocks_stopped + 1 : 0;
         #37;
         cmp_stopped = (ramp_clocks_stopped > CROSSING);
     end
 
     always @(posedge clk_running) begin
-        ramp_clocks_running = (outputs_running[16] === 1'b0) ? ramp_clocks_running + 1 : 0;
+        ramp_clocks_running = (outputs_running[29] === 1'b0) ? ramp_clocks_running + 1 : 0;
         #37;
         cmp_running = (ramp_clocks_running > CROSSING);
     end
@@ -168,7 +177,7 @@ module thermometer_ctrl_reset_tb;
         // known, because Icarus takes the else branch of if (!rst_n) while
         // rst_n is unknown.
         #(3.0 * PERIOD + 10.0);
-        if (ones(unknown_mask(outputs_stopped)) != 17 || ones(unknown_mask(outputs_running)) == 0) begin
+        if (ones(unknown_mask(outputs_stopped)) != 30 || ones(unknown_mask(outputs_running)) == 0) begin
             failed = failed + 1;
             $display("reset test: outputs known before the reset (stopped %b, running %b)",
                      outputs_stopped, outputs_running);
@@ -193,6 +202,7 @@ module thermometer_ctrl_reset_tb;
         enable = 1'b0;
         range  = 1'b1;
         pd     = 1'b0;
+        ch     = 2'd0;
         @(negedge clk_running);
         #(PERIOD / 2.0 - 3.0);
         rst_n_stopped = 1'b1;
@@ -218,7 +228,9 @@ module thermometer_ctrl_reset_tb;
         sample_clocks(4, 1'b1);
         close_scenario("reset in the ramp");
 
-        // released with enable high, just after a rising edge
+        // released with enable high on channel 1, just after a rising edge:
+        // every core is awake after the reset, so no wake comes first
+        ch = 2'd1;
         @(posedge clk_running);
         #1;
         rst_n_stopped = 1'b1;
@@ -255,7 +267,8 @@ module thermometer_ctrl_reset_tb;
         end
         close_scenario("reset while asleep");
 
-        // wake with enable high
+        // wake with enable high on channel 3, taken when PD falls
+        ch = 2'd3;
         @(posedge clk_running);
         #20;
         pd = 1'b0;

@@ -33,30 +33,38 @@ module thermometer_ctrl_tb;
     logic       range  = 1'b0;
     logic       cmp    = 1'b0;
     logic       pd     = 1'b0;
+    logic [1:0] ch     = 2'd0;
     logic       ramp_rst;
     logic       ramp_fast;
     logic       pd_analog;
-    logic       start;
+    logic [3:0] pd_core;
+    logic [3:0] start_core;
+    logic [3:0] sel;
+    logic [1:0] code_ch;
     logic [9:0] code;
     logic       valid;
     logic       overflow;
     logic       underflow;
 
     thermometer_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .enable    (enable),
-        .range     (range),
-        .pd        (pd),
-        .cmp       (cmp),
-        .ramp_rst  (ramp_rst),
-        .ramp_fast (ramp_fast),
-        .pd_analog (pd_analog),
-        .start     (start),
-        .code      (code),
-        .valid     (valid),
-        .overflow  (overflow),
-        .underflow (underflow)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .enable     (enable),
+        .range      (range),
+        .pd         (pd),
+        .ch         (ch),
+        .cmp        (cmp),
+        .ramp_rst   (ramp_rst),
+        .ramp_fast  (ramp_fast),
+        .pd_analog  (pd_analog),
+        .pd_core    (pd_core),
+        .start_core (start_core),
+        .sel        (sel),
+        .code_ch    (code_ch),
+        .code       (code),
+        .valid      (valid),
+        .overflow   (overflow),
+        .underflow  (underflow)
     );
 
     always #(PERIOD / 2.0) clk = !clk;
@@ -169,6 +177,7 @@ module thermometer_ctrl_tb;
     int   expected_clocks  = 0;
 
     int   codes            = 0;
+    int   codes_on[4]      = '{0, 0, 0, 0};
     int   aborts           = 0;
     int   overflows        = 0;
     int   underflows       = 0;
@@ -200,6 +209,22 @@ module thermometer_ctrl_tb;
     bit     power_edge   = 1'b0;
     bit     gate_open    = 1'b1;
 
+    // Channel model. CH is taken at the wake's first clock and on the
+    // first two clocks of each reset phase (phase_clock 0 and 1); a new
+    // or unsettled core is woken there, unless every core is still awake
+    // from reset. An edge that starts or runs such a wake is a channel
+    // edge; enable low aborts it and leaves the core unsettled.
+    int     model_ch       = 0;
+    bit     model_settled  = 1'b1;
+    bit     model_all      = 1'b1;
+    bit     channel_waking = 1'b0;
+    int     channel_clocks = 0;
+    bit     channel_edge   = 1'b0;
+    int     phase_clock    = 0;
+    int     channel_wakes  = 0;
+    int     channel_aborts = 0;
+    int     registrations  = 0;
+
     always @(posedge clk) begin
         if (!rst_n || release_count < RELEASE_EDGES) begin
             power      = AWAKE;
@@ -207,7 +232,63 @@ module thermometer_ctrl_tb;
             gate_open  = 1'b1;
             model_meta = 1'b0;
             model_sync = 1'b0;
+
+            model_ch       = 0;
+            model_settled  = 1'b1;
+            model_all      = 1'b1;
+            channel_waking = 1'b0;
+            channel_edge   = 1'b0;
+            phase_clock    = 0;
         end else begin
+            channel_edge = 1'b0;
+            if (model_sync) begin
+                // sleep edge, or asleep
+                model_settled  = 1'b0;
+                model_all      = 1'b0;
+                channel_waking = 1'b0;
+                phase_clock    = 0;
+            end else if (power == ASLEEP) begin
+                // first clock of the wake
+                model_ch      = ch;
+                registrations = registrations + 1;
+            end else if (power == WAKING) begin
+                if (wake_clocks + 1 == WAKE_CLOCKS) begin
+                    model_settled = 1'b1;
+                    phase_clock   = 0;
+                end
+            end else if (channel_waking && !enable) begin
+                channel_waking = 1'b0;
+                phase_clock    = 0;
+                channel_aborts = channel_aborts + 1;
+            end else if (channel_waking) begin
+                channel_edge   = 1'b1;
+                channel_clocks = channel_clocks + 1;
+                if (channel_clocks == WAKE_CLOCKS) begin
+                    channel_waking = 1'b0;
+                    model_settled  = 1'b1;
+                    phase_clock    = 0;
+                end
+            end else if (!enable) begin
+                phase_clock = 0;
+            end else if (phase_clock <= 1) begin
+                registrations = registrations + 1;
+                if (!model_all && (ch != model_ch || !model_settled)) begin
+                    model_ch       = ch;
+                    model_settled  = 1'b0;
+                    channel_waking = 1'b1;
+                    channel_clocks = 0;
+                    channel_edge   = 1'b1;
+                    channel_wakes  = channel_wakes + 1;
+                end else begin
+                    model_ch    = ch;
+                    model_all   = 1'b0;
+                    phase_clock = phase_clock + 1;
+                end
+            end else begin
+                // the checker sets phase_clock 1 at each valid
+                phase_clock = 2;
+            end
+
             gate_open  = !(power == ASLEEP && model_sync);
             power_edge = (power != AWAKE) || model_sync;
             if (model_sync) begin
@@ -257,17 +338,26 @@ module thermometer_ctrl_tb;
 
     // a bit test, because $isunknown of a concatenation of port variables
     // returns 1 for known values in Icarus 13
-    function automatic int unknown_bits(input logic [16:0] bits);
+    function automatic int unknown_bits(input logic [29:0] bits);
         unknown_bits = 0;
-        for (int i = 0; i < 17; i++)
+        for (int i = 0; i < 30; i++)
             if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
                 unknown_bits = unknown_bits + 1;
     endfunction
 
+    function automatic logic [3:0] one_hot(input int channel);
+        one_hot = 4'b0001 << channel;
+    endfunction
+
+    function automatic bit is_one_hot(input logic [3:0] bits);
+        is_one_hot = (bits === 4'b0001 || bits === 4'b0010 || bits === 4'b0100 || bits === 4'b1000);
+    endfunction
+
     // outputs that sleep and wake must hold; ramp_fast falls at the sleep
     // edge and stays low through the wake
-    logic [11:0] held_last = '0;
-    logic [11:0] held;
+    logic [13:0] held_last = '0;
+    logic [13:0] held;
+    logic [1:0]  code_ch_last = '0;
 
     int   sleeps       = 0;
     int   fast_sleeps  = 0;
@@ -275,9 +365,12 @@ module thermometer_ctrl_tb;
     int   wakes        = 0;
 
     always @(negedge clk) begin
-        check(unknown_bits({ramp_rst, ramp_fast, pd_analog, start, code, valid, overflow,
-                            underflow}) == 0, "outputs known");
-        held = {code, overflow, underflow};
+        check(unknown_bits({ramp_rst, ramp_fast, pd_analog, pd_core, start_core, sel, code_ch,
+                            code, valid, overflow, underflow}) == 0, "outputs known");
+        held = {code_ch, code, overflow, underflow};
+        check(is_one_hot(sel), $sformatf("sel %b one-hot", sel));
+        if (code_ch !== code_ch_last)
+            check(valid === 1'b1, "code_ch changes only with valid");
 
         check(gated_edges - gated_last == (gate_open ? 1 : 0),
               $sformatf("%0d gated clock edges, gate %s", gated_edges - gated_last,
@@ -289,7 +382,9 @@ module thermometer_ctrl_tb;
             check(ramp_rst === 1'b1, "ramp_rst high in reset");
             check(ramp_fast === 1'b0 && code === 10'd0 && valid === 1'b0 &&
                   overflow === 1'b0 && underflow === 1'b0, "reset values");
-            check(pd_analog === 1'b0 && start === 1'b0, "awake in reset");
+            check(pd_analog === 1'b0 && start_core === 4'b0000, "awake in reset");
+            check(pd_core === 4'b0000 && sel === 4'b0001 && code_ch === 2'd0,
+                  "every core awake and channel 0 in reset");
             pending      = 1'b0;
             settle_count = 0;
 
@@ -304,18 +399,20 @@ module thermometer_ctrl_tb;
             case (power)
                 ASLEEP: begin
                     check(pd_analog === 1'b1, "pd_analog high asleep");
-                    check(start === 1'b0, "start low asleep");
+                    check(start_core === 4'b0000, "start low asleep");
+                    check(pd_core === 4'b1111, "every core asleep");
                     // idle state inside, which the ports do not show
-                    check(dut.count === 10'd0 && dut.ramp_run === 1'b0 && dut.counting === 1'b0,
-                          "sequencer idle asleep");
+                    check(dut.count === 10'd0 && dut.ramp_run === 1'b0 && dut.counting === 1'b0 &&
+                          dut.channel_wake === 1'b0 && dut.settled === 1'b0,
+                          "sequencer idle and no core settled asleep");
                 end
                 WAKING: begin
                     check(pd_analog === 1'b0, "pd_analog low in the wake");
-                    check(start === (wake_clocks < START_CLOCKS),
-                          $sformatf("start %b at wake clock %0d", start, wake_clocks));
+                    check(start_core === (wake_clocks < START_CLOCKS ? one_hot(model_ch) : 4'b0000),
+                          $sformatf("start %b at wake clock %0d", start_core, wake_clocks));
                 end
                 default: begin
-                    check(pd_analog === 1'b0 && start === 1'b0, "awake after the wake");
+                    check(pd_analog === 1'b0 && start_core === 4'b0000, "awake after the wake");
                 end
             endcase
             if (power == ASLEEP && pd_analog_last !== 1'b1)
@@ -324,6 +421,19 @@ module thermometer_ctrl_tb;
                 wakes = wakes + 1;
             if (pending)
                 sleep_aborts = sleep_aborts + 1;
+            pending      = 1'b0;
+            settle_count = 0;
+
+        end else if (channel_edge) begin
+            // wake of a new or unsettled core, between conversions
+            check(ramp_rst === 1'b1, "ramp_rst high in a channel wake");
+            check(valid === 1'b0, "no valid in a channel wake");
+            check(held === held_last && ramp_fast === ramp_fast_last,
+                  "code, flags and ramp_fast held in a channel wake");
+            check(pd_analog === 1'b0, "pd_analog low in a channel wake");
+            check(start_core === (channel_clocks < START_CLOCKS ? one_hot(model_ch) : 4'b0000),
+                  $sformatf("start %b at channel wake clock %0d", start_core, channel_clocks));
+            check(!pending, "a channel wake only between conversions");
             pending      = 1'b0;
             settle_count = 0;
 
@@ -351,11 +461,17 @@ module thermometer_ctrl_tb;
                     check(ramp_clocks + 1 == expected_clocks,
                           $sformatf("valid %0d clocks after the release, expected %0d",
                                     ramp_clocks + 1, expected_clocks));
+                    check(code_ch === model_ch[1:0],
+                          $sformatf("code_ch %0d, expected %0d", code_ch, model_ch));
                     codes      = codes + 1;
+                    codes_on[code_ch] = codes_on[code_ch] + 1;
                     overflows  = overflows + overflow;
                     underflows = underflows + underflow;
                 end
                 pending = 1'b0;
+
+                // the sequencer's count is SETTLE_FIRST after the code edge
+                phase_clock = 1;
             end
 
             if (ramp_rst === 1'b1) begin
@@ -382,8 +498,18 @@ module thermometer_ctrl_tb;
             end
         end
 
-        if (!(!rst_n || reset_at_edge || power_edge))
-            check(pd_analog === 1'b0 && start === 1'b0, "pd_analog and start low while awake");
+        if (!(!rst_n || reset_at_edge || power_edge || channel_edge))
+            check(pd_analog === 1'b0 && start_core === 4'b0000, "pd_analog and start low while awake");
+
+        // only the registered core awake, once CH has been taken
+        if (!(!rst_n || reset_at_edge)) begin
+            check(sel === one_hot(model_ch), $sformatf("sel %b for channel %0d", sel, model_ch));
+            if (power == ASLEEP)
+                check(pd_core === 4'b1111, "every core asleep");
+            else
+                check(pd_core === (model_all ? 4'b0000 : ~one_hot(model_ch)),
+                      $sformatf("pd_core %b for channel %0d", pd_core, model_ch));
+        end
 
         // the sleep edge dumps the ramp, so ramp_fast may fall there
         if (ramp_fast !== ramp_fast_last && !(power == ASLEEP && pd_analog_last !== 1'b1))
@@ -395,6 +521,7 @@ module thermometer_ctrl_tb;
         valid_last     = valid;
         pd_analog_last = pd_analog;
         held_last      = held;
+        code_ch_last   = code_ch;
     end
 
     // ------------------------------------------------------------------------
@@ -555,6 +682,65 @@ module thermometer_ctrl_tb;
             if (i + 1 < points.size())
                 set_point(points[i + 1], fast);
         end
+        stop();
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Channel tasks
+    // ------------------------------------------------------------------------
+
+    // a conversion that wakes its core first, with room to spare
+    localparam int CHANNEL_WAIT = WAKE_CLOCKS + SETTLE_CLOCKS + FINE_FULL + 40;
+
+    int wakes_before_ch   = 0;
+    int channel_before_ch = 0;
+    int aborts_before_ch  = 0;
+    int timed_before_ch   = 0;
+    int sleeps_before_ch  = 0;
+
+    function automatic int other_channel(input int channel);
+        other_channel = (channel + 1 + random_below(3)) % 4;
+    endfunction
+
+    task automatic expect_conversion(input int counts, input int channel, input int channel_wakes_added,
+                                     input int clocks, input string what);
+        wait_code_within(clocks, what);
+        check(code === counts[9:0] && code_ch === channel[1:0],
+              $sformatf("%s: code %0d on channel %0d, expected %0d on %0d", what, code, code_ch,
+                        counts, channel));
+        check(channel_wakes == channel_before_ch + channel_wakes_added,
+              $sformatf("%s: %0d channel wakes, expected %0d", what, channel_wakes - channel_before_ch,
+                        channel_wakes_added));
+        check(pd_core === ~one_hot(channel) && sel === one_hot(channel),
+              $sformatf("%s: pd_core %b and sel %b for channel %0d", what, pd_core, sel, channel));
+    endtask
+
+    // A conversion on the settled channel with CH changed in the given
+    // phase: the running conversion keeps its channel, and the next one
+    // wakes the new core first
+    task automatic change_in_phase(input int phase, input string what);
+        int first;
+        int second;
+        first  = model_ch;
+        second = other_channel(first);
+        range  = 1'b0;
+        set_point(300.5, 1'b0);
+        after_edges(1);
+        enable = 1'b1;
+        case (phase)
+            0:       after_edges(5);
+            1:       wait_release();
+            default: begin
+                wait_release();
+                after_edges(50 + random_below(200));
+            end
+        endcase
+        channel_before_ch = channel_wakes;
+        ch = second[1:0];
+        expect_conversion(300, first, 0, FINE_FULL + SETTLE_CLOCKS + 20,
+                          {"running conversion, CH changed in the ", what});
+        set_point(500.5, 1'b0);
+        expect_conversion(500, second, 1, CHANNEL_WAIT, {"next conversion, CH changed in the ", what});
         stop();
     endtask
 
@@ -925,7 +1111,7 @@ module thermometer_ctrl_tb;
         #13;
         rst_n = 1'b0;
         #1;
-        check(pd_analog === 1'b0 && start === 1'b0 && ramp_rst === 1'b1 && code === 10'd0,
+        check(pd_analog === 1'b0 && start_core === 4'b0000 && ramp_rst === 1'b1 && code === 10'd0,
               "asynchronous reset while asleep");
         after_edges(3);
         rst_n = 1'b1;
@@ -951,11 +1137,213 @@ module thermometer_ctrl_tb;
         check(code === 10'd210, "code after a reset in the wake");
         stop();
 
+        // --------------------------------------------------------------------
+        // Channels
+        // --------------------------------------------------------------------
+
+        timed_before_ch  = timed_wakes;
+        aborts_before_ch = channel_aborts;
+        sleeps_before_ch = sleep_aborts;
+
+        // first registration after a reset: every core was awake and
+        // settled, so a conversion on channel 2 needs no wake
+        after_edges(1);
+        rst_n = 1'b0;
+        after_edges(3);
+        ch = 2'd2;
+        rst_n = 1'b1;
+        after_edges(5);
+        check(pd_core === 4'b0000 && sel === 4'b0001, "every core awake after a reset");
+        channel_before_ch = channel_wakes;
+        set_point(180.5, 1'b0);
+        enable = 1'b1;
+        expect_conversion(180, 2, 0, FINE_FULL + SETTLE_CLOCKS + 20, "first registration after a reset");
+        stop();
+
+        // ENABLE low between conversions keeps the settled core
+        channel_before_ch = channel_wakes;
+        after_edges(40);
+        enable = 1'b1;
+        expect_conversion(180, 2, 0, FINE_FULL + SETTLE_CLOCKS + 20, "enable low between conversions");
+        stop();
+
+        // CH changed in the reset phase, the latency and the measured count
+        change_in_phase(0, "reset phase");
+        change_in_phase(1, "latency");
+        for (int i = 0; i < 3; i++)
+            change_in_phase(2, "measured count");
+
+        // CH changed between the two clocks that take it from idle: the
+        // starting conversion wakes the new core
+        target = other_channel(model_ch);
+        set_point(222.5, 1'b0);
+        after_edges(1);
+        enable = 1'b1;
+        after_edges(1);
+        channel_before_ch = channel_wakes;
+        ch = target[1:0];
+        expect_conversion(222, target, 1, CHANNEL_WAIT, "CH changed on the second clock of a conversion");
+        stop();
+
+        // CH changed while idle with ENABLE low, taken when ENABLE rises
+        target = other_channel(model_ch);
+        after_edges(20);
+        ch = target[1:0];
+        after_edges(30);
+        check(sel !== one_hot(target), "CH not taken while idle");
+        channel_before_ch = channel_wakes;
+        set_point(640.5, 1'b0);
+        enable = 1'b1;
+        expect_conversion(640, target, 1, CHANNEL_WAIT, "CH changed while idle");
+        stop();
+
+        // CH changed inside a channel wake: that wake ends, and the reset
+        // phase after it takes CH again and wakes the newer core
+        target = other_channel(model_ch);
+        set_point(150.5, 1'b0);
+        after_edges(1);
+        channel_before_ch = channel_wakes;
+        ch = target[1:0];
+        enable = 1'b1;
+        after_edges(100);
+        target = other_channel(target);
+        ch = target[1:0];
+        expect_conversion(150, target, 2, 2 * CHANNEL_WAIT, "CH changed inside a channel wake");
+        stop();
+
+        // CH changed inside the wake after PD: the PD wake keeps the core
+        // taken at PD's fall, and a channel wake follows
+        target = other_channel(model_ch);
+        set_point(275.5, 1'b0);
+        after_edges(1);
+        enable = 1'b1;
+        power_down("before CH changes in the wake");
+        wakes_before_ch = wakes;
+        power_up(1'b0);
+        after_edges(150);
+        channel_before_ch = channel_wakes;
+        ch = target[1:0];
+        expect_conversion(275, target, 1, 2 * CHANNEL_WAIT, "CH changed inside the wake after PD");
+        check(wakes == wakes_before_ch + 1, "one PD wake before the channel wake");
+        stop();
+
+        // CH changed while asleep: one wake, timed from PD's fall
+        target = other_channel(model_ch);
+        set_point(420.5, 1'b0);
+        after_edges(1);
+        enable = 1'b1;
+        power_down("before CH changes asleep");
+        after_edges(20);
+        ch = target[1:0];
+        after_edges(20);
+        wakes_before_ch = wakes;
+        channel_before_ch = channel_wakes;
+        power_up(1'b1);
+        expect_conversion(420, target, 0, WAKE_RELEASE + FINE_FULL + 20, "CH changed while asleep");
+        check(wakes == wakes_before_ch + 1, "one wake for CH changed while asleep");
+        stop();
+
+        // CH and PD rising together in the ramp, then the wake
+        target = other_channel(model_ch);
+        set_point(350.5, 1'b0);
+        after_edges(1);
+        enable = 1'b1;
+        wait_release();
+        after_edges(100);
+        ch = target[1:0];
+        pd = 1'b1;
+        wait_power(ASLEEP, PD_EDGES + 3, "CH and PD rising together");
+        after_edges(30);
+        wakes_before_ch = wakes;
+        channel_before_ch = channel_wakes;
+        power_up(1'b1);
+        expect_conversion(350, target, 0, WAKE_RELEASE + FINE_FULL + 20, "CH and PD rising together");
+        check(wakes == wakes_before_ch + 1, "one wake for CH and PD rising together");
+        stop();
+
+        // CH and PD falling together
+        target = other_channel(model_ch);
+        set_point(560.5, 1'b0);
+        after_edges(1);
+        enable = 1'b1;
+        power_down("before CH and PD fall together");
+        after_edges(30);
+        wakes_before_ch = wakes;
+        channel_before_ch = channel_wakes;
+        ch = target[1:0];
+        power_up(1'b1);
+        expect_conversion(560, target, 0, WAKE_RELEASE + FINE_FULL + 20, "CH and PD falling together");
+        check(wakes == wakes_before_ch + 1, "one wake for CH and PD falling together");
+        stop();
+
+        // ENABLE falling inside a channel wake, during START and after it:
+        // the core stays unsettled and the next conversion wakes it again
+        for (int i = 0; i < 2; i++) begin
+            target = other_channel(model_ch);
+            set_point(260.5, 1'b0);
+            after_edges(1);
+            ch = target[1:0];
+            enable = 1'b1;
+            after_edges(i == 0 ? 10 : 200);
+            wakes_before_ch = channel_aborts;
+            enable = 1'b0;
+            expect_no_code(60, "ENABLE falling inside a channel wake");
+            check(channel_aborts == wakes_before_ch + 1 && start_core === 4'b0000 &&
+                  pd_core === ~one_hot(target) && dut.settled === 1'b0,
+                  "ENABLE falling aborts the channel wake and leaves the core unsettled");
+            channel_before_ch = channel_wakes;
+            enable = 1'b1;
+            expect_conversion(260, target, 1, CHANNEL_WAIT, "conversion after an aborted channel wake");
+            stop();
+        end
+
+        // scan of the four channels, back to back, CH stepped just after
+        // each code, and a repeat on the last channel without a wake
+        range = 1'b0;
+        set_point(100.5, 1'b0);
+        after_edges(1);
+        enable = 1'b1;
+        wait_code("scan, first conversion");
+        target = model_ch;
+        for (int i = 0; i < 8; i++) begin
+            target = (target + 1) % 4;
+            wakes_before_ch = wakes;
+            channel_before_ch = channel_wakes;
+            ch = target[1:0];
+            set_point(100.5 + 100 * target + 10 * i, 1'b0);
+            expect_conversion(100 + 100 * target + 10 * i, target, 1, CHANNEL_WAIT,
+                              $sformatf("scan, channel %0d", target));
+            check(wakes == wakes_before_ch, "no PD wake in the scan");
+        end
+        channel_before_ch = channel_wakes;
+        expect_conversion(170 + 100 * target, target, 0, FINE_FULL + SETTLE_CLOCKS + 20,
+                          "scan, repeat on the same channel");
+        stop();
+
+        // fast range on a new channel
+        target = other_channel(model_ch);
+        range = 1'b1;
+        set_point(200.5, 1'b1);
+        after_edges(1);
+        channel_before_ch = channel_wakes;
+        ch = target[1:0];
+        enable = 1'b1;
+        expect_conversion(200, target, 1, CHANNEL_WAIT, "fast range on a new channel");
+        stop();
+
         // end of bench
         check(codes >= 70, $sformatf("%0d codes taken", codes));
         check(aborts_before_pd == 11, $sformatf("%0d aborts seen", aborts_before_pd));
-        check(sleep_aborts == 11, $sformatf("%0d conversions abandoned by PD", sleep_aborts));
-        check(timed_wakes == 23 && !timing_wake, $sformatf("%0d wakes timed", timed_wakes));
+        check(sleeps_before_ch == 11, $sformatf("%0d conversions abandoned by PD", sleeps_before_ch));
+        check(sleep_aborts - sleeps_before_ch == 1,
+              $sformatf("%0d conversions abandoned by PD with CH changed", sleep_aborts - sleeps_before_ch));
+        check(timed_before_ch == 23 && !timing_wake, $sformatf("%0d wakes timed", timed_before_ch));
+        check(timed_wakes - timed_before_ch == 3,
+              $sformatf("%0d wakes timed with CH changed", timed_wakes - timed_before_ch));
+        check(channel_aborts - aborts_before_ch == 2,
+              $sformatf("%0d channel wakes aborted by enable", channel_aborts - aborts_before_ch));
+        for (int i = 0; i < 4; i++)
+            check(codes_on[i] >= 3, $sformatf("%0d codes on channel %0d", codes_on[i], i));
         check(fast_sleeps >= 2, $sformatf("%0d sleeps from the fast range", fast_sleeps));
         check(overflows >= 6 && underflows >= 5,
               $sformatf("%0d overflows and %0d underflows seen", overflows, underflows));
@@ -964,6 +1352,10 @@ module thermometer_ctrl_tb;
         $display("logic bench: %0d sleeps, %0d wakes, %0d conversions abandoned by PD, %0d wakes timed",
                  sleeps, wakes, sleep_aborts, timed_wakes);
         $display("logic bench: %0d sleeps from the fast range, ramp_fast low asleep", fast_sleeps);
+        $display("logic bench: %0d channel wakes, %0d aborted by enable, %0d registrations of CH",
+                 channel_wakes, channel_aborts, registrations);
+        $display("logic bench: codes on channels 0 to 3: %0d %0d %0d %0d",
+                 codes_on[0], codes_on[1], codes_on[2], codes_on[3]);
         $display("logic bench: %0d checks, %0d failed", checks, failures);
         $display("logic bench complete");
         $finish;
