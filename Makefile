@@ -96,7 +96,9 @@ gates: synth
 
 # Each target empties build/flow first, so synth removes a full run's
 # results. run_flow.py bounds each of the flow's steps by its own time and
-# reruns a step once that passes it, as Yosys's ABC pass can hang.
+# reruns a step once that passes it, as Yosys's ABC pass can hang. It also
+# gives each run a fresh TMPDIR directly under /tmp, removed afterwards:
+# without TERM, as in CI, ABC hangs for good when TMPDIR is long.
 FLOW_WORK = build/flow
 
 # the stock OpenROAD flow and its figures, outside signoff

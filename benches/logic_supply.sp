@@ -30,18 +30,21 @@ Vreset         reset_src   0 PWL(0 0 {reset_time} 0 {reset_time+edge} {vddd})
 Venable        enable_src  0 PWL(0 0 {enable_time} 0 {enable_time+edge} {vddd})
 Vrange         range_src   0 PWL(0 0 {range_time} 0 {range_time+edge} {vddd})
 Vpd            pd_src      0 0
+Vchannel       channel_src 0 0
 Rclock         clock_src   clock_pin 50
 Rreset         reset_src   rst_n 50
 Renable        enable_src  enable 50
 Rrange         range_src   range 50
 Rpd            pd_src      pd 50
+Rchannel1      channel_src ch1 50
+Rchannel0      channel_src ch0 50
 
 * ----------------------------------------------------------------------------
 * Clock tree
 * ----------------------------------------------------------------------------
 
 * The synthesised netlist has no clock tree: the host's clock reaches the
-* clock gate and the two PD flops, and the gate drives the 32 gated clock
+* clock gate and the two PD flops, and the gate drives the 47 gated clock
 * pins alone. One sg13g2_buf_8 on VDDD stands for the host's driver and the
 * tree that the flow adds, with an estimated 400 um of clock route.
 Xclock_root    clk         clock_pin vddd 0 sg13g2_buf_8
@@ -63,8 +66,12 @@ XW_cmp         cmp         0 cparasitic c=10f
 * Control logic
 * ----------------------------------------------------------------------------
 
-* PD held low, as in the deck's conversions
-Xlogic clk rst_n enable range pd cmp ramp_rst ramp_fast pd_analog start
+* PD held low and CH at 0, as in the deck's conversions; after the reset
+* every core is awake, so the first registration of CH needs no wake. The
+* other cores' PD, START and the mux select are left as nodes.
+Xlogic clk rst_n enable range pd ch1 ch0 cmp ramp_rst ramp_fast pd_analog
++      pd_core3 pd_core2 pd_core1 pd_core0 start3 start2 start1 start
++      sel3 sel2 sel1 sel0 code_ch1 code_ch0
 +      code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 +      valid overflow underflow vddd 0 thermometer_ctrl
 

@@ -43,11 +43,14 @@ Vreset       reset_src   0 PWL(0 0 0.3u 0 0.301u {vddd})
 Venable      enable_src  0 {vddd}
 Vrange       range_src   0 0
 Vpd          pd_src      0 {vddd}
+Vchannel     channel_src 0 0
 Rclock       clock_src   clk       50
 Rreset       reset_src   rst_n     50
 Renable      enable_src  enable    50
 Rrange       range_src   range     50
 Rpd          pd_src      pd        50
+Rchannel1    channel_src ch1       50
+Rchannel0    channel_src ch0       50
 
 * The host drives the clock pin from its own supply. Asleep only the net
 * from the pin to the clock gate and the PD flops toggles, about 100 um of
@@ -60,7 +63,13 @@ XW_clock       clk         0 cparasitic c=20f
 
 Xanalog vdd 0 vddd_cross iref ramp_rst ramp_fast pd_analog start cmp vtemp ramp thermometer_analog
 
-Xlogic clk rst_n enable range pd cmp ramp_rst ramp_fast pd_analog start
+* CH held at 0: channel 0 is the core inside thermometer_analog, on
+* pd_analog and START of core 0; the other cores' PD, START and the mux
+* select are left as nodes
+
+Xlogic clk rst_n enable range pd ch1 ch0 cmp ramp_rst ramp_fast pd_analog
++      pd_core3 pd_core2 pd_core1 pd_core0 start3 start2 start1 start
++      sel3 sel2 sel1 sel0 code_ch1 code_ch0
 +      code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 +      valid overflow underflow vddd 0 thermometer_ctrl
 
