@@ -1947,3 +1947,174 @@ benches/crossings.toml startup --corner fast_wcs), 1 % under the row's
 1 nA at that crossing. Longer input devices would leak less but flip more
 slowly at the slow corner, where restart_time keeps 0.3 us of margin, so
 they are left as they are, and the crossing's margin is recorded here.
+
+14 Control logic for four channels
+==================================
+
+Figures in this section come from signoff sim runs of logic_sim,
+logic_flow, pd_current and conversion, from scratch Icarus benches that
+set the logic of this section beside the logic before it, and from a
+scratch d_cosim deck of the control block alone; the scratch benches and
+decks were not kept. The conversion run was made on a scratch copy of the
+project whose benches/bench_top.inc carries the control block's new node
+order.
+
+The logic serves the four sensing cores of the remote-sensing plan
+(architecture, section 9.2). CH is registered at the first clock of the
+wake after PD, and on the first two clocks of every reset phase: the
+first clock out of idle, which follows ENABLE's rise or the end of a wake,
+and the clock where RANGE is taken. sel holds the registered channel
+one-hot and drives the sense mux. A settled flag belongs to the registered
+core. It is set when the core's wake count ends, and after reset, when
+every core runs from its own power-up and pd_core is all low until CH is
+first taken. PD, a change of CH and ENABLE falling inside a channel wake
+clear it. A registration that finds a new or unsettled core sleeps the old
+core and wakes the new one on the same edge, with START for 32 clocks and
+the 351-clock wake count of section 13, before the reset phase starts
+again. pd_core, start_core, sel and code_ch are registers, so no output
+to an analog block glitches when two of them change on one edge. Asleep,
+only the PD synchroniser and the clock gate run, as before.
+
+14.1 Hang of the synthesis with a long TMPDIR
+---------------------------------------------
+
+Without TERM, as in CI's clean environment, Yosys's ABC pass hangs for
+good once the line that ABC echoes, 'source
+$TMPDIR/yosys-abc-XXXXXX/abc.script', nears 80 characters (tool notes).
+run_flow.py put TMPDIR inside the run's folder, about 70 characters deep
+under signoff, so every synthesis in CI's environment could hang, and the
+rerun of section 11.12 hangs the same way. Each run now gets a fresh
+folder from tempfile.mkdtemp directly under /tmp, /tmp/orfs- and eight
+characters, for every make step of the flow and for the timing sessions,
+and removes it when the run ends, after a failure or a stop by SIGTERM as
+well; the per-step bounds and the single rerun stay. A unit test gives a
+work folder more than 200 characters deep and finds a TMPDIR of at most 30
+characters that is gone after the run, and a stand-in yosys that fails
+finds its folder in place while it runs. In a bare environment (env -i
+with PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE, PYENV_ROOT and a fresh HOME,
+no TERM), ``make synth`` passed with reruns = 0, and ``signoff sim
+signoff/thermometer.toml logic_flow`` ran every step in 85 s with
+reruns = 0; neither left a folder under /tmp. The folder's removal also
+keeps the Yosys cache of section 11.5 from outliving the run.
+
+14.2 RAMP_FAST left high asleep
+-------------------------------
+
+The sleep branch of the sequencer cleared the count and the phase but left
+ramp_fast, so after a conversion on the fast range FAST stayed high all
+through the sleep, while spice/ramp_gen.spice relies on FAST low asleep for
+its fast-leg pull-up to carry only leakage. ramp_fast is now cleared on
+the sleep edge and taken from RANGE again at the next reset phase. The
+logic bench checks that ramp_fast is low asleep and through the wake, in
+four sleeps from the fast range, and lets it fall on the sleep edge alone
+outside the ramp reset, since that edge dumps the ramp. Run on the logic
+before the fix, the check failed.
+
+14.3 CH unconstrained in the timing
+-----------------------------------
+
+The first bare-environment run of logic_flow with the new ports passed
+every step of the flow but stopped in the timing session: check_setup
+found two input ports without set_input_delay, ch[0] and ch[1]. CH comes
+from the host's clock domain like RANGE, so the SDC gives it the host
+inputs' 60 ns maximum and 0 ns minimum input delay.
+
+14.4 Behaviour with CH held at 0
+--------------------------------
+
+With CH at 0 the outputs that existed before must not change by a single
+clock. A scratch Icarus bench ran the logic bench of commit b8c1af9 on the
+logic of that commit, renamed, with the new logic beside it on the same
+inputs and CH at 0. At 142,884 samples (1 ns after each rising edge, at
+each falling edge and 0.5 ns after each edge of RST_N), ramp_rst,
+ramp_fast, pd_analog, start_core[0] against START, code, valid, overflow
+and underflow agreed, and pd_core[0] equalled pd_analog, start_core[3:1]
+stayed 0, sel 0001 and code_ch 0: no mismatch. A random stimulus of 1.5
+million clocks on the same pair (ENABLE, RANGE and PD toggled after edges,
+PD pulses between edges, asynchronous resets, 917 codes and 272 sleeps)
+gave 3,000,948 samples and no mismatch. Against the logic before section
+14.2, the first bench found 3,366 mismatches, all on ramp_fast asleep or
+in the wake.
+
+14.5 ENABLE inside a wake
+-------------------------
+
+The wake after PD runs to its end whatever ENABLE does, as before: with CH
+at 0 that keeps every sequence of the logic bench, and the wake_time row,
+unchanged. A channel wake belongs to the conversion that found its core
+unsettled, so ENABLE low aborts it, START falls, the core stays awake and
+unsettled, and the next conversion wakes it again. ENABLE low between
+conversions with a settled core awake leaves the flag set, so the
+conversion bench's fast conversion, ENABLE low and fine conversion take no
+wake.
+
+14.6 Settled flag cleared by PD, unseen at the ports
+----------------------------------------------------
+
+Scratch mutations of the logic checked the bench: no abort of a channel
+wake by ENABLE, no registration at PD's fall, the settled flag ignored,
+CODE_CH never updated, the all-awake state after reset ignored, START one
+clock short, CH taken on every reset clock and the first registration
+leaving the other cores awake each gave between 33 and 59,040 failed
+checks. A mutation that kept the settled flag through PD passed every port
+check, because the wake after PD always runs to its end and sets the flag
+again. The bench now checks inside the design that no core is settled
+asleep, and that mutation gives 5,246 failed checks.
+
+14.7 Size and supply current
+----------------------------
+
+The synthesis gives 232 cells with 49 registers, against 132 cells with 34. The
+routed block of the bare-environment logic_flow run holds 305 cells of
+5109 um2 in the 10239 um2 core (50 %), against 152 cells of 2758 um2. Its
+figures are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+     - Bench figure
+   * - Worst setup slack
+     - 9.6390 ns
+     - 9.8528 ns
+     - 9.6390 ns
+   * - Worst hold slack
+     - 0.3937 ns
+     - 0.1376 ns
+     - 0.1376 ns
+   * - Clock gate setup slack
+     - 98.304 ns
+     - 99.179 ns
+     -
+   * - Clock gate hold slack
+     - 1.2068 ns
+     - 0.4712 ns
+     -
+   * - Violations (routing DRC, antenna, electrical, KLayout DRC)
+     -
+     -
+     - 0 (0, 0, 0, 0)
+   * - KLayout density items, not counted
+     -
+     -
+     - 15
+
+The logic has fifteen registers more than before (sixteen for the
+channels, and START's single register gone), and all of them take the
+gated clock on every clock while the converter is awake. The conversion bench at tt gives supply_ua of
+29.97 uA against 25.54 uA, with the analog share unchanged at 14.83 uA and
+the logic's share at 15.14 uA (charge per reset clock 1509 fC against
+1050 fC). pd_current reads 1.28 uA at tt against 1.26 uA, of which the
+logic takes 0.55 uA with CLK running and 0.04 uA with CLK stopped, and
+1.09 uA at the slow corner, as before. At the fast corner it reads
+9.49 uA against 6.54 uA: the logic draws 8.42 uA with CLK running and
+7.25 uA with CLK stopped, about 31 nA for each of its 232 cells, so the
+row stays open there (section 13.7). Two
+changes would cut the running part and are not built: start_core and
+pd_core decoded from one START register, sel and an all-awake register,
+six registers fewer, at the cost of a pulse of one register skew on the
+old core's START and PD at the first edge of a wake after PD; or a second
+sg13g2_lgcp_1 for the channel registers, which change only at
+registrations, wakes and codes.

@@ -697,6 +697,7 @@ module thermometer_ctrl_tb;
     int aborts_before_ch  = 0;
     int timed_before_ch   = 0;
     int sleeps_before_ch  = 0;
+    int aborts_in_wake    = 0;
 
     function automatic int other_channel(input int channel);
         other_channel = (channel + 1 + random_below(3)) % 4;
@@ -1285,10 +1286,10 @@ module thermometer_ctrl_tb;
             ch = target[1:0];
             enable = 1'b1;
             after_edges(i == 0 ? 10 : 200);
-            wakes_before_ch = channel_aborts;
+            aborts_in_wake = channel_aborts;
             enable = 1'b0;
             expect_no_code(60, "ENABLE falling inside a channel wake");
-            check(channel_aborts == wakes_before_ch + 1 && start_core === 4'b0000 &&
+            check(channel_aborts == aborts_in_wake + 1 && start_core === 4'b0000 &&
                   pd_core === ~one_hot(target) && dut.settled === 1'b0,
                   "ENABLE falling aborts the channel wake and leaves the core unsettled");
             channel_before_ch = channel_wakes;
