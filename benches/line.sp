@@ -31,7 +31,9 @@ Rfast        fast_pin    0 2k
 Rpd          pd_pin      0 2k
 Rstart       start_pin   0 2k
 
-Xanalog vdd 0 vddd iref reset_pin fast_pin pd_pin start_pin cmp_pin vtemp ramp thermometer_analog
+* channel 0 selected, the unused channels' lines on VSS
+Xanalog vdd 0 vddd iref reset_pin fast_pin pd_pin pd_pin start_pin vddd 0 0 0 0 0 0 0 0 0
++       cmp_pin vtemp ramp thermometer_analog
 
 Btemper temper_node 0 V = temper
 

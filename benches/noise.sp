@@ -16,7 +16,16 @@ Rsupply      supply      vdd 1
 * Core with the comparator's input device and the route as its load
 * ----------------------------------------------------------------------------
 
-Xcore        vdd vdd 0 vtemp core_pd core_awake core_start core_start_n ptat_core
+Xcore        vdd vdd 0 vtemp_core core_pd core_awake core_start core_start_n ptat_core
+
+* Sense mux with channel 0 selected, the unused channels' lines on VSS.
+* The deck reads VTEMP after it, at the comparator's side.
+Xmux         vdd 0 select_on select_off select_off select_off
++            select_off select_on select_on select_on
++            vtemp_core 0 0 0 0 0 0 0 vtemp ground_sel sense_mux
+Vselect_on   select_on   0 {vddd}
+Vselect_off  select_off  0 0
+Xmux_routes  vtemp       ground_sel 0 mux_routes
 
 * awake, as the logic holds the core with PD low
 Vcore_pd      core_pd      0 0
@@ -41,7 +50,7 @@ Vreset       reset       0 0
 Vfast        fast        0 0
 Vreset_n     reset_n     0 {vdd}
 
-Xramp        vdd 0 iref reset reset_n fast ramp vbp ramp_gen
+Xramp        vdd 0 ground_sel iref reset reset_n fast ramp vbp ramp_gen
 Vsense       ramp        hold 0
 Vhold        hold        0 0.36 ac 1
 Hcurrent     ramp_current 0 Vsense 1

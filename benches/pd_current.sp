@@ -58,7 +58,9 @@ XW_clock       clk         0 cparasitic c=20f
 * Analog top and control logic
 * ----------------------------------------------------------------------------
 
-Xanalog vdd 0 vddd_cross iref ramp_rst ramp_fast pd_analog start cmp vtemp ramp thermometer_analog
+* channel 0 selected, the unused channels' lines on VSS
+Xanalog vdd 0 vddd_cross iref ramp_rst ramp_fast pd_analog pd_analog start vddd_cross 0 0 0
++       0 0 0 0 0 0 cmp vtemp ramp thermometer_analog
 
 Xlogic clk rst_n enable range pd cmp ramp_rst ramp_fast pd_analog start
 +      code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -48,7 +48,7 @@ Xawake_wire  awake       0           cparasitic c=10f
 * Ramp generator with the comparator as its load
 * ----------------------------------------------------------------------------
 
-Xramp        vdd_ramp 0 iref reset_drive reset_drive_n fast_drive ramp vbp ramp_gen
+Xramp        vdd_ramp 0 ground_sel iref reset_drive reset_drive_n fast_drive ramp vbp ramp_gen
 
 * threshold of 0.36 V through about 100 kOhm of rppd, with a 2 pF plate
 * like the core's VTEMP filter
@@ -57,7 +57,21 @@ Rthreshold_a threshold   vtemp_a 50
 XRthreshold  vtemp_a     vtemp       0 rppd w=1u l=385u
 XCthreshold  vtemp       0           cap_cmim w=36.5u l=36.5u
 
-Xcompare     vdd 0 vtemp ramp vbp awake compare_out comparator
+* ----------------------------------------------------------------------------
+* Sense mux, channel 0 selected through the analog top's cells
+* ----------------------------------------------------------------------------
+
+* the unused channels' lines on VSS, their selects from one cell each
+Xmux         vdd 0 select_0 select_off select_off select_off
++            select_0_n select_on select_on select_on
++            vtemp 0 0 0 0 0 0 0 vtemp_sel ground_sel sense_mux
+Xbuf_select  select_0   vddd        vddd 0 sg13g2_buf_1
+Xinv_select  select_0_n vddd        vddd 0 sg13g2_inv_1
+Xbuf_off     select_off 0           vddd 0 sg13g2_buf_1
+Xinv_off     select_on  0           vddd 0 sg13g2_inv_1
+Xmux_routes  vtemp_sel  ground_sel  0 mux_routes
+
+Xcompare     vdd 0 vtemp_sel ramp vbp awake compare_out comparator
 Xbuf_compare compare_cell compare_out vddd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------

@@ -47,7 +47,7 @@ Xawake_wire  awake       0           cparasitic c=10f
 * Ramp generator and comparator
 * ----------------------------------------------------------------------------
 
-Xramp        vdd 0 iref reset_drive reset_drive_n fast_drive ramp vbp ramp_gen
+Xramp        vdd 0 ground_sel iref reset_drive reset_drive_n fast_drive ramp vbp ramp_gen
 
 * VTEMP stand-in with the core's output impedance: about R_L (157 kOhm of
 * rppd) and the 50 pF filter, so the comparator's kick lands as in the core
@@ -59,7 +59,18 @@ XCthreshold_b vtemp      0           cap_cmim w=91.3u l=91.3u
 XCthreshold_c vtemp      0           cap_cmim w=91.3u l=91.3u
 XCthreshold_d vtemp      0           cap_cmim w=91.3u l=91.3u
 
-Xcompare     vdd 0 vtemp ramp vbp awake compare_out comparator
+* sense mux, channel 0 selected through the analog top's cells, the
+* unused channels' lines on VSS, their selects from one cell each
+Xmux         vdd 0 select_0 select_off select_off select_off
++            select_0_n select_on select_on select_on
++            vtemp 0 0 0 0 0 0 0 vtemp_sel ground_sel sense_mux
+Xbuf_select  select_0   vddd        vddd 0 sg13g2_buf_1
+Xinv_select  select_0_n vddd        vddd 0 sg13g2_inv_1
+Xbuf_off     select_off 0           vddd 0 sg13g2_buf_1
+Xinv_off     select_on  0           vddd 0 sg13g2_inv_1
+Xmux_routes  vtemp_sel  ground_sel  0 mux_routes
+
+Xcompare     vdd 0 vtemp_sel ramp vbp awake compare_out comparator
 Xbuf_compare compare_cell compare_out vddd 0 sg13g2_buf_1
 Xcell_input  compare_cell 0 cparasitic c=2f
 

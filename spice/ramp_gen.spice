@@ -4,7 +4,7 @@
 *
 * Junction areas are left at 0 so that the models compute them per finger.
 
-.subckt ramp_gen VDD VSS IREF RST RST_N FAST RAMP VBP
+.subckt ramp_gen VDD VSS GND_SEL IREF RST RST_N FAST RAMP VBP
 
 * ----------------------------------------------------------------------------
 * Input diode and cascode bias
@@ -135,8 +135,10 @@ XDUMP_P      fast_dump fast_ramp VDD    VDD      sg13_lv_pmos w=0.3u l=0.13u
 * a third as much per width as l=0.45u: 35 pA at ff, 125 C with the ramp
 * at 0.45 V (reset_switch scratch runs). Every hv drain on RAMP leaks
 * about 1.3 pA/um more at the bottom of the ramp than at the top, so it
-* stays no wider.
-XRESET       RAMP     RST      VSS      VSS      sg13_hv_nmos w=3u   l=1u
+* stays no wider. It lies across the capacitor, RAMP to GND_SEL, so that
+* the plates discharge in a local loop, not through the sense mux and the
+* line of a remote channel.
+XRESET       RAMP     RST      GND_SEL  VSS      sg13_hv_nmos w=3u   l=1u
 
 * ----------------------------------------------------------------------------
 * Ramp capacitor
@@ -144,11 +146,13 @@ XRESET       RAMP     RST      VSS      VSS      sg13_hv_nmos w=3u   l=1u
 
 * four plates of 52.00 um, 16.3 pF for the two fine units (100 nA) that
 * the ramp's white noise asked for; with the comparator input and routes
-* the fine ramp reaches 0.618 V at full count at tt (ramp_start)
-XRAMP_CAP_A  RAMP     VSS      cap_cmim w=52.00u l=52.00u
-XRAMP_CAP_B  RAMP     VSS      cap_cmim w=52.00u l=52.00u
-XRAMP_CAP_C  RAMP     VSS      cap_cmim w=52.00u l=52.00u
-XRAMP_CAP_D  RAMP     VSS      cap_cmim w=52.00u l=52.00u
+* the fine ramp reaches 0.618 V at full count at tt (ramp_start).
+* The bottom plates sit on GND_SEL, the selected core's ground, so that the
+* ramp follows that ground from the release to the crossing.
+XRAMP_CAP_A  RAMP     GND_SEL  cap_cmim w=52.00u l=52.00u
+XRAMP_CAP_B  RAMP     GND_SEL  cap_cmim w=52.00u l=52.00u
+XRAMP_CAP_C  RAMP     GND_SEL  cap_cmim w=52.00u l=52.00u
+XRAMP_CAP_D  RAMP     GND_SEL  cap_cmim w=52.00u l=52.00u
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -160,5 +164,9 @@ XWIRE_IREF   IREF     VSS      cparasitic c=6f
 XWIRE_RESET  reset_bar VSS     cparasitic c=2f
 XWIRE_SET    reset_v  VSS      cparasitic c=1f
 XWIRE_RAMP   RAMP     VSS      cparasitic c=5f
+
+* the plates' Metal5 side over the substrate, 10816 um2 at 7.1 aF/um2
+* and 832 um of edge at 27.5 aF/um in the kit's extraction rules
+XWIRE_PLATE  GND_SEL  VSS      cparasitic c=100f
 
 .ends ramp_gen
