@@ -36,6 +36,36 @@ XC_B     B        REF     cparasitic c=54.6f
 .ends metal2_line
 
 * ============================================================================
+* Metal2 line with a switching net coupled along it
+* ============================================================================
+
+* metal2_line with COUPLING, in all, spread over its nodes to AGGRESSOR
+
+.subckt metal2_line_coupled A B REF AGGRESSOR
+.param coupling = 10f
+.param sheet_ohm = {0.088 + 0.015*(rsh_rppd - 260)/26}
+.param section_ohm = {sheet_ohm*10000/5}
+
+XC_A     A        REF     cparasitic c=54.6f
+XK_A     A        AGGRESSOR cparasitic c={coupling/10}
+XR_1     A        node_1  Rparasitic r={section_ohm}
+XC_1     node_1   REF     cparasitic c=109.3f
+XK_1     node_1   AGGRESSOR cparasitic c={coupling/5}
+XR_2     node_1   node_2  Rparasitic r={section_ohm}
+XC_2     node_2   REF     cparasitic c=109.3f
+XK_2     node_2   AGGRESSOR cparasitic c={coupling/5}
+XR_3     node_2   node_3  Rparasitic r={section_ohm}
+XC_3     node_3   REF     cparasitic c=109.3f
+XK_3     node_3   AGGRESSOR cparasitic c={coupling/5}
+XR_4     node_3   node_4  Rparasitic r={section_ohm}
+XC_4     node_4   REF     cparasitic c=109.3f
+XK_4     node_4   AGGRESSOR cparasitic c={coupling/5}
+XR_5     node_4   B       Rparasitic r={section_ohm}
+XC_B     B        REF     cparasitic c=54.6f
+XK_B     B        AGGRESSOR cparasitic c={coupling/10}
+.ends metal2_line_coupled
+
+* ============================================================================
 * Remote core with its lines to the converter
 * ============================================================================
 
