@@ -61,7 +61,9 @@ XW_clock       clk         0 cparasitic c=20f
 * Analog top and control logic
 * ----------------------------------------------------------------------------
 
-Xanalog vdd 0 vddd_cross iref ramp_rst ramp_fast pd_analog start cmp vtemp ramp thermometer_analog
+* channel 0 selected, the unused channels' lines on VSS
+Xanalog vdd 0 vddd_cross iref ramp_rst ramp_fast pd_analog pd_analog start vddd_cross 0 0 0
++       0 0 0 0 0 0 cmp vtemp ramp thermometer_analog
 
 * CH held at 0: channel 0 is the core inside thermometer_analog, on
 * pd_analog and START of core 0; the other cores' PD, START and the mux
