@@ -23,6 +23,10 @@ Vpd          pd_src      0 0
 
 .csparam vddd = {vddd}
 
+* KLU: the three extracted cores make the matrix large, and the first
+* 8 us of channel_switch_up took 58 s with it against 503 s with SPARSE
+.option klu
+
 .control
 set num_threads=1
 optran 1 1 1 100n 200u 0

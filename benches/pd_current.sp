@@ -61,13 +61,12 @@ XW_clock       clk         0 cparasitic c=20f
 * Analog top and control logic
 * ----------------------------------------------------------------------------
 
-* channel 0 selected, the unused channels' lines on VSS
-Xanalog vdd 0 vddd_cross iref ramp_rst ramp_fast pd_analog pd_analog start vddd_cross 0 0 0
+* CH held at 0, so the logic selects channel 0, the core inside
+* thermometer_analog; the unused channels' lines sit on VSS, and the other
+* cores' PD and START are left as nodes
+Xanalog vdd 0 vddd_cross iref ramp_rst ramp_fast pd_analog pd_core0 start sel0 sel1 sel2 sel3
 +       0 0 0 0 0 0 cmp vtemp ramp thermometer_analog
 
-* CH held at 0: channel 0 is the core inside thermometer_analog, on
-* pd_analog and START of core 0; the other cores' PD, START and the mux
-* select are left as nodes
 
 Xlogic clk rst_n enable range pd ch1 ch0 cmp ramp_rst ramp_fast pd_analog
 +      pd_core3 pd_core2 pd_core1 pd_core0 start3 start2 start1 start

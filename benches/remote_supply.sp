@@ -73,6 +73,10 @@ Xremote3     vdd vddd 0 ground3 pd3 start3 vtemp3 vsns3 remote_channel
 * the logic's input, a flop's D pin
 Xload_cmp    cmp         0 cparasitic c=2f
 
+* KLU: the three extracted cores make the matrix large, and the first
+* 8 us of channel_switch_up took 58 s with it against 503 s with SPARSE
+.option klu
+
 .control
 set num_threads=1
 optran 1 1 1 100n 200u 0
