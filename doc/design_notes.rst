@@ -1947,3 +1947,113 @@ benches/crossings.toml startup --corner fast_wcs), 1 % under the row's
 1 nA at that crossing. Longer input devices would leak less but flip more
 slowly at the slow corner, where restart_time keeps 0.3 us of margin, so
 they are left as they are, and the crossing's margin is recorded here.
+
+
+14 Remote sensing, converter side
+=================================
+
+This section comes from scratch runs of the sense mux on its schematic with
+ideal DC sources around it (mux_switch and mux_dc scratch runs, whose decks
+were not kept), and from signoff sim runs of the block benches and of the
+remote channel benches with the core extracted. In the scratch runs the
+other lines sat at -30 mV, 0 V, 0.2 V or 0.48 V, the selected line behind
+157 kOhm of rppd, and the load was the comparator's input device.
+
+14.1 V_TEMP switches that neither pass nor hold off
+---------------------------------------------------
+
+An hv NMOS switch, as planned for VTEMP_SEL's side, does not pass 0.51 V
+at ss and -40 C from a 1.08 V gate: 1u/0.45u measured 1.2 GOhm there, and
+an hv PMOS with its well on its source 212 MOhm. A plain lv NMOS passes it
+(85 kOhm for 1u/0.13u) but off, with its source on a line at -30 mV, leaks
+8 nA/um into VTEMP_SEL at ff and 125 C; longer lv devices leak more per
+micrometre, since the minimum length has the highest threshold. On and off
+conductance scale together, so no size of a single switch met both. Each
+channel is now a T-switch of two lv 1u/0.13u NMOS, whose middle node an
+off channel clamps to a guard. Two followers copy VTEMP_SEL onto the guard,
+27 to 70 mV above it. The inner switch then sees V_GS of -VTEMP_SEL or
+less, and its leak no longer depends on the other lines: V_TEMP moved by
+8 uV at 0.48 V and 33 uV at 0.25 V at ff and 125 C against the input
+device alone, and by 1 to 3 uV at tt, whatever the other lines held. Wider
+(2u) or longer (0.26u) switches doubled and quadrupled that leak.
+
+14.2 Guard current
+------------------
+
+The followers' current sources, an lv PMOS of 0.15u/20u from VDD with its
+gate on VSS and a mirror of its leg, drew 600 to 740 nA at tt, slow and
+fast. At l=80u the guard draws 77 to 189 nA, which holds its level within
+the figures of 14.1 and sources the outer switches' leak of up to 24 nA at
+ff and 125 C. The guard is not switched off in sleep, so pd_current carries
+it as well.
+
+14.3 Ground-sense switch resistance
+-----------------------------------
+
+An hv 6u/0.45u ground-sense switch measured 978 Ohm at 0 V and 1119 Ohm at
++30 mV at ss and -40 C. The switch is now 8u/0.45u in two fingers, 667 and
+754 Ohm there. The ramp's plates on GND_SEL move the ramp's start by the
+fine current's drop in it, 0.05 to 0.07 mV: ramp_start's start_mv reads
+0.249, 0.529 and -0.012 mV at tt, slow and fast against 0.195, 0.455 and
+-0.069 mV before, with the same slopes, reset floor and linearity.
+
+14.4 Noise read after the mux
+-----------------------------
+
+With the noise bench's V_TEMP read at the mux's output, reading_noise rose
+from 0.136 to 0.158 C rms at the fast corner: the vtemp share, integrated
+to 100 MHz without the comparator's 2 MHz bandwidth, took in the on
+switches' white noise over the small capacitance at VTEMP_SEL. The bench
+now reads V_TEMP at the core with the mux and the comparator's input device
+after it, and gives 0.120, 0.106 and 0.138 C rms at tt, slow and fast. Of
+the rise at the fast corner, the ramp share went from 0.0673 to 0.0703 C:
+the ground-sense switch's noise enters the held ramp as a current through
+the plates, an overestimate against its effect through the comparator's
+bandwidth. The row keeps 1.6 % of margin at the fast corner.
+
+14.5 Ground offset through the converter
+----------------------------------------
+
+ground_shift reads +0.24 C for the remote ground at -30 mV and -0.23 C at
++30 mV at tt, 0.25 C and 0.34 C at slow and fast at -30 mV, while a 30 mV
+step after the release moves the crossing by 0.005 to 0.035 C. The core's
+own V_TEMP, read against its VSS, moved by 0.10 mV (0.09 C) of it at ff and
+125 C (gs_op scratch run, operating points of the bench's deck), so most of
+the shift lies in the converter, which sees both inputs' common mode move
+by 30 mV. The remote ground sits 9 mV (tt) to 15 mV (fast) above its source
+with the core's supply current in its 2 mm supply line.
+
+14.6 Ramp current against the converter's temperature
+-----------------------------------------------------
+
+converter_temp_shift reads 2.54 C at tt and 6.34 C at the fast corner
+against 1 C, and 0.93 C at the slow corner. The crossing spreads in
+proportion to V_TEMP (223 and 460 ns at 0.25 and 0.48 V at tt), so the
+ramp's slope drifts. With RAMP held, the fine current falls from 99.20 to
+98.85 nA at tt and from 98.74 to 97.45 nA at ff from -40 to 125 C
+(ramp_tc scratch runs), and the mirror diode carries 198.1 nA of IREF's
+200 nA at -40 C and 195.9 nA at 125 C at ff, while the ratio of the fine
+output to the diode stays 0.500 (ramp_probe scratch runs). The current
+lost leaves the mirror's gate line, where 1784 um2 of lv PMOS gate sit.
+When core and converter share the die's temperature the trim takes this
+drift in; for a remote channel it is an error. The row stays open in
+signoff/pending; a mirror whose gate line does not take current from the
+diode is the fix to try.
+
+14.7 Trimmed error with the mux in the model's runs
+---------------------------------------------------
+
+With sense_mux in model/ramp_compare.sp the fine crossing comes 5.5 ns
+earlier at -40 C and 10.0 ns earlier at 125 C at tt, the fine current's
+drop in the ground-sense switch. trimmed_error reads 1.478, 1.566 and
+1.688 C at tt, slow and fast, against 1.408 C at tt from the same bench
+without the mux in this worktree and 1.57 and 1.77 C in the README's CI
+run. The 4.5 ns spread over temperature is 0.025 C; the rest of the change
+at tt and at fast is not accounted for here.
+
+14.8 KLU in the remote benches
+------------------------------
+
+ground_shift at tt gave the same figures with KLU as with SPARSE within
+0.003 C (shift_c 0.2403 against 0.2403, high_c -0.2348 against -0.2381) in
+54 s of CPU against 69 s, so the four remote benches run with KLU.
