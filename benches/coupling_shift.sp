@@ -153,16 +153,19 @@ set none_time = "$&t_none"
 let ramp_slope = (ramp_late - ramp_early)/20u
 set ramp_value = "$&ramp_slope"
 
-* The aggressor starts 10 us after the release, at least 40 us or five
-* filter time constants before the crossing at every corner, so the step
-* of its mean has settled; its edges cost most of the deck's time. Two
-* phases, a half period apart.
-alter @vaggressor[pulse] = [ 0 $&vddd 12u 1n 1n 49n 100n ]
+* The aggressor starts 25 us before the crossing without it, three filter
+* time constants, so the step of its mean has fallen to 5 %, some 6 uV;
+* its edges cost most of the deck's time. Two phases, a half period apart.
+let first_start = floor(($none_time - 25u)/100n)*100n
+let second_start = first_start + 50n
+set early_start = "$&first_start"
+set late_start = "$&second_start"
+alter @vaggressor[pulse] = [ 0 $&vddd $early_start 1n 1n 49n 100n ]
 tran 10n 108u
 meas tran t_first when v(cmp)={0.5*vddd} rise=1
 set first_time = "$&t_first"
 
-alter @vaggressor[pulse] = [ 0 $&vddd 12.05u 1n 1n 49n 100n ]
+alter @vaggressor[pulse] = [ 0 $&vddd $late_start 1n 1n 49n 100n ]
 tran 10n 108u
 meas tran t_second when v(cmp)={0.5*vddd} rise=1
 

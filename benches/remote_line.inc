@@ -11,7 +11,9 @@
 * Metal2 line, 2000 um of 0.2 um, five RC sections
 * ============================================================================
 
-* Per micrometre of line, from the kit's magic extraction rules:
+* Per micrometre of line, area and fringe from the kit's magic extraction
+* rules, the shields from the kit's typical ITF stack (Metal2 0.49 um thick,
+* 0.21 um apart, er 4.1: 85 aF/um as parallel plates, with fringe about 100):
 *   area to ground          0.2 um at 18.2 aF/um2        3.6 aF
 *   fringe, two edges       34.8 aF/um each             69.6 aF
 *   shields at 0.21 um      about 100 aF/um each       200.0 aF

@@ -18,8 +18,8 @@
 * VTEMP_SEL. The inner switch then sees V_GS of -VTEMP_SEL or less whatever
 * the line holds, and the line's leak runs into the guard.
 
-* 1u/0.13u: about 170 kOhm for the pair at 0.51 V at ss, -40 C, which
-* settles the comparator's gate in some 20 ns. The three off inner switches
+* 1u/0.13u: about 170 kOhm for the pair at 0.51 V at ss, -40 C, some
+* 17 ns with an estimated 0.1 pF of comparator gate and route. The three off inner switches
 * move V_TEMP by 8 uV at 0.48 V and 33 uV at 0.25 V at ff, 125 C, against
 * the comparator's input alone, with the other lines anywhere from -30 mV
 * to 0.48 V; 2u/0.13u doubled it and l=0.26u quadrupled it (mux_dc
@@ -66,9 +66,9 @@ XBIAS_SINK   guard    bias_n   VSS      VSS      sg13_lv_nmos w=1u   l=8u       
 * switch. hv 8u/0.45u in two fingers: 667 Ohm at 0 V and 754 Ohm at
 * +30 mV at ss, -40 C with a 1.08 V gate; 6u/0.45u in one gave 978 and
 * 1119 Ohm (mux_dc scratch runs). hv, because the off switches sit
-* across up to 60 mV of ground difference, where an off lv 1u/0.13u
-* leaks about 3 nA at ff, 125 C against 0.06 nA for hv 1u/0.45u
-* (mux_switch scratch runs).
+* across up to 60 mV of ground difference, and an off lv 1u/0.13u at
+* V_GS of 0 leaks 3.7 nA across 0.48 V at ff, 125 C against 0.06 nA for
+* hv 1u/0.45u (mux_switch scratch runs).
 XGROUND_0    VSNS0    SEL0     GND_SEL  VSS      sg13_hv_nmos w=8u   l=0.45u ng=2
 XGROUND_1    VSNS1    SEL1     GND_SEL  VSS      sg13_hv_nmos w=8u   l=0.45u ng=2
 XGROUND_2    VSNS2    SEL2     GND_SEL  VSS      sg13_hv_nmos w=8u   l=0.45u ng=2
