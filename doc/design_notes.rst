@@ -2057,3 +2057,26 @@ at tt and at fast is not accounted for here.
 ground_shift at tt gave the same figures with KLU as with SPARSE within
 0.003 C (shift_c 0.2403 against 0.2403, high_c -0.2348 against -0.2381) in
 54 s of CPU against 69 s, so the four remote benches run with KLU.
+
+14.9 Coupling bench's run time
+------------------------------
+
+The datasheet's largest coupling from a switching net to a V_TEMP line is
+taken as 10 fF, spread along the line's five sections, which moves the
+50 pF plates by 0.24 mV at each 1.2 V edge. With the 10 MHz aggressor
+running from 0.5 us, coupling_shift took 374 s of CPU at tt for 0.024 C,
+its 1 ns edges setting the time step; from 10 us after the release it took
+310 s for 0.021 C. The aggressor now starts 25 us before the crossing
+without it, three filter time constants, and the bench takes 190, 168
+and 221 s at tt, slow and fast for 0.016, 0.019 and 0.014 C. The figure
+depends on the aggressor's phase at the crossing: the two phases half a
+period apart read 0.007 and -0.016 C at tt.
+
+14.10 Mux leakage against the ground-sense drop
+-----------------------------------------------
+
+mux_leakage_shift reads -0.039, -0.044 and -0.036 C at tt, slow and fast,
+the same within 0.001 C whether the other lines sit at -30 mV, 0.2 V or
+0.48 V. The channel through the mux crosses 7 to 10 ns earlier than the
+core wired straight, which is the fine current's drop in the ground-sense
+switch (14.3) rather than leakage into V_TEMP.
