@@ -1,5 +1,5 @@
 * ============================================================================
-* remote_line.inc   2 mm Metal2 line and a remote core with its lines
+* remote_line.inc   2 mm Metal2 line and a remote core
 * ============================================================================
 * Benches of the remote channels include this file. The line's resistors
 * are the kit's Rparasitic, with aluminium's 3.53e-3/K. Their sheet
