@@ -2,8 +2,8 @@
 * thermometer_analog.spice   analog top with logic crossing cells
 * ============================================================================
 * Every net between the logic (VDDD) and the analog blocks (VDD) passes a
-* kit sg13g2_buf_1 on transistors, powered from VDDD, and an sg13g2_inv_1
-* beside it where a block takes the inverse too. Wire loads are the kit's
+* kit sg13g2_buf_1 or sg13g2_inv_1 on transistors, powered from VDDD, or
+* both where a block takes both senses. Wire loads are the kit's
 * cparasitic, estimated from the planned floorplan.
 
 .subckt thermometer_analog VDD VSS VDDD IREF RAMP_RST RAMP_FAST PD PD0 START0 SEL0 SEL1 SEL2 SEL3 VTEMP1 VTEMP2 VTEMP3 VSNS1 VSNS2 VSNS3 CMP VTEMP RAMP
