@@ -1984,8 +1984,10 @@ The followers' current sources, an lv PMOS of 0.15u/20u from VDD with its
 gate on VSS and a mirror of its leg, drew 600 to 740 nA at tt, slow and
 fast. At l=80u the guard draws 77 to 189 nA, which holds its level within
 the figures of 14.1 and sources the outer switches' leak of up to 24 nA at
-ff and 125 C. The guard is not switched off in sleep, so pd_current carries
-it as well.
+ff and 125 C. The guard is not switched off in sleep, and with the eight
+select cells on VDDD it raises pd_current from 1.26, 1.09 and 6.54 uA at
+tt, slow and fast to 1.40, 1.19 and 6.84 uA (pd_current, signoff sim);
+the analog share at the fast corner is 1.37 uA.
 
 14.3 Ground-sense switch resistance
 -----------------------------------
