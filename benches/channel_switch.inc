@@ -29,6 +29,11 @@ Rtie_vsns3   vsns3       0 1
 * ----------------------------------------------------------------------------
 
 Vsupply      supply      0 {vdd}
+
+* The analog rail's decoupling, as in pd_current. Without it both decks
+* stopped at the fast corner with 'timestep too small' on vdd_pin, behind
+* the 1 Ohm source, 3 to 4 us into the wake.
+XW_decouple  vdd         0 cparasitic c=1p
 Vsupply_d    supply_d    0 {vddd}
 Iref         iref        0 200n
 Vclock       clock_src   0 PULSE(0 {vddd} 50n 1n 1n 49n 100n)

@@ -21,6 +21,9 @@ remote_supply: supply current converting on a remote channel
 Vsupply      supply      0 {vdd}
 Rsupply      supply      vdd_pin 1
 Vmeter_vdd   vdd_pin     vdd 0
+
+* the analog rail's decoupling, as in pd_current and channel_switch.inc
+XW_decouple  vdd         0 cparasitic c=1p
 Vsupply_d    supply_d    0 {vddd}
 Rsupply_d    supply_d    vddd_pin 1
 Vmeter_vddd  vddd_pin    vddd 0
@@ -73,6 +76,9 @@ Xremote3     vdd vddd 0 ground3 pd3 start3 vtemp3 vsns3 remote_channel
 * the logic's input, a flop's D pin
 Xload_cmp    cmp         0 cparasitic c=2f
 
+* parameter that the control block reads as a vector
+.csparam vddd = {vddd}
+
 * KLU: the three extracted cores make the matrix large, and the first
 * 8 us of channel_switch_up took 58 s with it against 503 s with SPARSE
 .option klu
@@ -98,8 +104,8 @@ resume
 
 * code = floor((crossing - release)/T) as the logic counts it; the ramp runs
 * from the release to VALID, two latency clocks, the count and the finish
-meas tran cross_fast when v(cmp)={0.5*vddd} rise=1 td=1.7u
-meas tran cross_fine when v(cmp)={0.5*vddd} rise=1 td=31.7u
+meas tran cross_fast when v(cmp)=$&half_vddd rise=1 td=1.7u
+meas tran cross_fine when v(cmp)=$&half_vddd rise=1 td=31.7u
 let clock_period_ns = 100
 let code_fast = floor((cross_fast - 1.65u)/100n)
 let code_fine = floor((cross_fine - 31.65u)/100n)

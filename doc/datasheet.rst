@@ -25,7 +25,8 @@ filtered by a 50 pF MIM capacitor. A cascoded PMOS mirror from the host's
 two-stage comparator flips when the ramp passes V_TEMP, and the control
 logic counts 10 MHz clock edges until then. A power-down pin, PD, stops the
 core, the comparator and the logic's clock between readings, and the first
-code after a wake is a good one (section 3.5).
+code after a wake is a good one (section 3.4). The same converter serves
+three more cores at hotspots of the chip through a sense mux (section 3.5).
 
 The PTAT core is drawn (194.2 um by 218.2 um, 42376 um2, most of it under
 its filter plates). The transistor benches simulate its extracted netlist
@@ -89,6 +90,10 @@ The IP has the following pins.
    * - RANGE
      - input
      - 0 fine (10 bit, 102.4 us), 1 fast (8 bit, 25.6 us)
+   * - CH[1:0]
+     - input
+     - channel of the next conversion, registered with RANGE, when ENABLE
+       rises and when PD falls; 0 is the core inside the macro
    * - CODE[9:0]
      - output
      - last code, held until the next VALID; the fast range in CODE[7:0]
@@ -99,9 +104,24 @@ The IP has the following pins.
    * - OVERFLOW, UNDERFLOW
      - output
      - flags of the last code, held with it
+   * - CODE_CH[1:0]
+     - output
+     - channel of CODE and its flags, held with them
    * - VTEMP
      - analog out
-     - test point, high-impedance load only
+     - test point of channel 0's V_TEMP, high-impedance load only
+   * - VTEMP1 to VTEMP3
+     - analog in
+     - V_TEMP of each remote core, from its filter, routed between shields on
+       that core's VSS (section 3.5)
+   * - VSNS1 to VSNS3
+     - analog in
+     - ground sense of each remote core, a wire from its R_L foot and filter
+       plates
+   * - PD1 to PD3, START1 to START3
+     - output
+     - sleep and wake of each remote core, logic supply domain, crossing into
+       the core's ground in kit cells beside it
 
 3 Operation
 ===========
@@ -225,7 +245,65 @@ PD falls, IREF gives a first code equal to the steady one there
 restarts IREF at least 60 us before it lowers PD, and its wake, counted
 from IREF's restart, lasts about 97 us to the first release.
 
-3.5 Host rules
+3.5 Remote sensing
+------------------
+
+The converter serves four PTAT cores. Channel 0 is the core inside the
+converter's macro. Channels 1 to 3 are ptat_core macros placed at hotspots,
+each with its own R, R_L and 50 pF filter, so that the rppd and rhigh
+coefficients cancel where the core sits. Each remote core is joined to the
+converter by two lines, VTEMPk from its filter and VSNSk, a ground-sense
+wire from the foot of its R_L and its filter plates, and by its PDk and
+STARTk lines from the logic, which cross into the core's ground in kit
+cells beside it.
+
+The sense mux passes the selected VTEMPk to the comparator's input and the
+selected VSNSk to GND_SEL, which carries the bottom plates of the ramp
+capacitor and the foot of its reset switch. The ramp therefore starts and
+rises on the selected core's ground through the whole conversion, and a
+difference between that ground and the converter's VSS, or a change of it
+after the release, moves the crossing little (ground_shift row). Each
+V_TEMP switch is a T-switch of two lv NMOS whose middle node is held on a
+guard, a copy of VTEMP_SEL from two followers, while the channel is off, so
+that the three off channels leak next to nothing into the selected core's
+R_L whatever their lines hold (mux_leakage_shift row). The ground-sense
+switches are hv NMOS of about 0.7 kOhm, in which the ramp's current drops
+a near-fixed 0.1 mV that the trim removes.
+
+CH selects the channel of the next conversion. It is registered with RANGE
+at the start of each conversion, when ENABLE rises and when PD falls. Only
+the registered channel's core is awake; the logic holds every other core
+asleep with PDk high, and its filter drains. A change of CH sleeps the old
+core and wakes the new one with STARTk before the reset phase, so the first
+conversion on a new channel starts 37.0 us after the change is registered,
+as after any wake. A host that changes CH while the IP sleeps gets one wake
+when PD falls. CODE_CH gives the channel of CODE and its flags. After
+RST_N every core runs, as channel 0 does, until the first registration of
+CH sleeps the others, so the first conversion after reset needs no wake on
+any channel once the power-up wait of section 3.3 has passed.
+
+The routing of a remote core's lines must keep to these rules, which the
+remote rows hold.
+
+1. VTEMPk and VSNSk are each at most 2 mm of Metal2 at least 0.2 um wide.
+2. VTEMPk runs between shields on its core's VSS, VSNSk being one of them,
+   with ground above and below.
+3. The capacitance from any switching net to VTEMPk is at most 10 fF in
+   all along the line (coupling_shift row, a 10 MHz VDDD aggressor).
+4. The core's VSS sits within -30 to +30 mV of the converter's VSS, and may
+   move by 30 mV during a conversion (ground_shift row).
+5. An unused channel has VTEMPk and VSNSk tied to VSS and its PDk and
+   STARTk left open.
+
+The host scans the channels by changing CH between conversions. A scan of
+the four channels on the fine range takes four wakes and four conversions,
+about 0.6 ms. Each channel is trimmed on its own, with the steps of section
+3.2 taken on that channel and the die uniform, and the host keeps code_0
+and code_85 for each channel. The converter's own temperature then moves a
+remote reading only through the ramp and the comparator, which
+converter_temp_shift and the model's remote_trimmed_error hold (section 4).
+
+3.6 Host rules
 --------------
 
 The host must keep to these rules.
@@ -234,9 +312,11 @@ The host must keep to these rules.
    follows the aborted conversion. A host that pulses ENABLE for a single
    reading must hold it high until VALID.
 2. RANGE may change only while ENABLE is low. Every VALID code then belongs
-   to the range that was set when ENABLE last rose.
-3. ENABLE and RANGE reach the logic's flops without a synchroniser, so the
-   host drives them from the CLK domain. Each may change from a rising CLK
+   to the range that was set when ENABLE last rose. CH may change at any
+   time; it takes effect at the next registration (section 3.5), and
+   CODE_CH names the channel of each code.
+3. ENABLE, RANGE and CH reach the logic's flops without a synchroniser, so
+   the host drives them from the CLK domain. Each may change from a rising CLK
    edge until 60 ns after it, and must then hold until the next rising
    edge. The logic flow times them against exactly that window at the slow
    and fast corners (logic_flow).
