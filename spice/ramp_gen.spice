@@ -15,6 +15,12 @@
 * 0.08 % of the ramp current. The long unit has 32 times the gate area and
 * half the gm/I. Its V_SG is 0.13 V higher, which the cascode bias takes
 * from the resistor string.
+*
+* Gate tunnelling of every lv gate on mirror_g flows into that node and is
+* taken from the diode's share of IREF. The diode and the fine units still
+* keep l=64u, since at w=1.25u l=40u the fine ramp's flicker at the fast
+* corner rose from 0.023 to 0.038 C and the reading noise to 0.141 C
+* (noise bench at fast on that size).
 XDIODE       diode_s  mirror_g VDD      VDD      sg13_lv_pmos w=8u   l=64u  ng=4   ; 4 units at 200 nA
 
 * hv cascode unit w=5u l=0.5u per 50 nA, the same density in every leg,
@@ -40,8 +46,14 @@ XBIAS_RP4    bias_d   IREF     VSS      rppd  w=0.5u l=633u
 * carry 12.5 nA from a half leg of the mirror through a 2:1 NMOS mirror,
 * at 37.5 nA of supply. VBP no longer touches the ramp mirror, so the
 * comparator's output edge cannot kick the ramp through it.
-XHALF_A      half_m   mirror_g VDD      VDD      sg13_lv_pmos w=2u   l=60u         ; two units in series, 25 nA
-XHALF_B      half_c   mirror_g half_m   VDD      sg13_lv_pmos w=2u   l=64u
+*
+* The half leg sets only VBP, so it has no share in the ramp's noise, and
+* its 248 um2 of l=64u gate leaked into mirror_g. w=1u in series at l=33u
+* and l=35u carries 25.7 to 26.6 nA from -40 to 125 C at tt, slow and
+* fast, within 3.3 % of the 2u units; 1u units at 30u and 32u carried
+* 28.6 nA at tt (fast_dc scratch runs).
+XHALF_A      half_m   mirror_g VDD      VDD      sg13_lv_pmos w=1u   l=33u         ; two units in series, 25 nA
+XHALF_B      half_c   mirror_g half_m   VDD      sg13_lv_pmos w=1u   l=35u
 XHALF_CASC   half_d   IREF     half_c   VDD      sg13_hv_pmos w=2.5u l=0.5u        ; mirror V_SD as in the other legs
 XSINK_IN     half_d   half_d   VSS      VSS      sg13_lv_nmos w=2u   l=128u ng=2   ; long against DIBL
 XSINK_OUT    VBP      half_d   VSS      VSS      sg13_lv_nmos w=1u   l=128u
@@ -56,7 +68,15 @@ XVBP_D       VBP      VBP      vbp_c    vbp_c     sg13_lv_pmos w=1u   l=4u
 * ----------------------------------------------------------------------------
 
 XFINE        fine_s   mirror_g VDD      VDD      sg13_lv_pmos w=4u   l=64u  ng=2   ; 2 units, fine range
-XFAST        fast_s   mirror_g VDD      VDD      sg13_lv_pmos w=12u  l=64u  ng=6   ; 6 more, fast range
+
+* The fast units run into their dump switch on the fine range, so they
+* carry none of its noise, and they are short: at l=64u their 768 um2
+* were 43 % of the lv gate on mirror_g, whose leakage the diode loses.
+* With w=0.5u l=18u units the fast ramp current runs 1 to 13 % above the
+* long units' from -40 to 125 C at tt, slow and fast (fast_dc scratch
+* runs), so it is never slower than before; w=0.5u l=20u ran 5 % slow at
+* the slow corner.
+XFAST        fast_s   mirror_g VDD      VDD      sg13_lv_pmos w=3u   l=18u  ng=6   ; 6 more, fast range
 
 * hv cascodes keep thin oxide and lv junctions off RAMP: an lv cascode
 * drain there leaked 0.6 to 1.2 nA into the ramp at ff, 125 C, changing
