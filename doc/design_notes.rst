@@ -2118,3 +2118,136 @@ six registers fewer, at the cost of a pulse of one register skew on the
 old core's START and PD at the first edge of a wake after PD; or a second
 sg13g2_lgcp_1 for the channel registers, which change only at
 registrations, wakes and codes.
+
+15 Ramp slope against the converter's temperature
+=================================================
+
+On a remote channel the converter sits at another temperature than the
+core it reads, so the temperature coefficient of the fine ramp's slope is
+no longer removed by the trim. Figures in this section come from signoff
+sim runs of converter_temp_shift, noise, line and model_error, from a
+copy of the ramp_start deck that also reads the IREF pin, and from
+scratch decks on copies of ramp_gen: mirror_dc and fast_dc (DC from -40
+to 125 C with RAMP held at 0.3 V by a source and RST low, FAST low and
+high), and probe runs (converter_temp_shift's transient at -40 and
+125 C with 0 V sources in the ramp's branches). The scratch decks were
+not kept. All figures are on the schematics.
+
+15.1 Gate leakage of the mirror
+-------------------------------
+
+Every lv gate on mirror_g leaks by gate tunnelling into that node, and
+the leak is taken from the diode's share of IREF, while the ratio of
+output to diode stays 0.5001. With 1784 um2 of l=64u gate on the node
+the diode carried 198.37 nA at -40 C and 197.52 nA at 125 C at tt, and
+the fine ramp current fell by 0.36 % over that span at tt and by 1.32 %
+at the fast corner (mirror_dc). converter_temp_shift gave 2.54 C at tt,
+0.93 C at slow and 6.34 C at fast.
+
+The fast units and the half leg carry none of the fine ramp's noise, so
+they were shortened: the fast units to w=0.5u l=18u and the half leg to
+w=1u at l=33u and l=35u, 122 um2 against 1016 um2. The fine ramp current
+now falls by at most 0.17 % at tt and 0.66 % at fast, and moves by less
+than 0.03 % at slow (mirror_dc).
+
+15.2 Short units carry more current
+-----------------------------------
+
+The first short units, w=0.5u l=16u for the fast units and w=0.5u at
+l=15u and 16u for the half leg, kept the long units' W/L but not their
+current: the fast ramp ran 15.7 % steep and the half leg carried
+31.7 nA against 25.9 nA at tt (ramp_start copy, fast_dc), which would
+have moved the comparator's bias. The fast units at l=18u run the fast
+ramp 1 to 13 % above the long units' over the corners and temperatures,
+and the half leg at w=1u stays within 3.3 % of its old current
+(fast_dc). The fast ramp's slope at tt is 0.0255 V/us against 0.0242,
+and the fine range draws 661 nA from VDD against 637 nA, since the fast
+units run into their dump switch there.
+
+15.3 Diode and fine units kept long
+-----------------------------------
+
+At w=1.25u l=40u for the diode and the fine units, with the short units
+of section 15.2, the fine ramp current fell by at most 0.07 % at tt and
+0.26 % at fast (mirror_dc). The noise bench at fast then gave a ramp flicker share
+of 0.038 C against 0.023 C and a reading noise of 0.141 C against the
+row's 0.14 C, so the diode and fine units keep l=64u. Their 768 um2 of
+gate now set most of the leakage that is left.
+
+15.4 Load of the comparator input on the ramp
+---------------------------------------------
+
+The rest of the slope's change comes from the ramp node. In the probe
+runs at tt with the diode and fine units at l=40u and the short units
+at l=16u, the fine cascode
+delivered 99.86 nA at -40 C and 99.76 nA at 125 C, but the plates
+received 99.37 nA and 99.07 nA. The comparator's INM input took
+0.27 nA at -40 C and 0.54 nA at 125 C of the difference, averaged from
+12 to 32 us. Along the ramp it took 0.57, 0.24, 0.04 and 0.08 nA at
+0.03, 0.12, 0.25 and 0.37 V at -40 C, and 0.60, 0.54, 0.31 and 0.13 nA
+at 125 C. The load is gate charge drawn mostly near the ramp's foot,
+and it reaches higher up the ramp when hot. The fast
+cascode's drain took 0.06 nA at -40 C and gave 0.03 nA at 125 C, which
+offsets a third of it. The plates' own coefficient adds 0.06 % of
+capacitance over the span. The comparator is unchanged here.
+
+15.5 Replica of the leak into the ramp
+--------------------------------------
+
+A replica of the leak was tried in mirror_dc: 2 to 4 lv units with
+source, drain and well on VDD and the gate on a node that an hv device,
+gated from the IREF pin, feeds into RAMP. The replica's gate sat 0.21 V
+above mirror_g at -40 C and 0.07 V at 125 C, so its leak grew far faster
+with temperature than the mirror's: with 2 units the fine ramp current
+moved by -0.04 %, +0.03 % and +0.29 % at 15, 70 and 125 C against
+-40 C at tt, and by +0.38 % at 125 C at fast, and with 3 units the DC
+run at tt gave a ramp current 4.2 % low at -40 C. It was not built.
+
+15.6 Figures
+------------
+
+The following table gives each bench's figure before and after the
+change, from signoff sim at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, before / after
+     - tt
+     - slow
+     - fast
+   * - converter_temp_shift (C)
+     - 2.54 / 1.64
+     - 0.93 / 0.73
+     - 6.34 / 3.58
+   * - reading_noise (C rms)
+     - 0.1201 / 0.1203
+     - 0.1055 / 0.1057
+     - 0.1378 / 0.1378
+   * - flicker_noise (C rms)
+     - 0.0706 / 0.0706
+     - 0.0660 / 0.0660
+     - 0.0764 / 0.0765
+   * - supply_shift, line bench (C)
+     - 0.680 / 0.686
+     - 0.697 / 0.702
+     - 0.808 / 0.832
+   * - trimmed_error, model (C)
+     - 1.48 / 1.52
+     - 1.57 / 1.50
+     - 1.69 / 1.81
+   * - remote_trimmed_error_c, model (C)
+     - 2.91 / 2.09
+     - 1.73 / 1.55
+     - 6.42 / 3.82
+   * - IREF pin, ramp_start copy, fine range (V)
+     - 0.347 / 0.347
+     - 0.1147 / 0.1145
+     - 0.607 / 0.605
+
+converter_temp_shift stays above 1 C at tt and fast and is listed as
+pending. trimmed_error_stretch at tt, 1.5 C, is now missed by 0.02 C.
+The ramp_start figure linearity_fine_pct, whose windows run past the
+comparator's crossing, moved from 0.23 % to 0.47 % at tt and from 6.7 %
+to 2.5 % at slow.
