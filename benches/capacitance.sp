@@ -123,6 +123,15 @@ foreach millivolt 200 250 300 360 420 480
   echo "cmim_ff_per_um2_at_$millivolt = $&cmim_point"
   let point = point + 1
 end
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

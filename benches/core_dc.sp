@@ -81,6 +81,15 @@ let core_line_pct = abs(v_high - v_low)/v_low*100
 let core_line_c = abs(v_high - v_low)/$slope_value
 echo "core_line_pct = $&core_line_pct"
 echo "core_line_c = $&core_line_c"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

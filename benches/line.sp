@@ -106,6 +106,15 @@ echo "crossing_low_us = $&t_low_us"
 echo "crossing_high_us = $&t_high_us"
 echo "per_degree_ns = $&per_degree_ns"
 echo "shift_c = $&shift_c"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -119,6 +119,15 @@ save i(vmeter_vddd) v(ramp_rst) v(valid) v(code9) v(code8) v(code7) v(code6) v(c
 tran 1n $&stop_time 0 10n
 wrdata logic_supply.txt i(vmeter_vddd) v(ramp_rst) v(valid) v(code9) v(code8) v(code7)
 +      v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

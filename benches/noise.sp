@@ -124,6 +124,15 @@ wrdata ramp_noise.txt onoise_spectrum
 noise v(compare_out) vinm dec 20 1 100meg
 setplot previous
 wrdata comparator_noise.txt onoise_spectrum inoise_spectrum
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -136,6 +136,15 @@ echo "pd_current_ua = $&pd_current_ua"
 echo "pd_stopped_ua = $&pd_stopped_ua"
 echo "pd_logic_stopped_ua = $&pd_logic_stopped_ua"
 echo "asleep_faults = $&asleep_faults"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -57,6 +57,15 @@ echo "code_2 = $&code_2"
 echo "code_3 = $&code_3"
 echo "powerup_flags = $&flags"
 echo "code_spread = $&code_spread"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -178,6 +178,15 @@ echo "linearity_fine_pct = $&worst_fine"
 echo "linearity_fast_pct = $&worst_fast"
 echo "supply_fine_na = $supply_fine_na"
 echo "supply_fast_na = $supply_fast_na"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -99,5 +99,14 @@ echo "restart_start_us = $&restart_start_us"
 echo "restart_brownout_us = $&restart_brownout_us"
 echo "sleep_core_na = $&sleep_core_na"
 echo "sleep_startup_na = $&sleep_startup_na"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

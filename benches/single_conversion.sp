@@ -58,6 +58,15 @@ meas tran underflow_flag find v(underflow_a) when v(valid_a)={0.5*vddd} fall=1
 let flags = (overflow_flag + underflow_flag)/{vddd}
 echo "code = $&code"
 echo "flags = $&flags"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -9,6 +9,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+
 # hang guard only, far above the longest run of a bench
 RUN_TIMEOUT_S = 1800
 
@@ -45,7 +47,8 @@ def run_ngspice(folder, deck):
 
     # stdout and stderr are read apart, because a pipe shared by both can
     # split a printed line
-    environment = os.environ | {"PDK_ROOT": str(pdk_root), "PDK": "ihp-sg13g2"}
+    # ROOT for the decks' own $ROOT in .control, as signoff gives its decks
+    environment = os.environ | {"PDK_ROOT": str(pdk_root), "PDK": "ihp-sg13g2", "ROOT": str(ROOT)}
     log = folder / "run.log"
     try:
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, text=True,

@@ -120,5 +120,14 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata startup_waveforms.txt v(vdd_ramp) v(vtemp_ramp) iramp
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

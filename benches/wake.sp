@@ -133,6 +133,15 @@ set wr_vecnames
 * every digit, since steps at 101 ms are shorter than 11 digits resolve
 set numdgt=15
 wrdata wake_waveforms.txt v(pd_a) core_drop v(vtemp) v(xanalog.vbp) v(ramp_rst_a)
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -49,6 +49,15 @@ let high_ohm = 63m/i(vhigh_sense)
 wrdata core_sweep.txt v(vtemp) unit_ohm high_ohm
 let points = length(v(vtemp))
 echo "core_sweep_points = $&points"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -91,6 +91,15 @@ echo "output_fast_s = $&output_fast_s"
 * uniform 10 ns grid for the line fits
 linearize v(ramp)
 wrdata ramp_compare.txt v(ramp)
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end
