@@ -2,15 +2,15 @@
 # ============================================================================
 # bench_times.py   CPU time of each bench and corner
 # ============================================================================
-# signoff writes no time of its own for a bench, so the times come from the
-# file stamps of its run folders. It stamps a run's .cmd file before the run
-# waits for a core, so a deck run is timed from its log's birth to the log's
-# last write instead. A command's own ngspice runs (spice_run.py) are timed
-# from their deck.sp to their run.log, written just before and just after.
-# Each ngspice run is one thread, so its time is CPU time while it has a core
-# to itself; a machine with more runs than cores makes every figure larger.
+# Every deck ends its control block with rusage, which in this ngspice build
+# prints elapsed time, and benches/cpu_time.py, which prints the process's
+# own CPU time. The CPU time of a run is read from that line of its
+# run.log, so it holds however many runs shared the machine. A command
+# bench that runs no ngspice (the logic's simulation and flow) has no such
+# line, and its wall time is read from its command.log's file stamps.
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -22,11 +22,13 @@ ROOT    = Path(__file__).resolve().parents[1]
 CI_RUN  = ROOT / "build" / "signoff" / "thermometer"
 CORNERS = ("tt", "slow", "fast")
 
-STAMPED_NAMES = ("run.log", "command.log", "post.log", "deck.sp")
-STAT_FORMAT   = "%.3W %.3Y %n"
-STAT_BATCH    = 400
+RUN_LOG     = "run.log"
+COMMAND_LOG = "command.log"
+STAT_FORMAT = "%.3W %.3Y %n"
 
-LISTING_LINE = re.compile(r"^(\S+) (\S+) (.+)$")
+CPU_LINE     = re.compile(r"ngspice cpu time \(seconds\) = (\S+)")
+ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\) = (\S+)")
+STAMP_LINE   = re.compile(r"^(\S+) (\S+) (.+)$")
 SAMPLE_RUN   = re.compile(r"^(.+)_sample_(\d+)$")
 
 
@@ -36,59 +38,42 @@ class BenchTimeError(Exception):
 
 @dataclass
 class RunTime:
-    cpu_s:   float = 0.0
-    runs:    int   = 0
-    wall_s:  float = None
+    cpu_s:  float = 0.0
+    runs:   int   = 0
+    wall_s: float = None
 
 
 # ----------------------------------------------------------------------------
-# File stamps
+# Lines of a run's log
 # ----------------------------------------------------------------------------
 
-# lines "BIRTH MODIFIED PATH" as GNU stat prints them, a birth of 0 or '-'
-# where the filesystem keeps none
-def read_listing(text):
-    stamps = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        match = LISTING_LINE.match(line)
-        if not match:
-            raise BenchTimeError(f"listing line {number} is not 'birth modified path': '{line}'")
-        try:
-            birth, modified = (float(word) if word != "-" else 0.0 for word in match.group(1, 2))
-        except ValueError:
-            raise BenchTimeError(f"listing line {number} holds no stamps: '{line}'") from None
-        stamps[match[3]] = (birth if birth > 0 else None, modified)
-    if not stamps:
-        raise BenchTimeError("the listing holds no files")
-    return stamps
+def seconds_of(pattern, what, path, text):
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise BenchTimeError(f"{path} holds {len(found)} lines of {what}, not exactly one; "
+                             f"the run did not end, or its deck prints no run time")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchTimeError(f"{path}: {what} is not a number: '{found[0]}'") from None
+    if not math.isfinite(value) or value < 0:
+        raise BenchTimeError(f"{path}: {what} is {found[0]}")
+    return value
 
 
-def stamp_listing(run):
-    run = Path(run)
-    if not (run / "spec").is_dir():
-        raise BenchTimeError(f"{run}/spec is missing; give the output folder of signoff run or signoff sim")
-    paths = sorted(str(path.relative_to(run)) for name in STAMPED_NAMES for path in run.rglob(name))
-    if not paths:
-        raise BenchTimeError(f"{run} holds no run logs")
-
-    lines = []
-    for first in range(0, len(paths), STAT_BATCH):
-        done = subprocess.run(["stat", f"--format={STAT_FORMAT}", "--", *paths[first:first + STAT_BATCH]],
-                              cwd=run, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise BenchTimeError(f"stat failed: {done.stderr.strip()}")
-        lines.append(done.stdout)
-    return "".join(lines)
+# CPU and elapsed seconds of one ngspice run
+def run_cost(path, text):
+    return (seconds_of(CPU_LINE, "CPU time", path, text),
+            seconds_of(ELAPSED_LINE, "elapsed time", path, text))
 
 
 # ----------------------------------------------------------------------------
-# Times of the runs
+# Runs of a folder
 # ----------------------------------------------------------------------------
 
-# (group, bench, run) of a path below a spec folder; group is '' for the
-# run itself and the fault's folder for a fault's rerun
+# (group, bench, run) of a path below a spec folder, and the path's parts
+# below the run; group is '' for the run itself and the fault's folder for
+# a fault's rerun
 def run_of(path):
     parts = Path(path).parts
     if "spec" not in parts:
@@ -99,45 +84,56 @@ def run_of(path):
     return ("/".join(parts[:at]), parts[at + 1], parts[at + 2]), parts[at + 3:]
 
 
-def span(path, start, end):
-    if start is None:
-        raise BenchTimeError(f"{path} has no birth time; the filesystem keeps none, so its run can't be timed")
-    if end < start:
-        raise BenchTimeError(f"{path} ends {start - end:.3f} s before it starts")
-    return end - start
+# a command's wall time from its log's birth to its last write
+def command_wall(folder, path):
+    done = subprocess.run(["stat", f"--format={STAT_FORMAT}", "--", str(path)], cwd=folder,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchTimeError(f"stat failed: {done.stderr.strip()}")
+    return stamp_span(path, done.stdout)
 
 
-def run_times(stamps):
+# one 'BIRTH MODIFIED PATH' line as GNU stat prints it, a birth of 0 or '-'
+# where the filesystem keeps none
+def stamp_span(path, line):
+    match = STAMP_LINE.match(line.strip())
+    if not match:
+        raise BenchTimeError(f"stamps of {path} are not 'birth modified path': '{line.strip()}'")
+    try:
+        birth, modified = (float(word) if word != "-" else 0.0 for word in match.group(1, 2))
+    except ValueError:
+        raise BenchTimeError(f"stamps of {path} hold no times: '{line.strip()}'") from None
+    if birth <= 0:
+        raise BenchTimeError(f"{path} has no birth time; the filesystem keeps none, so its command can't be timed")
+    if modified < birth:
+        raise BenchTimeError(f"{path} ends {birth - modified:.3f} s before it starts")
+    return modified - birth
+
+
+def run_times(folder, wall_of=command_wall):
+    folder = Path(folder)
+    if not (folder / "spec").is_dir():
+        raise BenchTimeError(f"{folder}/spec is missing; give the output folder of signoff run or signoff sim")
+
     times = defaultdict(RunTime)
-    for path, (birth, modified) in stamps.items():
-        key, inside = run_of(path)
+    for path in sorted(folder.rglob(RUN_LOG)):
+        key, _ = run_of(path.relative_to(folder))
         if key is None:
             continue
+        cpu_s, wall_s = run_cost(path.relative_to(folder), path.read_text(errors="replace"))
+        times[key].cpu_s += cpu_s
+        times[key].runs  += 1
+        times[key].wall_s = max(times[key].wall_s or 0.0, wall_s)
 
-        # signoff's own ngspice run of a deck
-        if inside == ("run.log",):
-            seconds = span(path, birth, modified)
-            times[key].wall_s = (times[key].wall_s or 0.0) + seconds
-            times[key].cpu_s += seconds
-            times[key].runs  += 1
-
-        # a command's or a post's whole time, CPU only where no ngspice runs
-        elif inside in (("command.log",), ("post.log",)):
-            times[key].wall_s = (times[key].wall_s or 0.0) + span(path, birth, modified)
-
-        # an ngspice run of a command or a post
-        elif inside[-1] == "deck.sp":
-            log = str(Path(path).with_name("run.log"))
-            if log not in stamps:
-                raise BenchTimeError(f"{path} has no run.log beside it; the run did not end")
-            times[key].cpu_s += span(path, modified, stamps[log][1])
-            times[key].runs  += 1
+    # commands that ran no ngspice
+    for path in sorted(folder.rglob(COMMAND_LOG)):
+        key, inside = run_of(path.relative_to(folder))
+        if key is None or inside != (COMMAND_LOG,) or key in times:
+            continue
+        times[key].wall_s = wall_of(folder, path.relative_to(folder))
 
     if not times:
-        raise BenchTimeError("the listing holds no run of a bench")
-    for (group, bench, run), time in times.items():
-        if time.runs == 0 and time.wall_s is None:
-            raise BenchTimeError(f"{group or '.'}/spec/{bench}/{run} holds no timed run")
+        raise BenchTimeError(f"{folder} holds no run of a bench")
     return dict(times)
 
 
@@ -197,8 +193,8 @@ def table(times):
         whole += total
         name = bench if not group else f"{bench}, {group}"
         lines.append(f"| {name} | " + " | ".join(words) + f" | {minutes(total)} | {minutes(longest[group, bench])} |")
-    lines.append(f"\nCPU minutes in all: {minutes(whole)}, from file stamps, so larger wherever "
-                 f"runs outnumbered the cores")
+    lines.append(f"\nCPU minutes in all: {minutes(whole)}, from each ngspice run's own CPU time, "
+                 f"and wall time where a command runs no ngspice")
     return "\n".join(lines)
 
 
@@ -206,19 +202,26 @@ def table(times):
 # Command
 # ----------------------------------------------------------------------------
 
+# runs of several folders, such as one signoff sim folder a bench
+def merged_times(folders, wall_of=command_wall):
+    merged = {}
+    for folder in folders:
+        for key, time in run_times(folder, wall_of).items():
+            if key in merged:
+                group, bench, run = key
+                raise BenchTimeError(f"{group or '.'}/spec/{bench}/{run} stands in two of the folders")
+            merged[key] = time
+    return merged
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Prints each bench's CPU minutes per corner from a run folder.")
-    parser.add_argument("run", nargs="?", default=str(CI_RUN),
-                        help="output folder of signoff run or signoff sim (default: build/signoff/thermometer)")
-    parser.add_argument("--listing", help="a saved 'birth modified path' listing to read in place of the folder")
+    parser = argparse.ArgumentParser(description="Prints each bench's CPU minutes per corner from run folders.")
+    parser.add_argument("runs", nargs="*", default=[str(CI_RUN)],
+                        help="output folders of signoff run or signoff sim (default: build/signoff/thermometer)")
     arguments = parser.parse_args()
 
     try:
-        if arguments.listing:
-            text = Path(arguments.listing).read_text(errors="replace")
-        else:
-            text = stamp_listing(arguments.run)
-        print(table(run_times(read_listing(text))))
+        print(table(merged_times(arguments.runs)))
     except (BenchTimeError, OSError) as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1
