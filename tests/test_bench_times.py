@@ -17,9 +17,11 @@ sys.path.insert(0, str(ROOT / "doc"))
 import bench_times                              # noqa: E402
 from bench_times import BenchTimeError          # noqa: E402
 
-# The case keeps signoff's logs as .txt files, since no log is committed; a
-# copy gives them back the names that the reader takes.
-LOG_NAMES = {"run.txt": "run.log", "command.txt": "command.log", "post.txt": "post.log"}
+# The case keeps signoff's logs as .txt files and its spec folders as
+# spec_runs, since no log and no spec folder is committed; a copy gives
+# them back the names that the reader takes.
+LOG_NAMES   = {"run.txt": "run.log", "command.txt": "command.log", "post.txt": "post.log"}
+FOLDER_NAME = ("spec_runs", "spec")
 
 # the logic_sim command's wall time, which the stamps of a copy can't hold
 COMMAND_WALL_S = 12.0
@@ -28,6 +30,8 @@ COMMAND_WALL_S = 12.0
 def case_copy(folder):
     copy = Path(folder) / "run"
     shutil.copytree(CASES, copy)
+    for path in sorted(copy.rglob(FOLDER_NAME[0]), reverse=True):
+        path.rename(path.with_name(FOLDER_NAME[1]))
     for path in list(copy.rglob("*.txt")):
         if path.name in LOG_NAMES:
             path.rename(path.with_name(LOG_NAMES[path.name]))
