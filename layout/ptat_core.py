@@ -275,7 +275,7 @@ def nmos_rows():
     # level shifter into VDDSU and the kick, one VDDSU well
     x = mos(first, x, 0.3, 0.45, 1, ("kick_n", "kick_p", "VDDSU", "VDDSU"), pmos=True, hv=True) + 3.0  # LS_P1
     x = mos(first, x, 0.3, 0.45, 1, ("kick_p", "kick_n", "VDDSU", "VDDSU"), pmos=True, hv=True) + 3.0  # LS_P2
-    mos(first, x, 0.3, 1, 1, ("x", "kick_n", "VDDSU", "VDDSU"), pmos=True, hv=True)               # MKICK
+    mos(first, x, 0.45, 1, 1, ("xk", "kick_n", "VDDSU", "VDDSU"), pmos=True, hv=True)             # MKICK
 
     second = new_row("nmos_bias")
     x = 0.0
@@ -294,7 +294,14 @@ def nmos_rows():
     x = mos(second, x, 1.0, 0.45, 1, ("kick_n", "START", "VSS"), hv=True) + 2.0  # LS_N1
     x = mos(second, x, 1.0, 0.45, 1, ("kick_p", "START_N", "VSS"), hv=True) + 2.0  # LS_N2
     x = mos(second, x, 3.0, 0.45, 1, ("ks", "START", "VSS"), hv=True) + 2.0      # MS6
-    mos(second, x, 3.0, 3, 1, ("x", "b", "ks"), tie=False)                      # MS5
+    x = mos(second, x, 4.5, 3, 1, ("xk", "b", "ks"), tie=False) + 2.0           # MS5
+
+    # the wake kick's own pulls on a and vcp, and its hold on xk, clear of
+    # the first row's shifter stubs in the channel between the rows
+    x = max(x, 146.0)
+    x = mos(second, x, 0.3, 1, 1, ("a", "xk", "VSS"), hv=True) + 2.0            # MS3K
+    x = mos(second, x, 1.0, 1, 1, ("vcp", "xk", "VSS"), hv=True) + 2.0          # MS4K
+    mos(second, x, 1.0, 0.45, 1, ("xk", "START_N", "VSS"), hv=True)             # MXK
     return [first, second]
 
 

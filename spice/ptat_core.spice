@@ -201,21 +201,29 @@ XMPD_A a      pd_n  VDD   VDD   sg13_hv_pmos w=0.3u l=0.45u  ; leaks pA into a a
 * Wake kick, START through a level shifter into VDDSU
 * ----------------------------------------------------------------------------
 * START and START_N from VDDD flip a cross-coupled pair on VDDSU, with no
-* static path in either state. kick_n low turns MKICK on, which lifts x as
-* the dead-loop pull-up does, but far harder. MS5 overpowers it once b has
-* risen, so the kick ends when the loop runs, not when START falls; until
-* then MKICK's current flows through MS5. MS5 conducts only while START is
-* high: a wider MS1 in its place leaked enough at ff 125 C to drain the
-* power-up kick on x. The pair flips back within 0.1 us at the slow
-* corner; with l=2u pair devices it took 0.5 us, and MKICK lifted x again
-* after MS6 had let go.
+* static path in either state. kick_n low turns MKICK on, which lifts the
+* kick's own node xk, and MS3K and MS4K pull a and vcp down as MS3 and MS4
+* do at power-up. MS5 overpowers MKICK once b has risen, so the kick ends
+* when the loop runs, not when START falls; until then MKICK's current
+* flows through MS5. MS5 conducts only while START is high: a wider MS1 in
+* its place leaked enough at ff 125 C to drain the power-up kick on x.
+* The wake kick has its own node so that its pulls on a and vcp can be
+* weaker than the power-up kick's: with MS3 itself at 0.3 um and MS5 at
+* 15 um the restart at the slow corner fell from 4.73 to 3.33 us, but the
+* power-up at the fast corner rose from 2.77 to 4.74 us (restart and
+* startup scratch runs, extracted core). MXK takes xk down at once when
+* START falls, while MKICK stays on for the 0.1 us that the pair takes to
+* flip back.
 
-XLS_N1  kick_n START   VSS   VSS   sg13_hv_nmos w=1u   l=0.45u  ; inputs beat the pair
-XLS_N2  kick_p START_N VSS   VSS   sg13_hv_nmos w=1u   l=0.45u
-XLS_P1  kick_n kick_p  VDDSU VDDSU sg13_hv_pmos w=0.3u l=0.45u  ; a third of the inputs' width
-XLS_P2  kick_p kick_n  VDDSU VDDSU sg13_hv_pmos w=0.3u l=0.45u
-XMKICK  x     kick_n   VDDSU VDDSU sg13_hv_pmos w=0.3u l=1u     ; below MS5's pull at b
-XMS5    x     b        ks    VSS   sg13_lv_nmos w=3u   l=3u     ; kick's own sense on b
-XMS6    ks    START    VSS   VSS   sg13_hv_nmos w=3u   l=0.45u  ; only while START is high
+XLS_N1  kick_n START   VSS   VSS   sg13_hv_nmos w=1u    l=0.45u  ; inputs beat the pair
+XLS_N2  kick_p START_N VSS   VSS   sg13_hv_nmos w=1u    l=0.45u
+XLS_P1  kick_n kick_p  VDDSU VDDSU sg13_hv_pmos w=0.3u  l=0.45u  ; a third of the inputs' width
+XLS_P2  kick_p kick_n  VDDSU VDDSU sg13_hv_pmos w=0.3u  l=0.45u
+XMKICK  xk    kick_n   VDDSU VDDSU sg13_hv_pmos w=0.45u l=1u     ; xk up in 0.15 us at slow (restart scratch runs)
+XMS5    xk    b        ks    VSS   sg13_lv_nmos w=4.5u  l=3u     ; lets go near b's final value (restart scratch runs)
+XMS6    ks    START    VSS   VSS   sg13_hv_nmos w=3u    l=0.45u  ; only while START is high
+XMS3K   a     xk       VSS   VSS   sg13_hv_nmos w=0.3u  l=1u     ; overshoot 1.7 times at slow (restart scratch runs)
+XMS4K   vcp   xk       VSS   VSS   sg13_hv_nmos w=1u    l=1u     ; as MS4
+XMXK    xk    START_N  VSS   VSS   sg13_hv_nmos w=1u    l=0.45u  ; holds xk low while START is low
 
 .ends ptat_core
