@@ -7,7 +7,8 @@ conversion: one fast and one fine conversion of the whole thermometer
 * d_cosim and draws no current, so the deck prints the analog share of the
 * supply, and its post benches/logic_supply.py adds the logic's share from
 * the gate netlist on transistors and prints supply_ua. With the core
-* extracted, one run takes about 3 minutes of one core at tt.
+* extracted, the deck takes 57 s of CPU at tt and its post 301 s (signoff
+* sim conversion, tt).
 
 .include $ROOT/benches/bench_top.inc
 
@@ -28,6 +29,8 @@ Vpd          pd_src      0 0
 
 .control
 set num_threads=1
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+option klu
 * A failed operating point falls back to a transient from the supplies. The
 * default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
 * 50 pF filter settles in about 70 us, so the fallback runs 200 us.
@@ -36,7 +39,24 @@ save v(temper_node) v(code_a) v(valid_a) v(ramp_rst_a) i(vmeter_vdd) i(vmeter_vd
 * Steps of at most 20 ns: the clock's edges set breakpoints every 50 ns, and
 * the codes at tt and slow equal those of 5 ns steps in two thirds of the
 * time.
+
+* The run halts at 30 us, then where the fine conversion's VALID rises,
+* and goes on for three clocks, past the fall that the measures read; the
+* rest of the fine ramp measures nothing.
+let half_vddd = 0.5*vddd
+stop when time > 30.001u
 tran 5n 134.5u 0 20n
+delete all
+stop when v(valid_a) > $&half_vddd
+resume
+
+let halted_at = time[length(time) - 1]
+if halted_at < 134.5u
+  let valid_end = halted_at + 300n
+  delete all
+  stop when time > $&valid_end
+  resume
+end
 
 * ----------------------------------------------------------------------------
 * Codes, read at the falling edge of valid

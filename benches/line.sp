@@ -41,6 +41,8 @@ Btemper temper_node 0 V = temper
 
 .control
 set num_threads=1
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+option klu
 
 * The operating point at ss and -30 C failed gmin and source stepping, with
 * the core's rppd string nodes going singular, and came only from the

@@ -4,8 +4,8 @@ powerup: three fine conversions after power-up
 * ============================================================================
 * Row code_spread. Both supplies and the host's sink rise on a 10 us ramp,
 * ENABLE rises the datasheet's wait after VDD passes 1.08 V, and the logic
-* converts three times on the fine range. One run takes about 3 min at tt
-* on one core.
+* converts three times on the fine range. One run takes 2.6 minutes of CPU
+* at tt and 3.8 at the fast corner (signoff sim powerup).
 
 .include $ROOT/benches/bench_top.inc
 
@@ -31,10 +31,43 @@ Vpd          pd_src      0 0
 
 .control
 set num_threads=1
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+option klu
 save v(code_a) v(valid_a) v(overflow_a) v(underflow_a)
 let stop_s = (enable_us + 330)*1e-6
+let half_vddd = 0.5*vddd
+
+* The run halts where each VALID rises, steps past it, and after the third
+* goes on for three clocks, past the fall that the measures read; the
+* rest of the fourth conversion measures nothing.
+stop when v(valid_a) > $&half_vddd
+
 * Steps of at most 20 ns, as in the conversion bench
 tran 10n $&stop_s 0 20n
+
+repeat 2
+  let halted_at = time[length(time) - 1]
+  if halted_at < stop_s
+    let valid_end = halted_at + 300n
+    delete all
+    stop when time > $&valid_end
+    resume
+  end
+  let past_at = time[length(time) - 1]
+  if past_at < stop_s
+    delete all
+    stop when v(valid_a) > $&half_vddd
+    resume
+  end
+end
+
+let halted_at = time[length(time) - 1]
+if halted_at < stop_s
+  let valid_end = halted_at + 300n
+  delete all
+  stop when time > $&valid_end
+  resume
+end
 
 * ----------------------------------------------------------------------------
 * Codes at the falling edges of valid

@@ -61,6 +61,8 @@ Xroute2 vtemp_brown 0 cparasitic c=15f
 
 .control
 set num_threads=1
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+option klu
 option method=gear reltol=1e-4
 save v(xwake.s2) v(xbrown.s2) v(vdd_brown) v(supply_b) v(pd_a) v(vdd) i(vsupply) i(vsu_wake)
 tran 5n 90u 0 20n
