@@ -43,6 +43,8 @@ Btemper temper_node 0 V = temper
 
 .control
 set num_threads=1
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+option klu
 
 * The operating point at ss and -30 C failed gmin and source stepping, with
 * the core's rppd string nodes going singular, and came only from the
@@ -108,6 +110,15 @@ echo "crossing_low_us = $&t_low_us"
 echo "crossing_high_us = $&t_high_us"
 echo "per_degree_ns = $&per_degree_ns"
 echo "shift_c = $&shift_c"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -61,6 +61,8 @@ Xroute2 vtemp_brown 0 cparasitic c=15f
 
 .control
 set num_threads=1
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+option klu
 option method=gear reltol=1e-4
 save v(xwake.s2) v(xbrown.s2) v(vdd_brown) v(supply_b) v(pd_a) v(vdd) i(vsupply) i(vsu_wake)
 tran 5n 90u 0 20n
@@ -99,5 +101,14 @@ echo "restart_start_us = $&restart_start_us"
 echo "restart_brownout_us = $&restart_brownout_us"
 echo "sleep_core_na = $&sleep_core_na"
 echo "sleep_startup_na = $&sleep_startup_na"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 .end

@@ -28,6 +28,8 @@ Vpd          pd_src      0 0
 
 .control
 set num_threads=1
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+option klu
 * A failed operating point falls back to a transient from the supplies. The
 * default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
 * 50 pF filter settles in about 70 us, so the fallback runs 200 us.
@@ -59,6 +61,15 @@ meas tran underflow_flag find v(underflow_a) when v(valid_a)={0.5*vddd} fall=1
 let flags = (overflow_flag + underflow_flag)/{vddd}
 echo "code = $&code"
 echo "flags = $&flags"
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end
