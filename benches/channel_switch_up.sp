@@ -64,7 +64,15 @@ echo "code_steady = $&code_steady"
 echo "channel_first = $&channel_first"
 echo "channel_steady = $&channel_steady"
 echo "code_spread = $&code_spread"
-rusage cputime
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

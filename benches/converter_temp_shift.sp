@@ -184,7 +184,15 @@ let vtemp_mv = $vtemp_value*1e3
 echo "vtemp_mv = $&vtemp_mv"
 echo "per_degree_ns = $&per_degree_ns"
 echo "shift_c = $shift_value"
-rusage time
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -189,7 +189,15 @@ echo "per_degree_ns = $&per_degree_ns"
 echo "early_phase_c = $&early_phase_c"
 echo "late_phase_c = $&late_phase_c"
 echo "shift_c = $&shift_c"
-rusage time
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -176,7 +176,15 @@ echo "low_c = $&low_c"
 echo "high_c = $&high_c"
 echo "step_c = $&step_c"
 echo "shift_c = $&shift_c"
-rusage time
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

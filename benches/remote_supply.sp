@@ -136,7 +136,15 @@ echo "reset_clocks_fast = $&reset_clocks_fast"
 echo "reset_clocks_fine = $&reset_clocks_fine"
 echo "ramp_clocks_fast = $&ramp_clocks_fast"
 echo "ramp_clocks_fine = $&ramp_clocks_fine"
-rusage cputime
+
+* ----------------------------------------------------------------------------
+* Run time, read by doc/bench_times.py
+* ----------------------------------------------------------------------------
+
+* rusage prints elapsed time in this ngspice build; cpu_time.py prints the
+* process's own CPU time
+rusage totalcputime
+shell python3 $ROOT/benches/cpu_time.py
 .endc
 
 .end

@@ -492,3 +492,94 @@ schematics, unless they say otherwise.
        ENABLE on one clock, and a check inside the design that the
        sequencer is idle on every clock asleep, 0 failures. A scratch
        mutation closing the gate on the abort edge was caught.
+
+7 Review of remote sensing and the power-down's repairs
+=======================================================
+
+Section 9.2 of the plan, remote sensing with four cores on one converter,
+was reviewed once by one fresh reviewer against the whole plan, the built
+netlists, the logic, the benches' run times and the kit's model cards,
+before any of it was built. Nothing was simulated in that review. The
+review of the power-down as built added the repairs R-A to R-F. Severity
+is as in section 5. The table gives each finding with the fix now in the
+design and the run that covers it. Figures come from signoff sim runs of
+the named bench on the extracted core with the other blocks on their
+schematics, unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and state
+   * - M1
+     - A remote channel whose VSS is +30 mV at the release and +27 mV at
+       the crossing: with the ramp capacitor's bottom plate on the
+       converter's VSS the ramp keeps the +30 mV while V_TEMP follows its
+       own ground, 3 mV, 5 codes, 2.5 C.
+     - high
+     - The ramp capacitor's bottom plates and its reset switch sit on
+       GND_SEL, which the sense mux takes from the selected core's
+       ground-sense line VSNSk (design notes 15.5).
+     - ground_shift, -30 and +30 mV and a 30 mV step after the release:
+       0.240, 0.246 and 0.339 C at tt, slow and fast against 0.5 C, the
+       step alone 0.005 to 0.035 C, met. Planted fault plate_on_vss (the
+       plates back on the converter's VSS) fails it by 26.0 to 27.2 C.
+   * - M2
+     - At ff and 125 C three off lv switches leak about 1 nA each into the
+       selected core's 157 kOhm, 0.39 C, most when another line sits near
+       0 V; a row that only moves the other lines would read nothing with
+       a T-switch's middle node at VSS.
+     - high
+     - A T-switch of two lv NMOS a channel, the off channel's middle node
+       held on a guard that follows VTEMP_SEL through two followers, never
+       on VSS; hv ground-sense switches. The model's block runs read the
+       ramp and the comparator through the mux, with the other lines at
+       VSS (design notes 15.1).
+     - mux_leakage_shift, absolute against the core wired straight, the
+       other lines at -30 mV, 0.2 V and 0.48 V: 0.039, 0.044 and 0.036 C
+       against 0.25 C, met.
+   * - M3
+     - A minimum-width Metal2 line beside a digital net couples about
+       0.1 pF a millimetre; one 1.2 V edge puts 2.4 mV on the 50 pF
+       plates, and RC sections to ground hide it.
+     - high
+     - VTEMPk between shields on its core's VSS with ground above and
+       below, modelled as 273 aF/um to that VSS (benches/remote_line.inc);
+       the datasheet's largest coupling from a switching net, 10 fF in
+       all along the line (datasheet, section 3.5).
+     - coupling_shift, a 10 MHz kit inverter on VDDD through 10 fF spread
+       along the selected line, against none: 0.016, 0.019 and 0.014 C
+       against 0.25 C, met.
+   * - M4
+     - Two wakes and four fine conversions a corner in one sequential
+       bench cost about 22 CPU-minutes on one extracted core, more with
+       three, on top of a CI run of about 25 minutes.
+     - high
+     - Each direction of a channel change is its own bench of one wake
+       and two conversions from an operating point with every core
+       settled and the new core's plates preset to 0 V; the remote supply
+       is an analog-only run with the logic's share from the gate netlist
+       in its post; the crossing-time rows run on the analog blocks
+       alone; every remote bench solves with KLU (design notes 15.8).
+     - channel_switch_up and channel_switch_down at tt, slow and fast,
+       code_spread 0 at each (README, section 1); the first 8 us of
+       channel_switch_up took 58 s with KLU against 503 s with SPARSE.
+   * - M5
+     - A host reads CH 1, raises PD, sets CH 2 and lowers PD: registered
+       only at a conversion's start, CH wakes core 1 first and then core
+       2, 82 us to the release. ENABLE low during a wake kept the
+       registered CH and released the next conversion on a core never
+       settled.
+     - medium
+     - CH is also registered when PD falls and when ENABLE rises; a settled
+       flag for the registered core, cleared by PD, by a change of CH and
+       by ENABLE falling in a channel change's wake (design notes 14.5 and
+       14.6).
+     - logic_sim: CH changing in every phase, while asleep, with PD and
+       during a wake, and a scan of four channels, 0 failures;
+       channel_switch_down, CH changed while asleep, one wake:
+       wake_time_channel 37.05 us at tt and slow against 40 us.
