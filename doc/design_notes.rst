@@ -2387,3 +2387,55 @@ pending. trimmed_error_stretch at tt, 1.5 C, is now missed by 0.02 C.
 The ramp_start figure linearity_fine_pct, whose windows run past the
 comparator's crossing, moved from 0.23 % to 0.47 % at tt and from 6.7 %
 to 2.5 % at slow.
+
+17 Remote channels on the whole circuit
+=======================================
+
+Figures in this section come from signoff sim runs of model_error,
+channel_switch_up, channel_switch_down and remote_supply, with the PTAT
+cores extracted and the other blocks on their schematics, and from copies
+of channel_switch_up's run deck cut to its first 7 or 8 us.
+
+17.1 Converter temperature seen by the model
+--------------------------------------------
+
+The model's first remote run, with the converter's temperature taken apart
+from the core's, gave remote_trimmed_error_c of 2.99 C at tt against
+2.5 C, with the converter at -40 C and the core at 109 C (model_error,
+before the sense mux). The fine ramp's slope from the model's block runs
+falls from 6073.6 V/s at -40 C to 6043.4 V/s at 125 C, -0.5 %, while the
+comparator's delay moves by 8 ns and the ramp's start by 0.17 mV. A DC
+sweep of the ramp with RAMP held at 0.3 V put most of it in the diode
+leg, which carried 198.3 nA of IREF's 200 nA at -40 C and 197.5 nA at
+125 C: the lv mirror gates' tunnelling current flows into the mirror's
+gate line and is taken from the diode. Section 16 gives the change that
+followed and what is left of it.
+
+17.2 Sparse solver on three cores
+---------------------------------
+
+The first run of channel_switch_up at tt had not finished after 21
+minutes of one core. Its deck holds three extracted cores, and SPARSE
+took 503 s of CPU for the first 8 us, against 58 s with KLU for the same
+deck. Every whole-circuit remote bench now solves with KLU.
+
+17.3 Time step at the fast corner
+---------------------------------
+
+Both channel-switch decks stopped at the fast corner with 'timestep too
+small', first on vdd_pin behind the bench's 1 Ohm supply, then, with
+1 pF of decoupling on the analog rail, on core 0's start-up node x and
+vcn, at the clock edge where the woken core's START falls (4.75 us and
+5.45 us). SPARSE stopped at the same edge. Core 0 sleeps then, with x
+held by MPD_X against the old kick. With the wake kick on its own node xk
+and the decoupling kept, both decks run through at the fast corner.
+
+17.4 Logic share of the remote supply
+-------------------------------------
+
+remote_supply's own deck took 40 s at tt with KLU, and the logic's share
+from the gate netlist on transistors, the same post as the conversion
+bench's, took 9.6 minutes after it. remote_supply_current is therefore
+judged at tt only, as the specification judges the supply current, and
+read 29.48 uA there: 14.34 uA of analog blocks and crossing cells with
+core 1 converting and three cores asleep, and 15.14 uA of logic.

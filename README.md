@@ -10,26 +10,34 @@ counts 10 MHz clock edges until then. The fine range gives a 10-bit code in 102.
 range an 8-bit code in 25.6 us. It runs from 1.08 to 1.32 V over -40 to 125 C.
 
 ```
-               PD_A, START                 AWAKE
-              +--------------------------+----------------------------+
-              v                          v                            |
-            +-----------+  VTEMP   +------------+  CMP   +-------------------+
-            | ptat_core |--------->| comparator |------->| thermometer_ctrl  |--> CODE[9:0]
-            +-----------+      +-->|  (INP,INM) |        |  sync, counter,   |--> VALID, OVERFLOW,
-                               |   +------------+        |  range, sequence, |    UNDERFLOW
- IREF  +----------+  RAMP      |         ^ VBP           |  sleep, wake      |
- ----->| ramp_gen |------------+         |               +-------------------+
-       |  (cmim)  |----------------------+                 |RAMP_RST |RAMP_FAST   <-- CLK, RST_N, ENABLE,
-       +----------+<-------------------------------------------------+                RANGE, PD
+  PD1-3, START1-3 <---------------------------------------------------------+
+ +-------------+ VTEMP1-3, VSNS1-3 +-----------+                            |
+ | ptat_core   |------------------>|           | VTEMP_SEL +------------+ CMP +------------------+
+ | 1 to 3      |                   | sense_mux |---------->| comparator |---->| thermometer_ctrl |--> CODE[9:0], CODE_CH[1:0]
+ +-------------+                   |           |      +--->|  (INP,INM) |     |  sync, counter,  |--> VALID, OVERFLOW,
+ +-------------+ VTEMP, VSS        |           |      |    +------------+     |  range, channel, |    UNDERFLOW
+ | ptat_core 0 |------------------>|           |      |         ^ VBP         |  sleep, wake     |<-- CLK, RST_N, ENABLE,
+ +-------------+                   +-----------+      |         |             +------------------+    RANGE, CH, PD
+        ^                            ^     | GND_SEL  | RAMP    |                |     |     |
+        |                IREF  +-----------v----------+---------+---+           |     |     |
+        |                ----->| ramp_gen, cmim on GND_SEL          |<-- RAMP_RST, RAMP_FAST |
+        |                      +------------------------------------+                  |     |
+        |                            +------------------------------------- SEL -------+     |
+        +---------------------------------------------------------------- PD0, START0 -------+
 ```
 
 A power-down pin, PD, stops the core, the comparator and the logic's clock between readings,
-and the first code after a wake is a good one. Every analog block is transistors. The ramp
-generator and the comparator are schematics with estimated wire loads. The PTAT core is drawn by
-a gdstk script (`layout/ptat_core.py`, 194.2 by 218.2 um, picture in `doc/ptat_core_layout.png`), signed off on its own by
-`signoff/ptat_core.toml`, and simulated from its extracted netlist in every bench. The
-datasheet, `doc/datasheet.rst`, gives the pins, the operation, the host's rules and the
-characteristics of each block.
+and the first code after a wake is a good one. The converter serves four PTAT cores: channel 0
+inside its own macro and channels 1 to 3 at hotspots, each joined by a V_TEMP line and a
+ground-sense line. A sense mux passes the selected V_TEMP to the comparator and the selected
+core's ground to the bottom plates of the ramp capacitor (GND_SEL), so that the ramp rises on
+that core's ground. CH selects the channel, CODE_CH tags the code, and only the selected core is
+awake. Every analog block is transistors. The ramp generator, the comparator and the sense mux
+are schematics with estimated wire loads. The PTAT core is drawn by a gdstk script
+(`layout/ptat_core.py`, 195.0 by 218.2 um, 42550 um2, picture in `doc/ptat_core_layout.png`),
+signed off on its own by `signoff/ptat_core.toml`, and simulated from its extracted netlist in
+every bench, the remote cores included. The datasheet, `doc/datasheet.rst`, gives the pins, the
+operation, the remote mode, the host's rules and the characteristics of each block.
 
 ## 1 Results
 
@@ -206,12 +214,12 @@ The files of the project are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `spice/` | hand-written subcircuits: ptat_core, ramp_gen, comparator and the analog top thermometer_analog |
+| `spice/` | hand-written subcircuits: ptat_core, sense_mux, ramp_gen, comparator and the analog top thermometer_analog |
 | `layout/` | the gdstk script that draws the PTAT core, and rule_check.py, which measures LU.b and the wide-metal spacing of SG13G2 on a GDS |
 | `rtl/` | the control logic thermometer_ctrl, its d_cosim wrapper, and kit_models.py, which copies the kit's clock gate model for Icarus |
 | `model/` | the error model (thermometer_model.py), its block runs and decks, and the model_error and model_fit benches |
 | `flow/` | the stock OpenROAD flow's configuration, SDC, run script and timing script of the control logic |
-| `benches/` | ngspice decks (conversion, powerup, wake, pd_current, restart, line, startup, core_dc, ramp_start, noise, single_conversion, logic_supply, capacitance), the temperature-sweep runner sweep.py, the noise runner noise.py, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py, the crossed corners crossings.toml and the capacitance bench's configuration capacitance.toml, both outside CI |
+| `benches/` | ngspice decks (conversion, powerup, wake, pd_current, restart, line, startup, core_dc, ramp_start, noise, single_conversion, logic_supply, capacitance, and the remote channels' ground_shift, mux_leakage_shift, converter_temp_shift, coupling_shift, channel_switch_up, channel_switch_down and remote_supply), their shared parts (bench_top.inc, channel_zero.inc, channel_switch.inc, and remote_line.inc with the 2 mm Metal2 line and a remote core), the temperature-sweep runner sweep.py, the noise runner noise.py, cpu_time.py, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py, the crossed corners crossings.toml and the capacitance bench's configuration capacitance.toml, both outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the sweep runner, the noise runner, the rule check, the model, the flow script's report reading, the gate netlist's typer, the logic's supply post and the plot scripts' readers, the logic benches, planted faults and hand-written test cases |
 | `doc/` | datasheet, design review table, design notes, the datasheet pictures with their scripts, and bench_times.py, which reads each bench's time from a signoff output folder |
