@@ -6,7 +6,9 @@ pd_current: supply current asleep, logic on transistors
 * (make gates) run on the kit's transistors, joined directly, with IREF
 * running. PD is high from the start and ENABLE high, so the logic leaves
 * reset awake, sleeps after PD's synchroniser, and closes its clock gate.
-* CLK runs at 10 MHz to 3 us and then stops.
+* CLK runs at 10 MHz to 3 us and then stops. A second transient prints the
+* sleep current after 20 ms. One run takes about 4 minutes of CPU at each
+* corner, 1.5 of them in the second transient (signoff sim pd_current).
 
 .include $ROOT/spice/thermometer_analog.spice
 .include $ROOT/build/gates/thermometer_ctrl.spice
@@ -136,6 +138,24 @@ echo "pd_current_ua = $&pd_current_ua"
 echo "pd_stopped_ua = $&pd_stopped_ua"
 echo "pd_logic_stopped_ua = $&pd_logic_stopped_ua"
 echo "asleep_faults = $&asleep_faults"
+
+* ----------------------------------------------------------------------------
+* Sleep settled, CLK stopped, 20 ms
+* ----------------------------------------------------------------------------
+
+* The sleeping analog nodes drift for milliseconds after the window above,
+* so a second transient from the same operating point runs to 20 ms, with
+* ten clocks, which take the logic to sleep, and steps of up to 100 us
+* after them; no row reads it.
+alter @vclock[pulse] = [ 0 $&vddd 50n 1n 1n 49n 100n 10 ]
+tran 1n 20m 0 100u
+meas tran vdd_settled   avg i(vmeter_vdd)   from=19m to=20m
+meas tran cross_settled avg i(vmeter_cross) from=19m to=20m
+meas tran logic_settled avg i(vmeter_logic) from=19m to=20m
+let pd_analog_settled_ua = (vdd_settled + cross_settled)*1e6
+let pd_logic_settled_ua = logic_settled*1e6
+echo "pd_analog_settled_ua = $&pd_analog_settled_ua"
+echo "pd_logic_settled_ua = $&pd_logic_settled_ua"
 
 * ----------------------------------------------------------------------------
 * Run time, read by doc/bench_times.py
