@@ -28,8 +28,10 @@ Vpd          pd_src      0 0
 
 .control
 set num_threads=1
-* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
-option klu
+* SPARSE, not KLU: with the sense mux and the four-channel logic, KLU
+* found no operating point at -25 C at tt and the transient fallback then
+* ran past the sweeps' 30 minutes, where SPARSE converges at once
+* (design notes 17.5)
 * A failed operating point falls back to a transient from the supplies. The
 * default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the
 * 50 pF filter settles in about 70 us, so the fallback runs 200 us.

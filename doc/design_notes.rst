@@ -2439,3 +2439,17 @@ bench's, took 9.6 minutes after it. remote_supply_current is therefore
 judged at tt only, as the specification judges the supply current, and
 read 29.48 uA there: 14.34 uA of analog blocks and crossing cells with
 core 1 converting and three cores asleep, and 15.14 uA of logic.
+
+17.5 KLU's operating point in the sweeps
+----------------------------------------
+
+In the first whole run of signoff/thermometer.toml after the sense mux, the
+four-channel logic and the shorter ramp units were merged, fast_sweep and
+model_fit at tt ran past their 30 minutes: the fast conversion at -25 C
+never ended in either. With KLU that deck's operating point failed gmin
+and source stepping, and the transient fallback did not finish in 400 s
+of a scratch rerun; gshunt of 1e-14 S did not help, nor did an operating
+point from SPARSE before the switch to KLU. With SPARSE the operating
+point converges at once and the run gives code 119 in 33 s of CPU. The
+single-conversion deck of the sweeps therefore solves with SPARSE again,
+at about 1.6 times the CPU time that KLU took in its runs.
