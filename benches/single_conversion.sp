@@ -4,8 +4,8 @@ single_conversion: one conversion of the whole thermometer
 * ============================================================================
 * Run at each temperature of the fast_sweep and fine_span benches by
 * benches/sweep.py, which sets the die temperature and the parameter fast.
-* With the core extracted, a fine run at the slow corner took 65 to 140 s
-* (signoff sim fine_span, slow, seven runs at once on a shared machine).
+* With the core extracted, a fine run at the slow corner takes 32 to 53 s
+* of CPU (signoff sim fine_span, slow).
 
 .param fast = 0
 

@@ -3,9 +3,9 @@
 # sweep.py   whole-thermometer conversions across die temperature
 # ============================================================================
 # Benches fast_sweep (row fast_monotonic) and fine_span (rows fine_sensitivity,
-# fine_code_min and fine_code_max). With the core extracted, the fine sweep at
-# the slow corner took 8.6 minutes of CPU and 2.4 minutes of wall time, its
-# seven runs at once (signoff sim fine_span, slow).
+# fine_code_min and fine_code_max). With the core extracted and KLU, the fine
+# sweep at the slow corner takes 4.9 minutes of CPU (signoff sim fine_span,
+# slow).
 
 import argparse
 import math

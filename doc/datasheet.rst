@@ -27,7 +27,7 @@ logic counts 10 MHz clock edges until then. A power-down pin, PD, stops the
 core, the comparator and the logic's clock between readings, and the first
 code after a wake is a good one (section 3.5).
 
-The PTAT core is drawn (194.2 um by 218.2 um, 42376 um2, most of it under
+The PTAT core is drawn (195.0 um by 218.2 um, 42550 um2, most of it under
 its filter plates). The transistor benches simulate its extracted netlist
 (capacitance only), with the ramp generator and the comparator on schematics
 with estimated wire loads, and the control logic as RTL in d_cosim. The error
@@ -200,20 +200,24 @@ NMOS mirror gate has risen, so that the loop restarts whatever state it
 slept in. The wake lasts a fixed 370 clocks from PD's fall to the release
 of the first ramp, 37.0 us at 10 MHz, whether ENABLE is high or low, and
 conversions follow while ENABLE is high. During the wake the core settles
-within 1 % in about 4 to 5 us, and V_TEMP settles from 0 V through its
+within 1 % in about 3.3 us, and V_TEMP settles from 0 V through its
 filter, within one fine code 38 to 56 us after PD falls. The crossing of
 the first ramp comes at least 42 us after its release on the fine range,
 so the first VALID after a wake is a good code (section 4, wake rows, and
-section 5.5).
+section 5.5). On the fast range the crossing comes 10 to 18 us after the
+release. The first fast code after 100 us asleep equals the next one at
+tt and slow and reads one code above it at the fast corner, 179 against
+178, because the first fast ramp after a wake runs about 0.3 % slow while
+the ramp mirror's gate settles (wake bench, design notes section 14.6).
 
 One fine reading from PD's fall to VALID takes 37 us plus the conversion,
 89.8 us at the slow corner and 97.4 us at tt at the temperatures of the
-corners (wake bench). At tt the analog blocks draw 14.8 uA on average over
+corners (wake bench). At tt the analog blocks draw 14.6 uA on average over
 that reading, and with the logic's 10.7 uA of the conversion bench the
-reading takes about 25.5 uA for 97.4 us at 1.2 V, 3.0 nJ. At one reading a
+reading takes about 25.3 uA for 97.4 us at 1.2 V, 3.0 nJ. At one reading a
 millisecond, with 1.26 uA asleep for the rest, the average current at tt is
 about 3.6 uA, against 25.5 uA converting continuously. The analog blocks
-draw 11.6 uA at the slow corner and 19.8 uA at the fast corner over their
+draw 11.4 uA at the slow corner and 19.8 uA at the fast corner over their
 reading; the logic's share is taken at tt only.
 
 A host that stops IREF while the IP sleeps and restarts it as PD falls
@@ -268,7 +272,8 @@ and min and max hold the extremes of the mismatch samples where the bench
 draws them. The last column names the run and the source. CI is the run of
 ``make test`` on a clean clone of commit 8aac9ad, and signoff sim is
 ``signoff sim signoff/thermometer.toml BENCH --corner CORNER`` of a block
-bench that CI does not run, on the same circuits. The transistor figures
+bench that CI does not run, or of a bench whose circuit or deck changed
+after that commit (the wake kick and the wake bench's fast range). The transistor figures
 come from the extracted PTAT core with the other blocks on their
 schematics, the model's from the model with its own block runs, and the
 logic's slack from its routed layout. The rows of the specification are
@@ -603,29 +608,29 @@ given with their limits in the README, section 1.
      - uA
      - CI, gate netlist on transistors
    * - Core settling from a 10 us supply ramp (startup)
-     - 1.67
-     - 1.75
-     - 1.81
-     - 3.20
-     - 3.29
-     - 3.37
-     - 2.50
-     - 2.77
-     - 3.08
+     - 1.56
+     - 1.76
+     - 1.82
+     - 2.92
+     - 3.15
+     - 3.22
+     - 2.19
+     - 2.79
+     - 3.05
      - us
-     - CI, extracted layout, 10 samples
+     - signoff sim startup, extracted layout, 10 samples
    * - Start-up current once the loop runs (startup)
      - 0.0033
      - 0.0035
-     - 0.0041
-     - 4.4e-06
-     - 4.2e-06
+     - 0.0039
+     - 4.3e-06
+     - 4.5e-06
      - 4.6e-06
-     - 0.52
+     - 0.50
      - 0.54
-     - 0.56
+     - 0.63
      - nA
-     - CI, extracted layout, 10 samples
+     - signoff sim startup, extracted layout, 10 samples
    * - V_TEMP within 0.1 C after the supply ramp (startup)
      - 62
      - 62
@@ -734,6 +739,18 @@ given with their limits in the README, section 1.
      -
      - codes
      - CI, extracted layout
+   * - First fast code after 100 us asleep against the next fast code (wake)
+     -
+     - 0
+     -
+     -
+     - 0
+     -
+     -
+     - 1
+     -
+     - codes
+     - signoff sim wake, extracted layout
    * - PD falling to the first VALID, one fine reading (wake)
      -
      - 97.4
@@ -748,40 +765,40 @@ given with their limits in the README, section 1.
      - CI, extracted layout
    * - Analog supply current over that reading (wake)
      -
-     - 14.8
+     - 14.6
      -
      -
-     - 11.6
+     - 11.4
      -
      -
      - 19.8
      -
      - uA
-     - CI, extracted layout
+     - signoff sim wake, extracted layout
    * - Core within 1 % after a wake with START (restart)
-     -
-     - 4.02
-     -
-     -
-     - 4.73
-     -
-     -
-     - 3.67
-     -
+     - 3.27
+     - 3.28
+     - 3.28
+     - 3.31
+     - 3.31
+     - 3.54
+     - 3.28
+     - 3.29
+     - 3.29
      - us
-     - CI, extracted layout
+     - signoff sim restart, extracted layout, 10 samples
    * - Core within 1 % after VDD alone browns out, no START (restart)
      -
      - 1.04
      -
      -
-     - 2.93
+     - 2.73
      -
      -
-     - 1.75
+     - 1.76
      -
      - us
-     - CI, extracted layout
+     - signoff sim restart, extracted layout
    * - Setup slack of the logic, 5 % derate (logic_flow)
      -
      -

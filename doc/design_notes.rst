@@ -18,6 +18,8 @@ logic, where scratch runs changed settings on make's command line or ran
 copies of the timing script, and were not kept, and from the logic bench.
 Section 13 comes from runs of the sleep and wake benches with the core
 extracted, and from scratch runs on the schematic while the kick was sized.
+Section 14 comes from single-bench runs with each run's own CPU time, and
+from scratch copies of the restart, wake and pd_current decks.
 
 1 PTAT core
 ===========
@@ -1947,3 +1949,303 @@ benches/crossings.toml startup --corner fast_wcs), 1 % under the row's
 1 nA at that crossing. Longer input devices would leak less but flip more
 slowly at the slow corner, where restart_time keeps 0.3 us of margin, so
 they are left as they are, and the crossing's margin is recorded here.
+
+14 Run time, restart, fast wake and sleep current
+=================================================
+
+Figures in this section come from signoff sim runs of one bench at one
+corner, with the CPU time that each ngspice run prints of itself
+(doc/bench_times.py), and from scratch runs of copies of the restart and
+wake decks with the core extracted, unless they name the schematic.
+
+14.1 CPU time of a run
+----------------------
+
+bench_times.py read each run's time from its files' stamps, which give
+wall time: in the clean-clone CI run of commit 8aac9ad they summed to 411
+minutes against 219.6 minutes of user time, because runs outnumbered the
+cores. ngspice's rusage does not help in this build: it prints elapsed
+time and labels it so. Every deck now ends its control block with rusage
+and with benches/cpu_time.py, which ngspice's shell command runs and which
+prints the ngspice process's own user and system time from the kernel's
+account. A scratch deck printed 1.91 s from rusage and 1.78 s from
+cpu_time.py alone, and 3.79 and 3.83 s from rusage against 1.79 and 1.82 s
+from cpu_time.py when two copies shared one core. bench_times.py reads that
+line from every run.log below a spec folder, and the wall time of the
+longest run from rusage's line.
+
+14.2 KLU in the transient decks
+-------------------------------
+
+With KLU (``option klu`` in the control block) the fast_sweep point at
+tt and 20 C took 12.8 s of CPU against 29.0 s with SPARSE. The table gives each bench's CPU
+minutes for one run at tt before, with SPARSE and the earlier decks, and
+after, with KLU where it is used and the halts of section 14.3 (signoff
+sim, one bench at a time, doc/bench_times.py). CPU time on the shared
+machine varies by about 10 % between equal runs: the conversion bench's
+post, unchanged, read 5.56 and then 5.01 minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 12 56
+
+   * - Bench
+     - Before
+     - After
+     - Change
+   * - conversion
+     - 7.4
+     - 6.0
+     - deck 1.87 to 0.95 with KLU and the halt; post on SPARSE
+   * - fast_sweep
+     - 4.4
+     - 2.7
+     - KLU
+   * - fine_span
+     - 6.5
+     - 4.5
+     - KLU
+   * - model_fit
+     - 5.4
+     - 3.9
+     - KLU in its conversions
+   * - powerup
+     - 5.2
+     - 2.6
+     - 3.9 with KLU alone, then the halt
+   * - wake
+     - 4.2
+     - 3.9
+     - KLU, with the fast range's 200 us added
+   * - restart
+     - 0.6
+     - 0.2
+     - KLU
+   * - line
+     - 1.0
+     - 0.7
+     - KLU
+   * - pd_current
+     - 2.7
+     - 4.1
+     - SPARSE, the second transient of section 14.7 added
+   * - startup, model_error, noise
+     - 1.6
+     - 1.6
+     - SPARSE
+
+KLU gave the same figures: the codes of fast_sweep and fine_span at
+every temperature at tt, the rows of both sweeps, model_fit, conversion,
+powerup, line and wake at tt, slow and fast as in the CI run of commit
+8aac9ad, and restart_start_us of the old core, 4.02253 against 4.02252 us
+at tt. It did not help everywhere. The startup bench, two cores over
+200 us, took 31 s against 28 s in one pair of runs and its samples 4.0
+against 4.4 minutes in another, within the spread, so it keeps SPARSE.
+The model's ramp_compare runs took 7.4 s either way, and with KLU the
+trimmed error at the fast corner read 1.7629 against 1.7625 C, so they
+keep SPARSE too. noise and core_dc run .noise, and pd_current and the
+conversion bench's post run the gate netlist, whose operating point KLU
+does not find (section 13.8), so they keep SPARSE as well.
+
+The nominal figures were unchanged, but three mismatch spreads moved
+after the core gained three devices: untrimmed_spread 5.04 against 6.51
+codes, supply_shift_mismatch 0.667 to 0.680 C against 0.653 to 0.686 C,
+and startup_idle_mismatch at the fast corner 0.495 to 0.633 nA against
+0.52 to 0.56 nA. The core's devices come first in the netlist, so new
+devices there probably change every later device's draw in a sample; the
+old core's samples were not rerun with KLU, so this is not proven. The
+model's trimmed error at tt moved from 1.40808 to 1.40767 C with SPARSE
+between the two cores, and reads 1.7625 C at the fast corner against
+1.77 C in the CI run.
+
+14.3 Runs halted after their last VALID
+---------------------------------------
+
+The conversion deck ran to 134.5 us whatever the code; it now halts at
+30 us, then where the fine conversion's VALID rises, and goes on for three
+clocks past the fall that its measures read, as single_conversion.sp
+does. At tt the fine VALID rises at 92 us. The powerup deck ran to 330 us
+after ENABLE; it now halts the same way after its third VALID. Both give
+the same codes and figures (signoff sim conversion and powerup).
+
+14.4 Length of CI
+-----------------
+
+The benches that CI runs took 125.0 CPU minutes in single-bench runs
+at every corner with their samples (README, section 3), against 219.6
+minutes of user time for the whole clean-clone CI run of commit 8aac9ad.
+The planted faults rerun model_error, restart and startup at three
+corners (about 6 minutes), and the flow, the core's sign-off and the
+unit tests add about 7 more, so the whole run should take about 140 CPU
+minutes, under 18 minutes of the 8 cores plus the package installation.
+Its longest run is the conversion bench's nominal run with its post, 5.0
+minutes of wall time. CI was not run here.
+
+14.5 Restart after sleep with START
+-----------------------------------
+
+The restart with START took 4.73 us at the slow corner in the CI run of
+commit 8aac9ad, and up to 4.83 us over ten samples there, against 5 us.
+A copy of the restart deck that probes the core's inner nets showed the
+sequence at the slow corner. MKICK lifted x to 0.45 V 0.45 us after PD's
+fall, through the 0.6 pF of CS. MS3 then pulled the PMOS gate line a to
+0.49 V against its final 0.62 V, the current through R rose to 3.3 times
+its final value, vcn rose to 1.0 V and MS4 held vcp near 0 V. MS5 let go
+only after b had overshot its final value, and the loop then took 2.5 us
+to recover from that state, vcp last. The filter plays no part: the
+figure is the current through R, and V_TEMP settles later, during the
+wake's 37 us.
+
+Scratch runs of a parameterised copy of the core, on the schematic,
+sized the kick at the slow corner. A narrower MS3 lowered the overshoot
+(1.6 times at 0.3 um), a wider MS5 let go nearer b's final value, and a
+wider MKICK started the kick sooner. On x itself (MS3 0.3 um, MS5 15 um,
+MKICK 0.45 um) the restart at the slow corner fell to 3.33 us on the
+extracted core, but MS3 is also the power-up kick, and core_settling rose
+from 2.77 to 4.74 us at the fast corner and from 3.29 to 4.57 us at the
+slow corner (startup, extracted core).
+
+The wake kick therefore has its own node xk. MKICK lifts xk, MS3K (0.3 by
+1 um) and MS4K (1 by 1 um) pull a and vcp, MS5 (4.5 by 3 um) and MS6
+release xk once b has risen, and MXK (1 by 0.45 um, gate START_N) holds xk
+low while START is low. x keeps MS1 to MS4 and CS for the power-up and
+the brownout. MXK also removes a bump of the kick on x: when START fell,
+MS6 let go about 0.1 us before the level shifter turned MKICK off, and
+with MKICK at 0.6 um x rose to 0.1 V and the current, within 2.3 % of its
+final value, left its 1 % band for another 1 us (probe, slow). At the
+fast corner the kick on xk lets go early, with b 10 % below its final
+value, and the current creeps up from 0.8 of its final value for 2.5 us.
+A narrower MS5 lets go later at both corners, and 4.5 um balanced them on
+the schematic: 1.88 us at the slow corner and 2.91 us at the fast corner,
+against 2.71 and 3.15 us at 6 um.
+
+On the extracted core restart_time reads 3.28, 3.31 and 3.29 us at tt,
+slow and fast, and restart_time_mismatch 3.28, 3.54 and 3.29 us over ten
+samples at each corner (signoff sim restart). restart_time_brownout reads
+1.04, 2.73 and 1.76 us. The power-up is as before: core_settling reads
+1.76, 3.15 and 2.79 us and startup_idle_current 0.0035, 0.0000045 and
+0.54 nA (signoff sim startup), and 0.99 nA at the fast_wcs crossing
+outside CI (signoff sim benches/crossings.toml startup), as in section
+13.9. The core is 195.0 by 218.2 um (42550 um2), 0.8 um
+wider for the trunk of the new net xk, and signoff/ptat_core.toml ends
+SIGNOFF PASS. The planted fault start_unconnected still fails
+restart_time, with 43.6 us at tt (signoff sim restart on a patched copy).
+
+14.6 First fast code after a wake
+---------------------------------
+
+The wake bench now ends on the fast range: RANGE turns fast while the IP
+sleeps for 100 us, and the row wake_fast_code_spread compares the first
+fast code after that wake with the next fast conversion. It reads 0, 0
+and 1 code at tt, slow and fast (codes 151, 131 and 179 against 151, 131
+and 178; wake bench). The bench's CPU time stays below its earlier 4.2
+minutes at tt with the new segment, since it runs with KLU: 3.9, 3.9 and
+3.8 minutes at tt, slow and fast.
+
+A scratch deck of the fast range alone, 100 us asleep at the fast corner,
+saved V_TEMP, VBP, the ramp and the ramp mirror's gate. Its first crossing
+after the wake came 17.903 us after the release against 17.849 us in
+steady conversions, 54 ns later, and the count passed one more clock
+edge. V_TEMP at that crossing stood 66 uV below its steady value, which
+alone would move the crossing earlier, and VBP within 0.1 mV of its
+steady value. The ramp itself was slow: 93 uV behind the steady ramp
+0.5 us after the release and 1.5 mV behind at the crossing, its deficit
+growing ever more slowly, as from a ramp current that starts about 0.6 %
+low and recovers over several microseconds.
+
+The mirror gate mirror_g of ramp_gen shows the cause. The fast leg's
+drain fast_s falls from 1.03 to 0.31 V at each reset, when its dump switch
+takes the leg's current, and rises back at the release, and both steps
+couple into mirror_g through the output devices' gate-drain capacitance.
+Between steady fast conversions the reset leaves mirror_g 0.9 mV low
+(0.88206 against 0.88298 V) and the release's step lifts it back towards
+its ramp value. After a reset of 137 us the first step has decayed, and
+the release lifts mirror_g 0.6 mV above its ramp value (0.88360 V), so
+the PMOS mirror delivers less current until the gate settles. On the
+fine range the crossing comes 42 us or more after the release, when the
+gate has settled, and the first fine code equals the steady one.
+
+Neither the core nor the wake kick bears on it, so nothing was changed
+for it. A cure lies in the ramp generator (a dump that holds fast_s near
+its ramp voltage, or a mirror gate that sees no step) or in the logic (a
+fast ramp discarded after a wake, about 20 us), and the row stands at its
+limit of one code at the fast corner.
+
+14.7 Sleep current after the sleep settles
+------------------------------------------
+
+pd_current reads its window 2 to 3 us after the IP falls asleep, while the
+sleeping analog nodes still drift. A second transient in the same deck,
+from the same operating point, gives the logic ten clocks to fall asleep
+and then runs to 20 ms with steps of up to 100 us. It prints the analog
+share (VDD and the crossing cells) and the logic's share averaged from 19
+to 20 ms. The table gives both against the window's figures (signoff sim
+pd_current), in uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Analog share, 2 to 3 us asleep, CLK running
+     - 0.731
+     - 0.723
+     - 1.067
+   * - Analog share after 20 ms asleep, CLK stopped
+     - 0.654
+     - 0.646
+     - 0.929
+   * - Logic's share, 3.5 to 4.5 us asleep, CLK stopped
+     - 0.025
+     - 0.0016
+     - 4.303
+   * - Logic's share after 20 ms asleep, CLK stopped
+     - 0.025
+     - 0.0013
+     - 4.303
+
+The analog share falls by about 11 % at tt and slow and 13 % at the fast
+corner; the logic's leakage does not move. The second transient costs
+about 1.5 minutes of CPU at each corner, a window of 20 ms of the gate
+netlist at 10 ns steps being out of the question, and the first window
+is unchanged (1.26, 1.09 and 6.54 uA).
+
+14.8 Third attempt at pd_current at the fast corner
+---------------------------------------------------
+
+The row needs 2 uA with CLK running at ff, 125 C and 1.32 V. There the
+logic draws 5.47 uA, of which 4.30 uA is leakage and 1.17 uA the part that
+the free-running clock net, the clock gate and the PD flops switch, and
+the analog blocks draw 1.07 uA in the row's window and 0.93 uA settled
+(section 14.7). A logic that leaked nothing would still read 2.24 uA in the
+window, so no change of cells alone brings the row under its limit.
+
+The cell library has one threshold flavour, so lower-leakage cells of the
+same kind do not exist. The drive strengths were tried instead: a copy of
+the gate netlist with the two sg13g2_buf_8, the sg13g2_mux2_2, the
+sg13g2_nor3_2 and the sg13g2_a21o_2 replaced by their smallest sizes,
+with the same pins, read 6.34 uA at the fast corner against 6.54 uA, and
+4.10 uA of logic leakage with CLK stopped against 4.30 uA (scratch copy of
+pd_current). The two buffers drive nets of high fanout, one of them the
+counter's lowest bit, so the flow's timing would have to accept them; flow/ and rtl/ are outside this
+change, so the cut stands as a proposal with that figure.
+
+The library's own leakage at its nearest corner (ss, 125 C, 1.08 V)
+ranks the 132 cells: the 34 sg13g2_dfrbpq_1 flops carry 57 % of the sum,
+the eleven sg13g2_mux2_1 8 % and the two sg13g2_buf_8 5 %. A latch
+(sg13g2_dlhrq_1) leaks 23 % less there than the flop, and the ten flops
+of CODE could share the counter's, so fewer or smaller storage cells
+could remove roughly a fifth to a third of the logic's leakage, an
+estimate from the library, not a run, which would leave about 3 uA at the
+fast corner. The ramp's bias legs, 0.64 uA of the analog share at the
+fast corner, run on purpose, so that the mirror gate and VBP need not
+settle again at a wake (finding P4).
+
+pd_current at the fast corner is therefore out of reach in one logic
+supply domain: the best figure is 6.34 uA (proposed cell sizes), against
+6.54 uA as built. A switched logic supply, with CODE and the flags held in
+a retained domain, is what would close it. The row stays in
+signoff/pending.

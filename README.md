@@ -26,7 +26,7 @@ range an 8-bit code in 25.6 us. It runs from 1.08 to 1.32 V over -40 to 125 C.
 A power-down pin, PD, stops the core, the comparator and the logic's clock between readings,
 and the first code after a wake is a good one. Every analog block is transistors. The ramp
 generator and the comparator are schematics with estimated wire loads. The PTAT core is drawn by
-a gdstk script (`layout/ptat_core.py`, 194.2 by 218.2 um, picture in `doc/ptat_core_layout.png`), signed off on its own by
+a gdstk script (`layout/ptat_core.py`, 195.0 by 218.2 um, picture in `doc/ptat_core_layout.png`), signed off on its own by
 `signoff/ptat_core.toml`, and simulated from its extracted netlist in every bench. The
 datasheet, `doc/datasheet.rst`, gives the pins, the operation, the host's rules and the
 characteristics of each block.
@@ -43,7 +43,11 @@ model rows come from the behavioural model in `model/`, which takes its paramete
 runs of the same blocks at the same corner and sample. signoff calls the netlist of the whole
 circuit 'schematic' even with the core extracted. The corners are tt (1.2 V, 27 C), slow (ss,
 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Mismatch rows give the
-worst of their samples.
+worst of their samples. The rows of the start-up, restart and wake benches come instead from
+single-bench runs (`signoff sim signoff/thermometer.toml BENCH --corner C`) after the wake kick
+got its own node and the wake bench its fast range (design notes, sections 14.5 and 14.6). Every
+other bench gave the figures of the CI run again in such runs, except three mismatch spreads and
+the model's trimmed error at the fast corner, 1.76 C against 1.77 C (design notes, section 14.2).
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
@@ -60,18 +64,20 @@ worst of their samples.
 | supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.68 C | 0.70 C | 0.81 C | line, analog blocks | met |
 | supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line, analog blocks | met |
 | supply_current, larger of the two ranges | at most 40 uA | 25.54 uA | | | conversion, with the logic's gate netlist on transistors | met |
-| core_settling | at most 5 us | 1.75 us | 3.29 us | 2.77 us | startup, extracted core | met |
-| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.81 us | 3.37 us | 3.08 us | startup, extracted core | met |
-| startup_idle_current | at most 1 nA | 0.0035 nA | 0.0000042 nA | 0.54 nA | startup, extracted core | met |
-| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0041 nA | 0.0000046 nA | 0.56 nA | startup, extracted core | met |
+| core_settling | at most 5 us | 1.76 us | 3.15 us | 2.79 us | startup, extracted core | met |
+| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.82 us | 3.22 us | 3.05 us | startup, extracted core | met |
+| startup_idle_current | at most 1 nA | 0.0035 nA | 0.0000045 nA | 0.54 nA | startup, extracted core | met |
+| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0039 nA | 0.0000046 nA | 0.63 nA | startup, extracted core | met |
 | code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup, whole circuit | met |
 | reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.118 | 0.104 | 0.136 | noise, analog blocks | met |
 | flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise, analog blocks | met |
 | pd_current, asleep with CLK at 10 MHz and IREF running (project) | at most 2 uA | 1.26 uA | 1.09 uA | 6.54 uA | pd_current, analog top and the logic's gate netlist on transistors | met at tt and slow; open at fast (signoff/pending) |
 | wake_time, PD falling to the first ramp release (project) | at most 40 us | 37.0 us | 37.0 us | 37.0 us | wake, whole circuit | met |
 | wake_code_spread, first fine code after 1 ms and 100 ms asleep (project) | at most 1 code | 0 | 0 | 0 | wake, whole circuit | met |
-| restart_time, dead loop woken with START (project) | at most 5 us | 4.02 us | 4.73 us | 3.67 us | restart, extracted core | met |
-| restart_time_brownout, VDD alone to 0 V for 50 us, no START (project) | at most 50 us | 1.04 us | 2.93 us | 1.75 us | restart, extracted core | met |
+| wake_fast_code_spread, first fast code after 100 us asleep (project) | at most 1 code | 0 | 0 | 1 | wake, whole circuit | met |
+| restart_time, dead loop woken with START (project) | at most 5 us | 3.28 us | 3.31 us | 3.29 us | restart, extracted core | met |
+| restart_time_mismatch, ten samples, every sample (project) | at most 5 us | 3.28 us | 3.54 us | 3.29 us | restart, extracted core | met |
+| restart_time_brownout, VDD alone to 0 V for 50 us, no START (project) | at most 50 us | 1.04 us | 2.73 us | 1.76 us | restart, extracted core | met |
 | logic_bench, failed checks | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_routed, violations after the stock flow | 0 | 0 | | | logic_flow, routed layout | met |
@@ -81,7 +87,7 @@ worst of their samples.
 The slack rows stand in the tt column because the flow script times both corners itself: the
 setup slack is 9.65 ns at the slow corner and 9.86 ns at the fast one, the hold slack 0.398 ns
 and 0.139 ns, and the clock gate's enable is timed as a clock gating check with 98.4 and 99.2 ns
-of setup slack. The drawn core takes 42376 um2 (`signoff run signoff/ptat_core.toml`, which also
+of setup slack. The drawn core takes 42550 um2 (`signoff run signoff/ptat_core.toml`, which also
 runs its DRC, LVS and the startup bench at the three corners, and ends SIGNOFF PASS). The logic
 takes 179 cells of 3215 um2, one of them the kit clock gate, in a core of 10239 um2.
 
@@ -95,13 +101,19 @@ each phase, and carries it to the clock counts of the deck's conversions (design
 rest (design notes, section 11.11). The mismatch samples of the bench skip the post, since they judge only
 the code's spread.
 
-Asleep, the thermometer draws 1.26 uA at tt (0.73 uA analog with IREF, 0.53 uA logic) and
-0.71 uA with CLK stopped. At the fast corner the logic's 132 cells leak 4.3 uA with CLK
-stopped, so pd_current reads 6.54 uA there against its 2 uA; the row stays open in
-signoff/pending (design notes, section 13.7). The wake takes 37.0 us from PD's fall to the first
-ramp release at every corner, and the first fine code after 1 ms and after 100 ms asleep equals
-the steady code at every corner. V_TEMP is not held while asleep; it settles from 0 V during the
-wake and the ramp's first 42 us (design notes, section 13.1).
+Asleep, the thermometer draws 1.26 uA at tt (0.73 uA analog with IREF, 0.53 uA logic) and 0.71
+uA with CLK stopped. At the fast corner the logic's 132 cells leak 4.3 uA with CLK stopped, so
+pd_current reads 6.54 uA there against its 2 uA; the row stays open in signoff/pending (design
+notes, sections 13.7 and 14.8). After 20 ms asleep the analog share settles to 0.65 uA at tt
+and slow and 0.93 uA at fast, against 0.73, 0.72 and 1.07 uA in the row's window, and even a
+logic that leaked nothing would leave the row at 2.24 uA at fast with CLK running, so the row
+is out of reach without a switched logic supply. The wake takes 37.0 us from PD's fall to the
+first ramp release at every corner, and the first fine code after 1 ms and after 100 ms asleep
+equals the steady code at every corner. On the fast range the first code after 100 us asleep
+equals the next one at tt and slow and reads one code high at fast, where the first fast ramp
+after a wake runs 0.3 % slow while the ramp mirror's gate settles (design notes, section 14.6).
+V_TEMP is not held while asleep; it settles from 0 V during the wake and the ramp's first 42 us
+(design notes, section 13.1).
 
 The noise part of the trimmed error is an estimate: ngspice has no periodic noise analysis, so
 it comes from .noise of the three blocks at the corner's own temperature, with ten years of
@@ -170,35 +182,37 @@ signoff/thermometer.toml with SIGNOFF OPEN, pd_current alone open. The run befor
 pd_current and restart benches and one planted fault; the sweeps now run all their temperatures
 at once (design notes, section 6.8).
 
-The table gives each bench's time in minutes at each corner in the run of commit 8aac9ad, from
-`python3 doc/bench_times.py build/signoff/thermometer`. signoff records no time for a single
-bench, so the script reads the file stamps of each run's log: a deck from its run.log's birth to
-its last write, a command's own ngspice runs from each deck to its log, and a command that runs
-no ngspice as wall time. The stamps equal CPU time only where each run has a core to itself, so
-the sweeps, whose runs outnumber the cores, read high. Fault reruns stand in rows of their own.
+Every deck ends its control block with ngspice's rusage, which in this build prints elapsed
+time, and with `benches/cpu_time.py`, which prints the ngspice process's own CPU time, so that a
+run's figure holds however many runs share the machine (design notes, section 14.1).
+`python3 doc/bench_times.py FOLDER...` sums those lines by bench and corner over one or more
+signoff output folders; a command that runs no ngspice (logic_sim, logic_flow) shows its wall
+time from its log's file stamps. The table gives each bench's CPU minutes from single-bench runs
+of this commit (`signoff sim signoff/thermometer.toml BENCH --corner C`, with the rows' mismatch
+samples where the bench has them), 125.0 minutes in all, against 219.6 minutes of user time for
+the whole CI run of commit 8aac9ad. The model_error samples ran while its ramp runs used KLU,
+which changed their CPU time by under 2 %. The decks of the whole circuit, the line bench and the
+restart bench solve with KLU, and the conversion and powerup decks halt three clocks after their
+last VALID (design notes, sections 14.2 and 14.3).
 
 | Bench | tt | slow | fast | tt samples | slow samples | fast samples | Total | Longest run, wall |
 |---|---|---|---|---|---|---|---|---|
-| conversion | 14.6 |  |  | 29.6 (12 runs) |  |  | 44.2 | 14.6 |
-| fast_sweep | 35.1 | 37.5 | 34.8 |  |  |  | 107.4 | 6.0 |
-| fine_span | 44.4 | 46.5 | 44.2 |  |  |  | 135.0 | 7.6 |
-| line | 1.1 | 1.0 | 1.2 | 6.0 (6 runs) |  |  | 9.3 | 1.2 |
-| logic_flow | 1.0 wall |  |  |  |  |  | 1.0 | 1.0 |
-| logic_sim | 0.0 wall |  |  |  |  |  | 0.0 | 0.0 |
-| model_error | 6.0 | 2.0 | 1.7 | 11.8 (10 runs) |  |  | 21.4 | 6.1 |
-| model_fit | 7.2 | 7.9 | 7.5 |  |  |  | 22.5 | 4.5 |
+| conversion | 6.0 |  |  | 11.1 (12 runs) |  |  | 17.1 | 5.0 |
+| fast_sweep | 2.7 | 2.9 | 2.5 |  |  |  | 8.1 | 0.3 |
+| fine_span | 4.5 | 4.9 | 4.4 |  |  |  | 13.9 | 0.9 |
+| line | 0.7 | 0.6 | 0.8 | 4.2 (6 runs) |  |  | 6.3 | 0.8 |
+| model_error | 1.0 | 0.9 | 1.1 | 9.5 (10 runs) |  |  | 12.6 | 0.2 |
+| model_fit | 3.9 | 4.2 | 3.9 |  |  |  | 12.0 | 0.3 |
 | noise | 0.1 | 0.1 | 0.1 |  |  |  | 0.3 | 0.1 |
-| pd_current | 3.4 | 3.3 | 3.5 |  |  |  | 10.2 | 3.5 |
-| powerup | 5.7 | 6.3 | 5.5 |  |  |  | 17.5 | 6.3 |
-| restart | 0.7 | 1.2 | 0.5 |  |  |  | 2.4 | 1.2 |
-| startup | 0.6 | 0.9 | 0.5 | 5.0 (10 runs) | 5.7 (10 runs) | 4.9 (10 runs) | 17.5 | 0.9 |
-| wake | 4.6 | 6.0 | 4.5 |  |  |  | 15.0 | 6.0 |
-| logic_sim, faults/count_latency/run | 0.0 wall |  |  |  |  |  | 0.0 | 0.0 |
-| model_error, faults/reset_switch_lv/run | 1.0 | 1.0 | 0.9 |  |  |  | 2.9 | 1.0 |
-| restart, faults/start_unconnected/run | 0.6 | 1.6 | 0.9 |  |  |  | 3.0 | 1.6 |
-| startup, faults/startup_lv_pullup/run | 0.4 | 0.4 | 0.4 |  |  |  | 1.3 | 0.4 |
+| pd_current | 4.1 | 4.0 | 3.9 |  |  |  | 11.9 | 4.1 |
+| powerup | 2.6 | 2.3 | 3.8 |  |  |  | 8.7 | 3.8 |
+| restart | 0.2 | 0.2 | 0.2 | 2.2 (10 runs) | 2.2 (10 runs) | 2.2 (10 runs) | 7.2 | 0.2 |
+| startup | 0.5 | 0.9 | 0.4 | 4.4 (10 runs) | 4.6 (10 runs) | 4.4 (10 runs) | 15.2 | 0.9 |
+| wake | 3.9 | 3.9 | 3.8 |  |  |  | 11.7 | 4.0 |
 
-CPU minutes in all: 411.0, from file stamps, so larger wherever runs outnumbered the cores
+With the planted faults, the flow, the core's sign-off and the unit tests, the whole CI should
+take about 140 CPU minutes, under 18 minutes of 8 cores plus the package installation (design
+notes, section 14.4); it was not run with these changes.
 
 ## 4 Files
 
@@ -211,10 +225,10 @@ The files of the project are laid out as follows.
 | `rtl/` | the control logic thermometer_ctrl, its d_cosim wrapper, and kit_models.py, which copies the kit's clock gate model for Icarus |
 | `model/` | the error model (thermometer_model.py), its block runs and decks, and the model_error and model_fit benches |
 | `flow/` | the stock OpenROAD flow's configuration, SDC, run script and timing script of the control logic |
-| `benches/` | ngspice decks (conversion, powerup, wake, pd_current, restart, line, startup, core_dc, ramp_start, noise, single_conversion, logic_supply, capacitance), the temperature-sweep runner sweep.py, the noise runner noise.py, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py, the crossed corners crossings.toml and the capacitance bench's configuration capacitance.toml, both outside CI |
+| `benches/` | ngspice decks (conversion, powerup, wake, pd_current, restart, line, startup, core_dc, ramp_start, noise, single_conversion, logic_supply, capacitance), the temperature-sweep runner sweep.py, the noise runner noise.py, cpu_time.py, which each deck calls to print its run's CPU time, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py, the crossed corners crossings.toml and the capacitance bench's configuration capacitance.toml, both outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the sweep runner, the noise runner, the rule check, the model, the flow script's report reading, the gate netlist's typer, the logic's supply post and the plot scripts' readers, the logic benches, planted faults and hand-written test cases |
-| `doc/` | datasheet, design review table, design notes, the datasheet pictures with their scripts, and bench_times.py, which reads each bench's time from a signoff output folder |
+| `doc/` | datasheet, design review table, design notes, the datasheet pictures with their scripts, and bench_times.py, which reads each bench's CPU time from signoff output folders |
 
 ## 5 References
 
