@@ -43,7 +43,7 @@ Btemper temper_node 0 V = temper
 
 .control
 set num_threads=1
-* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 18.2)
 option klu
 
 * The operating point at ss and -30 C failed gmin and source stepping, with

@@ -32,7 +32,7 @@ Vpd          pd_src      0 0
 
 .control
 set num_threads=1
-* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 18.2)
 option klu
 save v(code_a) v(valid_a) v(overflow_a) v(underflow_a)
 let stop_s = (enable_us + 330)*1e-6

@@ -61,7 +61,7 @@ Xroute2 vtemp_brown 0 cparasitic c=15f
 
 .control
 set num_threads=1
-* KLU solver, the same figures as SPARSE in less CPU time (design notes 14.2)
+* KLU solver, the same figures as SPARSE in less CPU time (design notes 18.2)
 option klu
 option method=gear reltol=1e-4
 save v(xwake.s2) v(xbrown.s2) v(vdd_brown) v(supply_b) v(pd_a) v(vdd) i(vsupply) i(vsu_wake)

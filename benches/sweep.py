@@ -4,8 +4,8 @@
 # ============================================================================
 # Benches fast_sweep (row fast_monotonic) and fine_span (rows fine_sensitivity,
 # fine_code_min and fine_code_max). With the core extracted, the fine sweep at
-# the slow corner took 8.6 minutes of CPU and 2.4 minutes of wall time, its
-# seven runs at once (signoff sim fine_span, slow).
+# the slow corner took 8.6 minutes of CPU (signoff sim fine_span, slow, before
+# KLU was tried and left off, design notes 17.5).
 
 import argparse
 import math
