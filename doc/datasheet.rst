@@ -30,8 +30,9 @@ three more cores at hotspots of the chip through a sense mux (section 3.5).
 
 The PTAT core is drawn (195.0 um by 218.2 um, 42550 um2, most of it under
 its filter plates). The transistor benches simulate its extracted netlist
-(capacitance only), with the ramp generator and the comparator on schematics
-with estimated wire loads, and the control logic as RTL in d_cosim. The error
+(capacitance only) for channel 0 and for every remote core, with the sense
+mux, the ramp generator and the comparator on schematics with estimated
+wire loads, and the control logic as RTL in d_cosim. The error
 after trim comes from the behavioural model in model/, which takes its
 parameters from runs of the same blocks at the same corner. Each table and
 each figure drawn from runs names its bench, its run and whether it comes
@@ -40,13 +41,15 @@ from the model, the schematics or the extracted layout.
 1.1 Block diagram
 -----------------
 
-The diagram below shows the four blocks and the pins that reach them. It is
-drawn by doc/plot_blocks.py. The ramp generator also biases the comparator
-(VBP). The nets between the control logic and the analog blocks pass kit
-cells powered from VDDD: RAMP_RST, RAMP_FAST, PD_A, START and CMP each an
-sg13g2_buf_1, and the inverses of RAMP_RST, PD_A (AWAKE) and START each an
-sg13g2_inv_1. In the analog blocks they drive NMOS gates only, or level
-shifters with no static path.
+The diagram below shows the blocks and the pins that reach them, with the
+three remote cores that the sense mux serves. It is drawn by
+doc/plot_blocks.py. The ramp generator also biases the comparator (VBP).
+The nets between the control logic and the analog blocks pass kit cells
+powered from VDDD: RAMP_RST, RAMP_FAST, PD_A, PD0, START0, SEL0 to SEL3 and
+CMP each an sg13g2_buf_1, and the inverses of RAMP_RST, PD_A (AWAKE),
+START0 and SEL0 to SEL3 each an sg13g2_inv_1. A remote core's PDk and STARTk
+cross in the same cells beside that core, on its own ground. In the analog
+blocks they drive NMOS gates only, or level shifters with no static path.
 
 .. image:: block_diagram.png
 
@@ -345,7 +348,12 @@ The host must keep to these rules.
 4 Characteristics
 =================
 
-The table below gives the characteristics at the three corners. The corners
+The table below gives the characteristics at the three corners, as they
+were before the sense mux, the four-channel logic and the shorter ramp
+units of the mirror were added; README section 1 gives every row of the
+specification and of the project from the CI run of commit 7a3307b, which
+is the design as it stands, and section 4.1 gives the remote channels'
+figures from the same run. The corners
 are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff,
 1.32 V, 125 C, passives bcs). The typ column holds the run without mismatch,
 and min and max hold the extremes of the mismatch samples where the bench
@@ -925,6 +933,94 @@ the slope factor that V_TEMP implies with the measured R_L/R, so they hold
 the pair's inversion level and the core's offsets as well (design notes,
 section 12.1).
 
+4.1 Remote channels
+-------------------
+
+The table below gives the figures of the remote channels from the CI run of
+``make test`` on a clean clone of commit 7a3307b. Every core is extracted
+from its layout, the other blocks are on their schematics, and the lines
+are five RC sections of 2 mm of Metal2 each (benches/remote_line.inc).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 20
+
+   * - Figure (bench)
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Source
+   * - Crossing moved by the core's VSS at -30 and +30 mV and a 30 mV step
+       (ground_shift)
+     - 0.24
+     - 0.25
+     - 0.34
+     - C
+     - analog blocks, one remote core
+   * - Crossing through the mux against the core wired straight, other
+       lines at -30 mV, 0.2 V and 0.48 V (mux_leakage_shift)
+     - 0.039
+     - 0.044
+     - 0.037
+     - C
+     - analog blocks
+   * - Crossing moved by the converter alone from -40 to 125 C
+       (converter_temp_shift)
+     - 1.64
+     - 0.73
+     - 3.58
+     - C
+     - sense mux, ramp generator, comparator
+   * - Crossing moved by a 10 MHz aggressor through 10 fF (coupling_shift)
+     - 0.012
+     - 0.022
+     - 0.013
+     - C
+     - analog blocks, one remote core
+   * - First fine code after CH 1 to 2, awake, against the second
+       (channel_switch_up)
+     - 0
+     - 1
+     - 1
+     - codes
+     - whole circuit, three cores
+   * - First fine code after CH 2 to 1, asleep, against the second
+       (channel_switch_down)
+     - 0
+     - 0
+     - 1
+     - codes
+     - whole circuit, three cores
+   * - PD falling to the release, CH changed asleep (channel_switch_down)
+     - 37.05
+     - 37.05
+     - 37.05
+     - us
+     - whole circuit, three cores
+   * - Supply converting on channel 1, three cores asleep (remote_supply)
+     - 29.51
+     -
+     -
+     - uA
+     - analog blocks, four cores, logic's gate netlist
+   * - Remote channel's error after trim with the die uniform, converter
+       anywhere in -40 to 125 C (model_error)
+     - 2.09
+     - 1.55
+     - 3.81
+     - C
+     - model
+
+The converter's own temperature reaches a remote reading through the fine
+ramp's slope, which falls as the converter warms: the tunnelling current of
+the mirror's lv gates is taken from the diode leg, and the comparator's
+input loads the ramp more when hot (design notes, sections 16 and 17.1).
+converter_temp_shift and remote_trimmed_error therefore stay open at the
+fast corner, and converter_temp_shift at tt too. With the converter within
+40 C of the core, the model's bound is at most 1.62, 1.50 and 1.82 C at tt,
+slow and fast.
+
 5 Curves
 ========
 
@@ -1019,7 +1115,21 @@ doc/plot_wake.py draws it.
 
 .. image:: wake.png
 
-5.6 Layout of the PTAT core
+5.6 Remote channel's error after trim
+-------------------------------------
+
+The figure below gives the bound of a remote channel's error after a trim
+at 0 and 85 C with the die uniform, from the model, against the remote
+core's temperature, with the converter at -40, 27 and 125 C, at the three
+corners. The bound is the systematic error plus 3 sigma of noise, the
+largest in each degree of the model's 0.1 C grid. The model takes its
+parameters from the model_error bench's block runs in the CI run, with the
+ramp and the comparator read through the sense mux. doc/plot_remote.py
+draws it.
+
+.. image:: remote_error.png
+
+5.7 Layout of the PTAT core
 ---------------------------
 
 The picture below is the drawn PTAT core, from build/layout/ptat_core.gds
@@ -1030,13 +1140,19 @@ as ``make layout`` writes it. doc/plot_layout.py draws it.
 6 Open items
 ============
 
-No row of the specification is open. One of the project's own rows is:
-pd_current reads 6.54 uA at the fast corner against its 2 uA, because the
-logic's cells leak 4.3 uA there with the clock stopped, and signoff/pending
-lists it (design notes, section 13.7). It is met at tt (1.26 uA) and slow
-(1.09 uA). The stretch row of the error after trim (1.5 C) is met at tt
-only (1.41 C), and missed at the slow (1.57 C) and fast (1.77 C) corners.
-The flow's LVS of the control logic is not run, because the flow's make
-lvs fails as installed. The fast range's error after trim is not covered
-by the model. V_TEMP is not held while the IP sleeps, so every wake lasts
-37 us before the first release, whatever the length of the sleep.
+No row of the specification is open. Three of the project's own rows are,
+and signoff/pending lists them. pd_current reads 9.83 uA at the fast corner
+against its 2 uA, because the logic's cells leak 7.25 uA there with the
+clock stopped; even a logic that leaked nothing would leave 2.24 uA with the
+clock running, so the row is out of reach without a switched logic supply
+(design notes, sections 13.7 and 18.8). It is met at tt (1.44 uA) and slow
+(1.21 uA). converter_temp_shift (1.64 C at tt and 3.58 C at fast against
+1 C) and remote_trimmed_error (3.81 C at fast against 2.5 C) are open for the
+ramp slope's temperature coefficient after three recorded attempts (design
+notes, section 16). The stretch row of the error after trim (1.5 C) is
+missed at every corner (1.52, 1.50 and 1.82 C). The flow's LVS of the
+control logic is not run, because the flow's make lvs fails as installed.
+The fast range's error after trim is not covered by the model. V_TEMP is not
+held while the IP sleeps, so every wake lasts 37 us before the first
+release, whatever the length of the sleep. The sense mux, the ramp
+generator and the comparator are not drawn yet.

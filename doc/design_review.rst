@@ -583,3 +583,65 @@ schematics, unless they say otherwise.
        during a wake, and a scan of four channels, 0 failures;
        channel_switch_down, CH changed while asleep, one wake:
        wake_time_channel 37.05 us at tt and slow against 40 us.
+   * - R-A
+     - With TERM unset, as in CI's clean environment, Yosys's ABC pass
+       hangs whenever TMPDIR is long; the flow put TMPDIR in the signoff
+       run folder, about 70 characters deep, and a clean-clone CI run
+       ended SIGNOFF FAIL after 32 min 49 s.
+     - high
+     - The flow script gives every make step and both timing sessions a
+       fresh TMPDIR under /tmp of 18 characters, removed after the run
+       even on a failure; the bounds and the single rerun stay (design
+       notes 14.1).
+     - Unit test TemporaryFolderTest (a work folder over 200 characters
+       deep, TMPDIR at most 30 characters and removed after); make synth
+       and signoff sim logic_flow in an env -i environment without TERM,
+       both with reruns = 0; logic_flow in the clean-clone CI run.
+   * - R-B
+     - The clean-clone CI run took 219.6 CPU-minutes (user) on 8 cores,
+       so it could not end under 27 minutes, before any remote bench.
+     - medium
+     - Each run prints its own CPU time (benches/cpu_time.py); KLU in the
+       transient decks of the whole circuit, the line and restart benches
+       and the remote benches; the conversion and powerup decks halt
+       three clocks after their last VALID (design notes 18.1 to 18.4).
+       The sweeps' deck went back to SPARSE, where KLU found no operating
+       point at -25 C at tt (design notes 17.5).
+     - The whole run of signoff/thermometer.toml in the CI run; the aim of
+       30 minutes is missed with the remote benches (README, section 3).
+   * - R-C
+     - restart_time had no mismatch row, and ten samples at the slow
+       corner gave 4.83 us against 5 us.
+     - medium
+     - The wake kick has its own node xk with weaker pulls on a and vcp
+       and a hold from START_N, so the kick no longer drives the loop into
+       an overshoot (design notes 18.5); row restart_time_mismatch.
+     - restart, restart_time 3.28, 3.31 and 3.29 us; restart_time_mismatch
+       worst 3.28, 3.54 and 3.29 us at tt, slow and fast, met.
+   * - R-D
+     - The wake rows covered the fine range only; the first fast code
+       after a 100 us sleep read one code high at the fast process corner.
+     - medium
+     - The wake bench ends with a 100 us sleep on the fast range, and the
+       row wake_fast_code_spread judges its first code. The first fast
+       ramp after a wake runs about 0.3 % slow while the ramp mirror's
+       gate settles from the long reset; not mended (design notes 18.6).
+     - wake, wake_fast_code_spread 0, 1 and 0 codes at tt, slow and fast
+       against 1 code, met at its limit at slow.
+   * - R-E
+     - Asleep after a fast conversion RAMP_FAST stayed high, while
+       ramp_gen expects FAST low asleep.
+     - low
+     - The sleep branch of the logic clears ramp_fast (design notes 14.2).
+     - logic_sim checks RAMP_FAST low asleep and through the wake over
+       four sleeps from the fast range; the check fails on the RTL before.
+   * - R-F
+     - pd_current read its window 2 to 3 us after power-up, while the
+       sleeping nodes still drift.
+     - low
+     - The bench also prints the analog and logic shares after 20 ms
+       asleep, from a second transient of ten clocks and long steps
+       (design notes 18.7).
+     - pd_current prints them at every corner, no row: the analog share
+       settles to 0.65, 0.65 and 0.93 uA at tt, slow and fast (signoff
+       sim runs before the sense mux, design notes 18.7).

@@ -43,87 +43,121 @@ operation, the remote mode, the host's rules and the characteristics of each blo
 
 The table gives each row of the specification, and the project's own rows, at each corner, from
 the CI run of `signoff run signoff/thermometer.toml` (`make test`) on a clean clone of commit
-8aac9ad, whose last line was SIGNOFF OPEN with pd_current alone open, as signoff/pending lists.
-The source column names the bench and what it simulates. In the transistor benches the PTAT core
-is extracted from its layout (capacitance only), the other blocks are schematics (kit devices,
-junction areas from the models, cparasitic wire loads) and the control logic runs in d_cosim. The
-model rows come from the behavioural model in `model/`, which takes its parameters from its own
-runs of the same blocks at the same corner and sample. signoff calls the netlist of the whole
-circuit 'schematic' even with the core extracted. The corners are tt (1.2 V, 27 C), slow (ss,
-1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). Mismatch rows give the
-worst of their samples.
+7a3307b with an empty HOME, whose last line was SIGNOFF OPEN: every row that failed is listed in
+signoff/pending. The source column names the bench and what it simulates. In the transistor
+benches every PTAT core is extracted from its layout (capacitance only), the other blocks are
+schematics (kit devices, junction areas from the models, cparasitic wire loads) and the control
+logic runs in d_cosim. The model rows come from the behavioural model in `model/`, which takes
+its parameters from its own runs of the same blocks at the same corner and sample. signoff calls
+the netlist of the whole circuit 'schematic' even with the cores extracted. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives
+bcs). Mismatch rows give the worst of their samples.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| fast_monotonic, least fast code step per 15 C | at least 1 | 6 | 7 | 6 | fast_sweep, whole circuit | met |
-| conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 1.69 C | | | conversion, whole circuit | met |
-| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.80 | 1.97 | 1.68 | fine_span, whole circuit | met |
-| fine_code_min | at least 1 | 477 | 525 | 427 | fine_span, whole circuit | met |
-| fine_code_max | at most 1022 | 782 | 857 | 709 | fine_span, whole circuit | met |
-| trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | 1.41 C | 1.57 C | 1.77 C | model_error, model | met |
-| trimmed_error_mismatch, ten samples, every sample | at most 2.5 C | 1.64 C | | | model_error, model | met |
-| trimmed_error_stretch | at most 1.5 C | 1.41 C | 1.57 C | 1.77 C | model_error, model | printed (stretch), missed at slow and fast |
-| model_agreement, model against transistor fast codes | at most 1 code | 0 | 1 | 0 | model_fit, model and whole circuit | met |
-| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 6.51 codes | | | conversion, whole circuit | printed (stretch) |
-| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.68 C | 0.70 C | 0.81 C | line, analog blocks | met |
+| fast_monotonic, least fast code step per 15 C | at least 1 | FM_TT | 7 | 6 | fast_sweep, whole circuit | met |
+| conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 0.18 C | | | conversion, whole circuit | met |
+| fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.80 | 1.97 | 1.64 | fine_span, whole circuit | met |
+| fine_code_min | at least 1 | 475 | 523 | 424 | fine_span, whole circuit | met |
+| fine_code_max | at most 1022 | 777 | 854 | 699 | fine_span, whole circuit | met |
+| trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | 1.52 C | 1.50 C | 1.82 C | model_error, model | met |
+| trimmed_error_mismatch, ten samples, every sample | at most 2.5 C | 1.67 C | | | model_error, model | met |
+| trimmed_error_stretch | at most 1.5 C | 1.52 C | 1.50 C | 1.82 C | model_error, model | printed (stretch), missed at every corner |
+| model_agreement, model against transistor fast codes | at most 1 code | MA_TT | 1 | 1 | model_fit, model and whole circuit | met |
+| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 4.90 codes | | | conversion, whole circuit | printed (stretch) |
+| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.68 C | 0.70 C | 0.83 C | line, analog blocks | met |
 | supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line, analog blocks | met |
-| supply_current, larger of the two ranges | at most 40 uA | 25.54 uA | | | conversion, with the logic's gate netlist on transistors | met |
-| core_settling | at most 5 us | 1.75 us | 3.29 us | 2.77 us | startup, extracted core | met |
-| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.81 us | 3.37 us | 3.08 us | startup, extracted core | met |
-| startup_idle_current | at most 1 nA | 0.0035 nA | 0.0000042 nA | 0.54 nA | startup, extracted core | met |
-| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0041 nA | 0.0000046 nA | 0.56 nA | startup, extracted core | met |
+| supply_current, larger of the two ranges | at most 40 uA | 30.17 uA | | | conversion, with the logic's gate netlist on transistors | met |
+| core_settling | at most 5 us | 1.76 us | 3.15 us | 2.79 us | startup, extracted core | met |
+| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.82 us | 3.22 us | 3.05 us | startup, extracted core | met |
+| startup_idle_current | at most 1 nA | 0.0035 nA | 0.0000045 nA | 0.54 nA | startup, extracted core | met |
+| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0039 nA | 0.0000046 nA | 0.63 nA | startup, extracted core | met |
 | code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup, whole circuit | met |
-| reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.118 | 0.104 | 0.136 | noise, analog blocks | met |
+| reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.120 | 0.106 | 0.138 | noise, analog blocks | met |
 | flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise, analog blocks | met |
-| pd_current, asleep with CLK at 10 MHz and IREF running (project) | at most 2 uA | 1.26 uA | 1.09 uA | 6.54 uA | pd_current, analog top and the logic's gate netlist on transistors | met at tt and slow; open at fast (signoff/pending) |
+| pd_current, asleep with CLK at 10 MHz and IREF running (project) | at most 2 uA | 1.44 uA | 1.21 uA | 9.83 uA | pd_current, analog top and the logic's gate netlist on transistors | met at tt and slow; open at fast (signoff/pending) |
 | wake_time, PD falling to the first ramp release (project) | at most 40 us | 37.0 us | 37.0 us | 37.0 us | wake, whole circuit | met |
-| wake_code_spread, first fine code after 1 ms and 100 ms asleep (project) | at most 1 code | 0 | 0 | 0 | wake, whole circuit | met |
-| restart_time, dead loop woken with START (project) | at most 5 us | 4.02 us | 4.73 us | 3.67 us | restart, extracted core | met |
-| restart_time_brownout, VDD alone to 0 V for 50 us, no START (project) | at most 50 us | 1.04 us | 2.93 us | 1.75 us | restart, extracted core | met |
+| wake_code_spread, first fine code after 1 ms and 100 ms asleep (project) | at most 1 code | 0 | 0 | 1 | wake, whole circuit | met |
+| wake_fast_code_spread, first fast code after 100 us asleep (project) | at most 1 code | 0 | 1 | 0 | wake, whole circuit | met |
+| restart_time, dead loop woken with START (project) | at most 5 us | 3.28 us | 3.31 us | 3.29 us | restart, extracted core | met |
+| restart_time_mismatch, ten samples, every sample (project) | at most 5 us | 3.28 us | 3.54 us | 3.29 us | restart, extracted core | met |
+| restart_time_brownout, VDD alone to 0 V for 50 us, no START (project) | at most 50 us | 1.04 us | 2.73 us | 1.76 us | restart, extracted core | met |
+| ground_shift, remote core's VSS at -30 and +30 mV and stepped by 30 mV (project) | at most 0.5 C | 0.24 C | 0.25 C | 0.34 C | ground_shift, analog blocks and a remote core | met |
+| mux_leakage_shift, through the mux against the core wired straight (project) | at most 0.25 C | 0.039 C | 0.044 C | 0.037 C | mux_leakage_shift, analog blocks | met |
+| converter_temp_shift, converter alone from -40 to 125 C (project) | at most 1 C | 1.64 C | 0.73 C | 3.58 C | converter_temp_shift, analog blocks | met at slow; open at tt and fast (signoff/pending) |
+| coupling_shift, 10 MHz aggressor through 10 fF on the V_TEMP line (project) | at most 0.25 C | 0.012 C | 0.022 C | 0.013 C | coupling_shift, analog blocks and a remote core | met |
+| channel_switch_spread, first code after CH 1 (-30 mV) to 2 (+30 mV) awake (project) | at most 1 code | 0 | 1 | 1 | channel_switch_up, whole circuit, three cores | met |
+| channel_switch_spread_back, first code after CH 2 to 1 asleep (project) | at most 1 code | 0 | 0 | 1 | channel_switch_down, whole circuit, three cores | met |
+| channel_tag_up and channel_tag_down, CODE_CH of those codes (project) | 2 and 1 | 2, 1 | 2, 1 | 2, 1 | channel_switch_up and _down, whole circuit | met |
+| wake_time_channel, PD falling to the release with CH changed asleep (project) | at most 40 us | 37.05 us | 37.05 us | 37.05 us | channel_switch_down, whole circuit | met |
+| remote_supply_current, converting on channel 1 with three cores asleep (project) | at most 40 uA | 29.51 uA | | | remote_supply, analog blocks, four cores and the logic's gate netlist | met |
+| remote_trimmed_error, remote core trimmed uniform, converter anywhere in -40 to 125 C (project) | at most 2.5 C | 2.09 C | 1.55 C | 3.81 C | model_error, model | met at tt and slow; open at fast (signoff/pending) |
 | logic_bench, failed checks | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_routed, violations after the stock flow | 0 | 0 | | | logic_flow, routed layout | met |
-| logic_setup_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 9.65 ns | | | logic_flow, routed layout | met |
-| logic_hold_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.139 ns | | | logic_flow, routed layout | met |
+| logic_setup_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 9.64 ns | | | logic_flow, routed layout | met |
+| logic_hold_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.138 ns | | | logic_flow, routed layout | met |
+
+Several rows of one code sit at their limit at one corner (wake_code_spread at fast,
+wake_fast_code_spread at slow, and the two channel-switch rows at slow or fast). They are met,
+with no margin. On the fast range the first fast ramp after a wake runs about 0.3 % slow while
+the ramp mirror's gate settles from the long reset (design notes, section 18.6).
 
 The slack rows stand in the tt column because the flow script times both corners itself: the
-setup slack is 9.65 ns at the slow corner and 9.86 ns at the fast one, the hold slack 0.398 ns
-and 0.139 ns, and the clock gate's enable is timed as a clock gating check with 98.4 and 99.2 ns
-of setup slack. The drawn core takes 42376 um2 (`signoff run signoff/ptat_core.toml`, which also
-runs its DRC, LVS and the startup bench at the three corners, and ends SIGNOFF PASS). The logic
-takes 179 cells of 3215 um2, one of them the kit clock gate, in a core of 10239 um2.
+setup slack is 9.64 ns at the slow corner and 9.85 ns at the fast one, the hold slack 0.394 ns
+and 0.138 ns, and the clock gate's enable is timed as a clock gating check with 98.3 and 99.2 ns
+of setup slack (logic_flow). The drawn core takes 42550 um2 (`signoff run
+signoff/ptat_core.toml`, which also runs its DRC, LVS and the startup bench at the three
+corners, and ends SIGNOFF PASS). The logic takes 305 cells of 5109 um2, one of them the kit
+clock gate, in a core of 10239 um2; the channel registers, the settled flag and the per-core
+sleep and wake lines doubled it (design notes, section 14.7).
 
-Of the 25.54 uA of supply_current, 14.83 uA is the analog blocks and the crossing cells, from
-the conversion deck, and 10.71 uA is the control logic, which the deck's post adds from the
-flow's synthesised gate netlist on the kit's transistors. The post does not simulate the whole
-conversions on transistors, since the gate netlist costs 75 to 120 s of one core per
+Of the 30.17 uA of supply_current, 15.02 uA is the analog blocks, the sense mux and the crossing
+cells, from the conversion deck, and 15.14 uA is the control logic, which the deck's post adds
+from the flow's synthesised gate netlist on the kit's transistors. The post does not simulate
+the whole conversions on transistors, since the gate netlist costs 75 to 120 s of one core per
 microsecond. It runs one short conversion of the gate netlist, takes the charge of one clock in
 each phase, and carries it to the clock counts of the deck's conversions (design notes, section
-7.6). The logic's share was 8.69 uA before the power-down; its flops and clock gate add the
-rest (design notes, section 11.11). The mismatch samples of the bench skip the post, since they judge only
-the code's spread.
+7.6). The mismatch samples of the bench skip the post, since they judge only the code's spread.
+Converting on remote channel 1 with the three other cores asleep, the analog blocks and four
+cores draw 14.34 uA, and remote_supply_current reads 29.51 uA with the same logic share.
 
-Asleep, the thermometer draws 1.26 uA at tt (0.73 uA analog with IREF, 0.53 uA logic) and
-0.71 uA with CLK stopped. At the fast corner the logic's 132 cells leak 4.3 uA with CLK
-stopped, so pd_current reads 6.54 uA there against its 2 uA; the row stays open in
-signoff/pending (design notes, section 13.7). The wake takes 37.0 us from PD's fall to the first
-ramp release at every corner, and the first fine code after 1 ms and after 100 ms asleep equals
-the steady code at every corner. V_TEMP is not held while asleep; it settles from 0 V during the
-wake and the ramp's first 42 us (design notes, section 13.1).
+Asleep, the thermometer draws 1.44 uA at tt and 1.21 uA at slow. At the fast corner the logic's
+cells leak 7.25 uA with CLK stopped, so pd_current reads 9.83 uA there against its 2 uA; the row
+stays open in signoff/pending (design notes, sections 13.7, 14.7 and 18.8). Even a logic that
+leaked nothing would leave the row at 2.24 uA at fast with CLK running, so the row is out of
+reach without a switched logic supply. The wake takes 37.0 us from PD's fall to the first ramp
+release at every corner. V_TEMP is not held while asleep; it settles from 0 V during the wake
+and the ramp's first 42 us (design notes, section 13.1).
+
+On a remote channel the converter's own temperature reaches the code through the fine ramp's
+slope, which falls with temperature as the lv mirror gates' tunnelling current is taken from the
+diode leg and the comparator's input loads the ramp more when hot (design notes, sections 16 and
+17.1). converter_temp_shift therefore reads 1.64 C at tt and 3.58 C at fast against 1 C, and the
+model's remote_trimmed_error 3.81 C at fast against 2.5 C. Both stay open in signoff/pending
+after three recorded attempts at the ramp mirror. With the converter within 40 C of the core the
+model's bound is at most 1.62, 1.50 and 1.82 C at tt, slow and fast, and within 60 C at most
+2.14 C at fast (the model of `model/thermometer_model.py` evaluated on the block runs of the
+CI run's model_error bench, outside signoff).
 
 The noise part of the trimmed error is an estimate: ngspice has no periodic noise analysis, so
 it comes from .noise of the three blocks at the corner's own temperature, with ten years of
 flicker wander between trim and reading (design notes, section 12.2). The model takes the error
 on a 0.1 C grid, which at the fast corner sees a tooth of the quantisation's sawtooth that the
-earlier whole-degree grid missed (design notes, section 12.8). The stretch row of 1.5 C is met
-at tt only.
+earlier whole-degree grid missed (design notes, section 12.8). The stretch row of 1.5 C is
+missed at every corner, by 0.02 C at tt and 0.004 C at slow, since the shorter fast units of
+the ramp mirror (design notes, section 16.2).
 
-`signoff/pending`, which CI prints, holds one row, pd_current, open at the fast corner. The five
-planted faults are startup_lv_pullup (circuit, caught by startup_idle_current), reset_switch_lv
-(circuit, caught by the model's trimmed_error), start_unconnected (circuit, the wake kick's level
-shifter input off START, caught by restart_time), pair_diode_open (layout, caught by LVS of the
-core) and count_latency (logic, caught by logic_bench). `make plots` draws the datasheet's
-pictures in `doc/` from the run folders of the last `make test`, and the pictures now in `doc/`
+`signoff/pending`, which CI prints, holds three rows: pd_current at the fast corner, and
+converter_temp_shift and remote_trimmed_error, whose cause is the ramp slope's temperature
+coefficient. The six planted faults are startup_lv_pullup (circuit, caught by
+startup_idle_current), reset_switch_lv (circuit, caught by the model's trimmed_error),
+start_unconnected (circuit, the wake kick's level shifter input off START, caught by
+restart_time), plate_on_vss (circuit, the ramp capacitor's bottom plates on the converter's VSS
+instead of GND_SEL, caught by ground_shift), pair_diode_open (layout, caught by LVS of the core)
+and count_latency (logic, caught by logic_bench). `make plots` draws the datasheet's pictures in
+`doc/` from the run folders of the last `make test`, each named by its configuration and commit
+from the stamp that `make test` writes beside the run folder, and the pictures now in `doc/`
 come from the CI run above.
 
 ## 2 Views of the control logic
@@ -134,9 +168,9 @@ a SPICE subcircuit on the kit's cells, with each cell's pin order from the kit's
 
 | View of the logic | Benches | What it gives |
 |---|---|---|
-| RTL in ngspice's d_cosim, through Icarus | conversion, powerup, wake, fast_sweep, fine_span, model_fit (whole circuit) | codes and timing of the whole circuit; the logic draws no current |
+| RTL in ngspice's d_cosim, through Icarus | conversion, powerup, wake, fast_sweep, fine_span, model_fit, channel_switch_up, channel_switch_down (whole circuit) | codes and timing of the whole circuit; the logic draws no current |
 | RTL in Icarus alone | logic_sim | logic_bench and logic_reset |
-| the flow's synthesised gate netlist on the kit's transistors | the post of the conversion bench, `benches/logic_supply.py`, and pd_current | the logic's share of supply_ua, and of the sleep current |
+| the flow's synthesised gate netlist on the kit's transistors | the post of the conversion and remote_supply benches, `benches/logic_supply.py`, and pd_current | the logic's share of supply_ua, and of the sleep current |
 | the flow's routed layout | logic_flow | logic_routed and the setup and hold slack |
 
 ## 3 Tools and commands
