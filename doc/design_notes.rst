@@ -2753,3 +2753,14 @@ supply domain: the best figure is 6.34 uA (proposed cell sizes), against
 6.54 uA as built. A switched logic supply, with CODE and the flags held in
 a retained domain, is what would close it. The row stays in
 signoff/pending.
+
+17.6 Operating points of converter_temp_shift at tt
+---------------------------------------------------
+
+In the same whole run, converter_temp_shift took 15.1 minutes of CPU at
+tt against 2.2 and 1.8 at slow and fast. Its run log at tt shows gmin and
+source stepping failing twice with KLU and two transient fallbacks of
+200 us before the transients at the four die temperatures; the figures
+of the run are those of the single-bench runs. The bench was left on KLU
+for the CI run of this change; the operating point at tt is the place to
+look first when its time is cut.
