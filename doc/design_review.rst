@@ -607,8 +607,9 @@ schematics, unless they say otherwise.
        three clocks after their last VALID (design notes 18.1 to 18.4).
        The sweeps' deck went back to SPARSE, where KLU found no operating
        point at -25 C at tt (design notes 17.5).
-     - The whole run of signoff/thermometer.toml in the CI run; the aim of
-       30 minutes is missed with the remote benches (README, section 3).
+     - The clean-clone CI run of commit 7a3307b took 49 min 36 s with the
+       remote benches (309 CPU-minutes, user), so the aim of 30 minutes is
+       missed; the table of README section 3 gives each bench's CPU time.
    * - R-C
      - restart_time had no mismatch row, and ten samples at the slow
        corner gave 4.83 us against 5 us.

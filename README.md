@@ -55,7 +55,7 @@ bcs). Mismatch rows give the worst of their samples.
 
 | Row | Limit | tt | slow | fast | Source | State |
 |---|---|---|---|---|---|---|
-| fast_monotonic, least fast code step per 15 C | at least 1 | FM_TT | 7 | 6 | fast_sweep, whole circuit | met |
+| fast_monotonic, least fast code step per 15 C | at least 1 | 6 | 7 | 6 | fast_sweep, whole circuit | met |
 | conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 0.18 C | | | conversion, whole circuit | met |
 | fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.80 | 1.97 | 1.64 | fine_span, whole circuit | met |
 | fine_code_min | at least 1 | 475 | 523 | 424 | fine_span, whole circuit | met |
@@ -63,7 +63,7 @@ bcs). Mismatch rows give the worst of their samples.
 | trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | 1.52 C | 1.50 C | 1.82 C | model_error, model | met |
 | trimmed_error_mismatch, ten samples, every sample | at most 2.5 C | 1.67 C | | | model_error, model | met |
 | trimmed_error_stretch | at most 1.5 C | 1.52 C | 1.50 C | 1.82 C | model_error, model | printed (stretch), missed at every corner |
-| model_agreement, model against transistor fast codes | at most 1 code | MA_TT | 1 | 1 | model_fit, model and whole circuit | met |
+| model_agreement, model against transistor fast codes | at most 1 code | 1 | 1 | 1 | model_fit, model and whole circuit | met |
 | untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 4.90 codes | | | conversion, whole circuit | printed (stretch) |
 | supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.68 C | 0.70 C | 0.83 C | line, analog blocks | met |
 | supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line, analog blocks | met |
@@ -204,43 +204,54 @@ means that everything that failed is on the pending list.
 | `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
 | `make plots` | draws the datasheet pictures from the runs of the last `make test` (or `RUN=FOLDER`, another signoff output folder), the block diagram and the core's layout picture |
 
-The whole `.ci/run` took 29 minutes 1 second on 8 cores in its run on a clean clone of commit 8aac9ad,
-with the package installation, and ended signoff/ptat_core.toml with SIGNOFF PASS and
-signoff/thermometer.toml with SIGNOFF OPEN, pd_current alone open. The run before it, of commit
-158dbec, which ran the two configurations one after the other, took 30 minutes 41 seconds with
-202 minutes of CPU (user time), and gave the same figures. The power-down added the wake,
-pd_current and restart benches and one planted fault; the sweeps now run all their temperatures
-at once (design notes, section 6.8).
+The whole `.ci/run` took 49 minutes 36 seconds on 8 cores, with 309 minutes of CPU (user), in
+its run on a clean clone of commit 7a3307b with an empty HOME and no TERM, with the package
+installation. It ended signoff/ptat_core.toml with SIGNOFF PASS and signoff/thermometer.toml with
+SIGNOFF OPEN, the three rows of signoff/pending open and every planted fault caught. The run
+misses the aim of 30 minutes: the remote benches added about 80 CPU-minutes, the two gate-netlist
+posts (conversion and remote_supply) take about 10 minutes each on one core, and
+converter_temp_shift takes 16 minutes at tt (design notes, section 17.6). The run of commit
+8aac9ad, before the remote channels, took 29 minutes 1 second.
 
-The table gives each bench's time in minutes at each corner in the run of commit 8aac9ad, from
-`python3 doc/bench_times.py build/signoff/thermometer`. signoff records no time for a single
-bench, so the script reads the file stamps of each run's log: a deck from its run.log's birth to
-its last write, a command's own ngspice runs from each deck to its log, and a command that runs
-no ngspice as wall time. The stamps equal CPU time only where each run has a core to itself, so
-the sweeps, whose runs outnumber the cores, read high. Fault reruns stand in rows of their own.
+Every deck ends its control block with ngspice's rusage, which in this build prints elapsed
+time, and with `benches/cpu_time.py`, which prints the ngspice process's own CPU time, so that a
+run's figure holds however many runs share the machine (design notes, section 18.1).
+`python3 doc/bench_times.py FOLDER...` sums those lines by bench and corner over one or more
+signoff output folders; a command that runs no ngspice (logic_sim, logic_flow) shows its wall
+time from its log's file stamps. The table gives each bench's CPU minutes in the CI run above,
+from `python3 doc/bench_times.py build/signoff/thermometer` in its clone. The gate-netlist posts
+count in conversion and remote_supply. Fault reruns stand in rows of their own.
 
 | Bench | tt | slow | fast | tt samples | slow samples | fast samples | Total | Longest run, wall |
 |---|---|---|---|---|---|---|---|---|
-| conversion | 14.6 |  |  | 29.6 (12 runs) |  |  | 44.2 | 14.6 |
-| fast_sweep | 35.1 | 37.5 | 34.8 |  |  |  | 107.4 | 6.0 |
-| fine_span | 44.4 | 46.5 | 44.2 |  |  |  | 135.0 | 7.6 |
-| line | 1.1 | 1.0 | 1.2 | 6.0 (6 runs) |  |  | 9.3 | 1.2 |
-| logic_flow | 1.0 wall |  |  |  |  |  | 1.0 | 1.0 |
-| logic_sim | 0.0 wall |  |  |  |  |  | 0.0 | 0.0 |
-| model_error | 6.0 | 2.0 | 1.7 | 11.8 (10 runs) |  |  | 21.4 | 6.1 |
-| model_fit | 7.2 | 7.9 | 7.5 |  |  |  | 22.5 | 4.5 |
+| channel_switch_down | 6.0 | 5.8 | 5.8 |  |  |  | 17.6 | 6.0 |
+| channel_switch_up | 5.8 | 5.6 | 5.8 |  |  |  | 17.2 | 5.9 |
+| conversion | 11.8 |  |  | 15.5 (12 runs) |  |  | 27.3 | 11.9 |
+| converter_temp_shift | 16.1 | 2.3 | 1.9 |  |  |  | 20.3 | 16.1 |
+| coupling_shift | 3.4 | 2.9 | 3.8 |  |  |  | 10.1 | 3.8 |
+| fast_sweep | 7.0 | 7.8 | 5.4 |  |  |  | 20.1 | 5.9 |
+| fine_span | 12.1 | 12.5 | 9.3 |  |  |  | 33.8 | 8.8 |
+| ground_shift | 0.9 | 0.8 | 1.0 |  |  |  | 2.7 | 1.0 |
+| line | 1.0 | 0.9 | 1.1 | 6.4 (6 runs) |  |  | 9.4 | 1.2 |
+| logic_flow | 1.7 wall |  |  |  |  |  | 1.7 | 1.7 |
+| logic_sim | 0.1 wall |  |  |  |  |  | 0.1 | 0.1 |
+| model_error | 1.5 | 1.5 | 1.7 | 14.6 (10 runs) |  |  | 19.3 | 1.3 |
+| model_fit | 7.9 | 8.7 | 6.6 |  |  |  | 23.2 | 1.4 |
+| mux_leakage_shift | 1.3 | 1.2 | 1.5 |  |  |  | 4.0 | 1.5 |
 | noise | 0.1 | 0.1 | 0.1 |  |  |  | 0.3 | 0.1 |
-| pd_current | 3.4 | 3.3 | 3.5 |  |  |  | 10.2 | 3.5 |
-| powerup | 5.7 | 6.3 | 5.5 |  |  |  | 17.5 | 6.3 |
-| restart | 0.7 | 1.2 | 0.5 |  |  |  | 2.4 | 1.2 |
-| startup | 0.6 | 0.9 | 0.5 | 5.0 (10 runs) | 5.7 (10 runs) | 4.9 (10 runs) | 17.5 | 0.9 |
-| wake | 4.6 | 6.0 | 4.5 |  |  |  | 15.0 | 6.0 |
-| logic_sim, faults/count_latency/run | 0.0 wall |  |  |  |  |  | 0.0 | 0.0 |
-| model_error, faults/reset_switch_lv/run | 1.0 | 1.0 | 0.9 |  |  |  | 2.9 | 1.0 |
-| restart, faults/start_unconnected/run | 0.6 | 1.6 | 0.9 |  |  |  | 3.0 | 1.6 |
-| startup, faults/startup_lv_pullup/run | 0.4 | 0.4 | 0.4 |  |  |  | 1.3 | 0.4 |
+| pd_current | 8.3 | 8.3 | 8.6 |  |  |  | 25.2 | 8.6 |
+| powerup | 3.4 | 3.2 | 3.9 |  |  |  | 10.5 | 3.9 |
+| remote_supply | 12.0 |  |  |  |  |  | 12.0 | 11.3 |
+| restart | 0.3 | 0.2 | 0.2 | 2.5 (10 runs) | 2.5 (10 runs) | 2.4 (10 runs) | 8.2 | 0.3 |
+| startup | 0.6 | 1.0 | 0.5 | 4.7 (10 runs) | 4.9 (10 runs) | 4.5 (10 runs) | 16.2 | 1.1 |
+| wake | 5.3 | 5.7 | 5.5 |  |  |  | 16.6 | 5.8 |
+| logic_sim, faults/count_latency/run | 0.1 wall |  |  |  |  |  | 0.1 | 0.1 |
+| ground_shift, faults/plate_on_vss/run | 0.9 | 0.8 | 1.1 |  |  |  | 2.8 | 1.1 |
+| model_error, faults/reset_switch_lv/run | 1.5 | 1.6 | 1.7 |  |  |  | 4.8 | 0.2 |
+| restart, faults/start_unconnected/run | 0.4 | 0.6 | 0.2 |  |  |  | 1.2 | 0.6 |
+| startup, faults/startup_lv_pullup/run | 0.4 | 0.5 | 0.5 |  |  |  | 1.4 | 0.5 |
 
-CPU minutes in all: 411.0, from file stamps, so larger wherever runs outnumbered the cores
+CPU minutes in all: 306.1, from each ngspice run's own CPU time, and wall time where a command runs no ngspice
 
 ## 4 Files
 
