@@ -1026,9 +1026,12 @@ slow and fast.
 
 ``make plots`` draws the pictures of this section from the runs of the last
 ``make test`` (build/signoff/thermometer), or from another signoff output
-folder given as RUN, and the note under each picture names the folder it was
-drawn from. The pictures in this revision come from the CI run of section 4,
-on a clean clone of commit 8aac9ad.
+folder given as RUN, and the note under each picture names the configuration
+and the commit of its run. The pictures in this revision come from the CI
+run of section 4.1, on a clean clone of commit 7a3307b, so the figures
+quoted beside them in the text of sections 5.1 to 5.5, which come from the
+run of commit 8aac9ad, can differ from the curves by the changes of
+README section 1.
 
 5.1 Transfer curves
 -------------------

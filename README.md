@@ -208,7 +208,7 @@ The whole `.ci/run` took 49 minutes 36 seconds on 8 cores, with 309 minutes of C
 its run on a clean clone of commit 7a3307b with an empty HOME and no TERM, with the package
 installation. It ended signoff/ptat_core.toml with SIGNOFF PASS and signoff/thermometer.toml with
 SIGNOFF OPEN, the three rows of signoff/pending open and every planted fault caught. The run
-misses the aim of 30 minutes: the remote benches added about 80 CPU-minutes, the two gate-netlist
+misses the aim of 30 minutes: the remote benches added about 85 CPU-minutes, the two gate-netlist
 posts (conversion and remote_supply) take about 10 minutes each on one core, and
 converter_temp_shift takes 16 minutes at tt (design notes, section 17.6). The run of commit
 8aac9ad, before the remote channels, took 29 minutes 1 second.
