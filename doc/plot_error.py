@@ -48,24 +48,30 @@ def column_names(path):
     return names
 
 
-def read_error(path):
+# rows of a table that np.savetxt wrote, checked against its column names
+def read_table(path, columns):
     path = Path(path)
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     header = column_names(path)
-    if tuple(header) != COLUMNS:
+    if tuple(header) != tuple(columns):
         raise PlotError(f"{path} has the header {' '.join(header) or 'nothing'}, "
-                        f"not {' '.join(COLUMNS)}")
+                        f"not {' '.join(columns)}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise PlotError(f"{path} is garbled: {error}") from None
 
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < 2:
+    if data.shape[1] != len(columns) or data.shape[0] < 2:
         raise PlotError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
-                        f"not two rows or more of {len(COLUMNS)}")
+                        f"not two rows or more of {len(columns)}")
     if not np.all(np.isfinite(data)):
         raise PlotError(f"{path} holds a value that is not finite")
+    return data
+
+
+def read_error(path):
+    data  = read_table(path, COLUMNS)
     table = dict(zip(COLUMNS, data.T))
 
     if np.any(np.diff(table["temperature_c"]) <= 0):

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from plot_error import band, column_names                                # noqa: E402
+from plot_error import band, read_table                                  # noqa: E402
 from plot_runs import (CORNERS, PlotError, footnote, new_figure,           # noqa: E402
                        one_source, parse_run, run_folder, run_main, run_name, save)
 
@@ -31,22 +31,7 @@ STYLES      = {"tt": "-", "slow": "--", "fast": ":"}
 # ----------------------------------------------------------------------------
 
 def read_remote(path):
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    header = column_names(path)
-    if tuple(header) != COLUMNS:
-        raise PlotError(f"{path} has the header {' '.join(header) or 'nothing'}, "
-                        f"not {' '.join(COLUMNS)}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise PlotError(f"{path} is garbled: {error}") from None
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < 2:
-        raise PlotError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, "
-                        f"not two rows or more of {len(COLUMNS)}")
-    if not np.all(np.isfinite(data)):
-        raise PlotError(f"{path} holds a value that is not finite")
+    data = read_table(path, COLUMNS)
     if np.any(np.diff(data[:, 0]) <= 0):
         raise PlotError(f"{path}: the temperatures do not rise")
     if np.any(data[:, 1:] < 0):
