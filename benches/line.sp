@@ -17,13 +17,14 @@ set num_threads=1
 * KLU solver, the same figures as SPARSE in less CPU time (design notes 18.2)
 option klu
 
-* The operating point at ss and -30 C failed gmin and source stepping, with
-* the core's rppd string nodes going singular, and came only from the
-* transient fallback. A shunt of 1e-14 S from every node to ground, a
-* hundredth of ngspice's gmin, lets dynamic gmin stepping converge there.
-* 1e-12 S moved shift_c by 0.007 C at ff and 125 C; 1e-14 S moves it by
-* less than 0.001 C.
-option gshunt=1e-14
+* The operating point at ss, -40 C and VDD 1.32 V fails gmin and source
+* stepping, with the core's rppd string nodes going singular, and its
+* transient fallback under KLU ran for over ten minutes without ending.
+* A shunt of 1e-12 S from every node to ground, ngspice's gmin, lets
+* dynamic gmin stepping converge there. It moves shift_c by 0.004 C at the
+* fast corner against 1e-14 S, which converged with the core of commit
+* b74beaa but not with the present one (signoff sim line and line_range).
+option gshunt=1e-12
 
 * A failed operating point falls back to a transient from the supplies. The
 * default 10 us left VTEMP 57 to 84 mV high at ss, -40 C and 1.32 V, as the

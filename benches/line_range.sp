@@ -20,8 +20,8 @@ set num_threads=1
 * KLU solver, the same figures as SPARSE in less CPU time (design notes 18.2)
 option klu
 
-* as in line.sp: the operating point at ss and -30 C needs the shunt
-option gshunt=1e-14
+* as in line.sp: the operating point at ss, -40 C and 1.32 V needs the shunt
+option gshunt=1e-12
 optran 1 1 1 100n 200u 0
 save v(cmp_pin) v(temper_node)
 

@@ -322,13 +322,14 @@ def pair_rows():
         x = dummy(x + 2 * PAIR_PITCH + 24.22 + 1.0) + 3.0
         rows.append(row)
 
-    # MPC2 beside the lower two rows, MPO and MPCO beside the top one
+    # MPC2 beside the lower two rows, MPN, MPO and MPCO beside the top one
     for row in rows[:2]:
         x = row["cell"].bounding_box()[1][0] + 3.0
         for _ in range(4):
             x = mos(row, x, CASCODE_W, PAIR_L, CASCODE_NG, ("b", "vcp", "p2", "p2"), pmos=True) + 1.2
     row = rows[2]
     x = row["cell"].bounding_box()[1][0] + 3.0
+    x = mos(row, x, PAIR_W, PAIR_L, PAIR_NG, ("vcn", "a", "VDD", "VDD"), pmos=True) + 1.2        # MPN
     x = mos(row, x, PAIR_W, PAIR_L, PAIR_NG, ("po", "a", "VDD", "VDD"), pmos=True) + 3.0         # MPO
     mos(row, x, CASCODE_W, PAIR_L, CASCODE_NG, ("VTEMP", "vcp", "po", "po"), pmos=True)        # MPCO
     return rows
@@ -338,7 +339,6 @@ def bias_row():
     row = new_row("bias")
     x = 0.0
 
-    x = mos(row, x, 24, 2.8, 2, ("vcn", "a", "VDD", "VDD"), pmos=True) + 1.2        # MPN
     x = mos(row, x, 8.5, 5.6, 2, ("pr", "pr", "VDD", "VDD"), pmos=True) + 3.0       # MPR1
     x = mos(row, x, 8.5, 5.6, 2, ("vcp", "vcp", "pr", "pr"), pmos=True) + 4.0       # MPR2
     x = mos(row, x, 0.3, 30, 1, ("su1", "vcn", "VDDSU", "VDDSU"), pmos=True, hv=True) + 1.0       # MS2A

@@ -77,12 +77,20 @@ XR10    r9    s2   VSS  rppd  w=2u l=30u
 * ----------------------------------------------------------------------------
 * vcp: two stacked diodes from VDD at I/4. vcn: two stacked NMOS from VSS
 * fed by a PMOS copy of I, so MNC1's source sits near V_GS(MN2).
+*
+* MPN's drain sits only 0.24 V below VDD at 1.08 V, and every change of its
+* current reaches MN1's drain through vcn, twice the moderately inverted
+* V_GS. MN1's current follows its drain by about 0.014 %/mV, and V_TEMP
+* follows MN1 about 1.5 times over. MPN is therefore a whole pair unit: at
+* l=2.8u its current rose 1.6 % for a supply step from 1.08 to 1.32 V at
+* ss and 125 C, which moved vcn by 5.0 mV and V_TEMP by 0.215 %; at l=5.6u
+* it rises 1.1 %, 3.7 mV and 0.192 % (core_line scratch runs).
 
 XMPR1  pr   pr   VDD  VDD  sg13_lv_pmos w=8.5u  l=5.6u ng=2
 XMPR2  vcp  vcp  pr   pr   sg13_lv_pmos w=8.5u  l=5.6u ng=2
 XMNR   vcp  b    VSS  VSS  sg13_lv_nmos w=1.7u  l=20u   ; replica sink, I/4
 
-XMPN   vcn  a    VDD  VDD  sg13_lv_pmos w=24u   l=2.8u ng=2  ; replica source, I
+XMPN   vcn  a    VDD  VDD  sg13_lv_pmos w=48u   l=5.6u ng=4  ; replica source, I
 XMNN2  vcn  vcn  nr   VSS  sg13_lv_nmos w=6.75u l=20u   ; copy of MNC1
 XMNN1  nr   nr   VSS  VSS  sg13_lv_nmos w=9.5u  l=28u   ; copy of MN2
 

@@ -160,6 +160,14 @@ XDUMP_P      fast_dump fast_ramp VDD    VDD      sg13_lv_pmos w=0.3u l=0.13u
 * line of a remote channel.
 XRESET       RAMP     RST      GND_SEL  VSS      sg13_hv_nmos w=3u   l=1u
 
+* The switch releases its channel charge as it turns off, about half of it
+* onto the plates, and that charge grows with the gate's swing, VDDD. The
+* dummy, half as wide, with drain and source on RAMP and its gate on RST_N,
+* takes the same charge back as it turns on. Raising VDDD from 1.08 to
+* 1.32 V at ss and 125 C delayed the fine crossing by 13.6 ns without it
+* and by 5.1 ns with it (ramp start scratch runs).
+XRESET_DUMMY RAMP     RST_N    RAMP     VSS      sg13_hv_nmos w=1.5u l=1u
+
 * ----------------------------------------------------------------------------
 * Ramp capacitor
 * ----------------------------------------------------------------------------
