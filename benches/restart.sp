@@ -1,11 +1,12 @@
-restart: PTAT core restart from a dead loop with VDDSU steady
+restart: PTAT core restart after sleep and after a VDD brownout
 * ============================================================================
 * restart.sp   core restart after sleep and after a VDD brownout
 * ============================================================================
-* Row restart_time, two cores side by side with VDDSU steady. The first
-* sleeps from the start with PD high, then wakes as the logic wakes it: PD
-* falls and START is high for 32 clocks. The second runs, then VDD alone
-* browns out to 0 V for 50 us and returns on a 10 us ramp with no START.
+* Row restart_time, two cores side by side. The first sleeps from the
+* start with PD high, then wakes as the logic wakes it: PD falls and START
+* is high for 32 clocks. The second runs, then VDD alone browns out to 0 V
+* for 50 us and returns on a 10 us ramp with no START, its VDDSU on the
+* browning supply as in the analog top, while VDDD stays.
 
 .include $ROOT/spice/thermometer_analog.spice
 
@@ -20,7 +21,7 @@ Vsu_wake  vdd         vdd_su_wake 0
 * brownout: 1 us fall from 5 us, 50 us at 0 V, 10 us rise
 Vbrown    supply_b    0 PWL(0 {vdd} 5u {vdd} 6u 0 56u 0 66u {vdd})
 Rbrown    supply_b    vdd_brown 10
-Vsu_brown vdd         vdd_su_brown 0
+Vsu_brown vdd_brown   vdd_su_brown 0
 
 Vsupply_d supply_d    0 {vddd}
 Rsupply_d supply_d    vddd 10
