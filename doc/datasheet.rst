@@ -28,7 +28,7 @@ core, the comparator and the logic's clock between readings, and the first
 code after a wake is a good one (section 3.4). The same converter serves
 three more cores at hotspots of the chip through a sense mux (section 3.5).
 
-The PTAT core is drawn (195.0 um by 218.2 um, 42550 um2, most of it under
+The PTAT core is drawn (194.0 um by 218.2 um, 42343 um2, most of it under
 its filter plates). The transistor benches simulate its extracted netlist
 (capacitance only) for channel 0 and for every remote core, with the sense
 mux, the ramp generator and the comparator on schematics with estimated
@@ -228,29 +228,34 @@ filter, within one fine code 38 to 56 us after PD falls. The crossing of
 the first ramp comes at least 42 us after its release on the fine range,
 so the first VALID after a wake is a good code (section 4, wake rows, and
 section 5.5). On the fast range the crossing comes 10 to 18 us after the
-release. The first fast code after 100 us asleep equals the next one at
-tt and slow and reads one code above it at the fast corner, 179 against
-178, because the first fast ramp after a wake runs about 0.3 % slow while
-the ramp mirror's gate settles (wake bench, design notes section 14.6).
+release, 47 to 55 us after PD falls, while V_TEMP still settles from 0 V.
+The first fast code after 100 us asleep equals the next one at tt and at
+the fast corner and reads one code below it at the slow corner, 127
+against 128, because V_TEMP stood 1.75 mV below its value at the next
+crossing, which came 62 ns earlier after its release (wake bench in the
+CI run of section 4, V_TEMP from a copy of its deck, design notes section
+18.6).
 
 One fine reading from PD's fall to VALID takes 37 us plus the conversion,
-89.8 us at the slow corner and 97.4 us at tt at the temperatures of the
-corners (wake bench). At tt the analog blocks draw 14.6 uA on average over
-that reading, and with the logic's 10.7 uA of the conversion bench the
-reading takes about 25.3 uA for 97.4 us at 1.2 V, 3.0 nJ. At one reading a
-millisecond, with 1.26 uA asleep for the rest, the average current at tt is
-about 3.6 uA, against 25.5 uA converting continuously. The analog blocks
-draw 11.4 uA at the slow corner and 19.8 uA at the fast corner over their
-reading; the logic's share is taken at tt only.
+89.7 us at the slow corner and 97.1 us at tt at the temperatures of the
+corners. At tt the analog blocks draw 14.8 uA on average over that reading,
+and with the logic's 15.1 uA of the conversion bench the reading takes about
+30.0 uA for 97.1 us at 1.2 V, 3.5 nJ. At one reading a millisecond, with
+1.45 uA asleep for the rest (pd_current), the average current at tt is
+about 4.2 uA, against 30.2 uA converting continuously. The analog blocks
+draw 11.5 uA at the slow corner and 20.3 uA at the fast corner over their
+reading; the logic's share is taken at tt only. These figures come from
+the wake, conversion and pd_current benches of the CI run of section 4.
 
 A host that stops IREF while the IP sleeps and restarts it as PD falls
-gets a first fine code one code low at the slow corner, 524 against the
-steady 525, because the ramp mirror's gate must slew and settle again
-(wake bench, ``--at iref_asleep=0``, outside CI). Restarted 60 us before
-PD falls, IREF gives a first code equal to the steady one there
-(``--at iref_asleep=0 --at iref_lead=60``). Such a host therefore
-restarts IREF at least 60 us before it lowers PD, and its wake, counted
-from IREF's restart, lasts about 97 us to the first release.
+gets a first fine code equal to the steady one at the slow corner, 524, as
+does a host that restarts it 60 us before PD falls (wake bench, ``--at
+iref_asleep=0`` and ``--at iref_asleep=0 --at iref_lead=60``, outside CI,
+on the circuit of the CI run). The ramp mirror's gate must still slew and
+settle again after such a sleep, and an earlier revision read one code
+low when IREF restarted as PD fell, so a host that stops IREF restarts it
+at least 60 us before it lowers PD, and its wake, counted from IREF's
+restart, lasts about 97 us to the first release.
 
 3.5 Remote sensing
 ------------------
@@ -348,24 +353,20 @@ The host must keep to these rules.
 4 Characteristics
 =================
 
-The table below gives the characteristics at the three corners, as they
-were before the sense mux, the four-channel logic and the shorter ramp
-units of the mirror were added; README section 1 gives every row of the
-specification and of the project from the CI run of commit 7a3307b, which
-is the design as it stands, and section 4.1 gives the remote channels'
-figures from the same run. The corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs) and fast (ff,
-1.32 V, 125 C, passives bcs). The typ column holds the run without mismatch,
-and min and max hold the extremes of the mismatch samples where the bench
-draws them. The last column names the run and the source. CI is the run of
-``make test`` on a clean clone of commit 8aac9ad, and signoff sim is
-``signoff sim signoff/thermometer.toml BENCH --corner CORNER`` of a block
-bench that CI does not run, or of a bench whose circuit or deck changed
-after that commit (the wake kick and the wake bench's fast range). The transistor figures
-come from the extracted PTAT core with the other blocks on their
-schematics, the model's from the model with its own block runs, and the
-logic's slack from its routed layout. The rows of the specification are
-given with their limits in the README, section 1.
+The table below gives the characteristics at the three corners of the
+design as it stands. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, passives wcs) and fast (ff, 1.32 V, 125 C, passives bcs). The typ
+column holds the run without mismatch, and min and max hold the extremes
+of the mismatch samples where the bench draws them. The last column names
+the run and the source. CI is the run of ``make test`` on a clean clone of
+commit 5e57661, and signoff sim is ``signoff sim signoff/thermometer.toml
+BENCH --corner CORNER`` of a block bench that CI does not run (core_dc and
+ramp_start), on the same circuit. The transistor figures come from the
+extracted PTAT core with the other blocks on their schematics, the
+model's from the model with its own block runs, and the logic's slack from
+its routed layout. The rows of the specification are given with their
+limits in the README, section 1, from the same CI run, and section 4.1
+gives the remote channels' figures.
 
 .. list-table::
    :header-rows: 2
@@ -397,37 +398,37 @@ given with their limits in the README, section 1.
      -
    * - V_TEMP at -40 C (core_dc)
      -
-     - 0.2887
+     - 0.2892
      -
      -
-     - 0.2901
+     - 0.2906
      -
      -
-     - 0.2858
+     - 0.2862
      -
      - V
      - signoff sim, extracted layout
    * - V_TEMP at 27 C (core_dc)
      -
-     - 0.3609
+     - 0.3614
      -
      -
-     - 0.3628
+     - 0.3633
      -
      -
-     - 0.3575
+     - 0.3579
      -
      - V
      - signoff sim, extracted layout
    * - V_TEMP at 125 C (core_dc)
      -
-     - 0.4714
+     - 0.4720
      -
      -
-     - 0.4733
+     - 0.4739
      -
      -
-     - 0.4681
+     - 0.4686
      -
      - V
      - signoff sim, extracted layout
@@ -444,9 +445,9 @@ given with their limits in the README, section 1.
      - mV/C
      - signoff sim, extracted layout
    * - Slope factor n_sf at -40 C (model_error)
-     -
+     - 1.64
      - 1.66
-     -
+     - 1.68
      -
      - 1.62
      -
@@ -454,100 +455,100 @@ given with their limits in the README, section 1.
      - 1.70
      -
      -
-     - CI, model on extracted layout
+     - CI, model on extracted layout, 10 samples
    * - Slope factor n_sf at 125 C (model_error)
-     -
+     - 1.69
      - 1.70
-     -
+     - 1.72
      -
      - 1.68
      -
      -
-     - 1.73
+     - 1.74
      -
      -
-     - CI, model on extracted layout
-   * - V_TEMP change for VDD 1.08 to 1.32 V, core alone (core_dc)
+     - CI, model on extracted layout, 10 samples
+   * - V_TEMP change for VDD 1.08 to 1.32 V, core alone, at the corner's temperature (core_dc)
+     -
+     - 0.18
+     -
+     -
+     - 0.21
+     -
      -
      - 0.20
-     -
-     -
-     - 0.23
-     -
-     -
-     - 0.23
      -
      - %
      - signoff sim, extracted layout
    * - Fine ramp slope (ramp_start)
      -
-     - 6.06
+     - 6.08
      -
      -
-     - 5.62
+     - 5.57
      -
      -
-     - 6.61
+     - 6.70
      -
      - mV/us
      - signoff sim, schematic
    * - Fast ramp slope (ramp_start)
      -
-     - 24.2
+     - 25.5
      -
      -
-     - 22.2
+     - 22.7
      -
      -
-     - 26.3
+     - 28.8
      -
      - mV/us
      - signoff sim, schematic
    * - Fine ramp at full count (ramp_start)
      -
-     - 0.618
+     - 0.622
      -
      -
-     - 0.571
+     - 0.569
      -
      -
-     - 0.674
+     - 0.684
      -
      - V
      - signoff sim, schematic
    * - Ramp 100 ns after the release (ramp_start)
      -
-     - 0.20
+     - 0.52
      -
      -
-     - 0.46
+     - 0.66
      -
      -
-     - -0.07
+     - 0.41
      -
      - mV
      - signoff sim, schematic
    * - Ramp generator current with IREF, fine range (ramp_start)
      -
-     - 637
+     - 661
      -
      -
-     - 639
+     - 650
      -
      -
-     - 645
+     - 683
      -
      - nA
      - signoff sim, schematic
    * - Fine code range over -40 to 125 C (fine_span)
      -
-     - 477 to 782
+     - 476 to 778
      -
      -
-     - 525 to 857
+     - 524 to 855
      -
      -
-     - 427 to 709
+     - 425 to 700
      -
      - codes
      - CI, extracted layout
@@ -559,14 +560,14 @@ given with their limits in the README, section 1.
      - 1.97
      -
      -
-     - 1.68
+     - 1.64
      -
      - codes/C
      - CI, extracted layout
    * - Fine code at 27 C, untrimmed (conversion)
-     - 588
-     - 601
-     - 611
+     - 592
+     - 598
+     - 609
      -
      -
      -
@@ -577,73 +578,73 @@ given with their limits in the README, section 1.
      - CI, extracted layout, 12 samples
    * - Fast code range over -40 to 125 C (fast_sweep)
      -
-     - 120 to 196
+     - 112 to 189
      -
      -
-     - 131 to 215
+     - 128 to 213
      -
      -
-     - 108 to 178
+     - 95 to 163
      -
      - codes
      - CI, extracted layout
    * - Error after trim, bound with 3 sigma of noise (model_error)
-     - 1.26
-     - 1.41
-     - 1.64
+     - 1.30
+     - 1.38
+     - 1.67
      -
-     - 1.57
+     - 1.43
      -
      -
-     - 1.77
+     - 1.58
      -
      - C
      - CI, model on extracted layout, 10 samples
    * - Systematic part of the error after trim (model_error)
-     - 0.55
-     - 0.69
-     - 0.91
+     - 0.58
+     - 0.65
+     - 0.94
      -
-     - 0.90
+     - 0.76
      -
      -
-     - 0.98
+     - 0.79
      -
      - C
      - CI, model on extracted layout, 10 samples
    * - Three sigma of noise after trim, ten years (model_error)
-     - 0.71
+     - 0.72
      - 0.72
      - 0.73
      -
      - 0.67
      -
      -
-     - 0.79
+     - 0.80
      -
      - C
-     - CI, model, .noise estimate
+     - CI, model, .noise estimate, 10 samples
    * - Model against transistor fast codes (model_fit)
      -
-     - 0
+     - 1
      -
      -
      - 1
      -
      -
-     - 0
+     - 1
      -
      - codes
      - CI, model and extracted layout
    * - Reading noise from 1 Hz (noise)
      -
-     - 0.118
+     - 0.120
      -
      -
-     - 0.104
+     - 0.106
      -
      -
-     - 0.136
+     - 0.138
      -
      - C rms
      - CI, extracted layout, .noise estimate
@@ -659,21 +660,33 @@ given with their limits in the README, section 1.
      -
      - C rms
      - CI, extracted layout, .noise estimate
-   * - Crossing shift for VDD 1.08 to 1.32 V (line)
-     - 0.66
-     - 0.68
-     - 0.69
+   * - Crossing shift, VDD 1.08 to 1.32 V with VDDD at the corner's value, at the corner's temperature (line)
+     - 0.60
+     - 0.61
+     - 0.62
+     -
+     - 0.64
+     -
      -
      - 0.70
      -
-     -
-     - 0.81
-     -
      - C
      - CI, extracted layout, 6 samples
+   * - Crossing shift, VDD alone or VDD and VDDD together from 1.08 to 1.32 V, worst of the corner's temperature and the far end of -40 to 125 C (line_range)
+     -
+     - 0.73
+     -
+     -
+     - 0.92
+     -
+     -
+     - 0.74
+     -
+     - C
+     - CI, extracted layout
    * - Supply current while converting (conversion)
      -
-     - 25.54
+     - 30.24
      -
      -
      -
@@ -685,7 +698,7 @@ given with their limits in the README, section 1.
      - CI, extracted layout and gate netlist
    * - Logic's share of the supply current (conversion)
      -
-     - 10.71
+     - 15.14
      -
      -
      -
@@ -696,44 +709,44 @@ given with their limits in the README, section 1.
      - uA
      - CI, gate netlist on transistors
    * - Core settling from a 10 us supply ramp (startup)
-     - 1.56
-     - 1.76
-     - 1.82
-     - 2.92
-     - 3.15
-     - 3.22
-     - 2.19
+     - 1.84
+     - 1.99
+     - 2.03
+     - 3.24
+     - 3.40
+     - 3.44
      - 2.79
-     - 3.05
+     - 3.11
+     - 3.56
      - us
-     - signoff sim startup, extracted layout, 10 samples
+     - CI, extracted layout, 10 samples
    * - Start-up current once the loop runs (startup)
-     - 0.0033
-     - 0.0035
-     - 0.0039
-     - 4.3e-06
-     - 4.5e-06
+     - 0.0027
+     - 0.0030
+     - 0.0034
+     - 4.1e-06
      - 4.6e-06
-     - 0.50
-     - 0.54
-     - 0.63
+     - 4.5e-06
+     - 0.49
+     - 0.51
+     - 0.56
      - nA
-     - signoff sim startup, extracted layout, 10 samples
+     - CI, extracted layout, 10 samples
    * - V_TEMP within 0.1 C after the supply ramp (startup)
      - 62
      - 62
      - 62
+     - 71
+     - 71
      - 72
-     - 72
-     - 73
      - 52
      - 52
-     - 52
+     - 53
      - us
      - CI, extracted layout, 10 samples
    * - Restart of a sleeping core released with no START (startup)
      -
-     - 51
+     - 50
      -
      -
      - over 180
@@ -745,49 +758,49 @@ given with their limits in the README, section 1.
      - CI, extracted layout
    * - Current asleep, CLK at 10 MHz, IREF running (pd_current)
      -
-     - 1.26
+     - 1.45
      -
      -
-     - 1.09
+     - 1.22
      -
      -
-     - 6.54
+     - 9.84
      -
      - uA
      - CI, extracted layout and gate netlist
    * - Analog share asleep, with IREF (pd_current)
      -
-     - 0.73
+     - 0.90
      -
      -
-     - 0.72
+     - 0.85
      -
      -
-     - 1.07
+     - 1.42
      -
      - uA
      - CI, extracted layout
    * - Logic's share asleep, CLK running (pd_current)
      -
-     - 0.53
+     - 0.55
      -
      -
      - 0.37
      -
      -
-     - 5.47
+     - 8.42
      -
      - uA
      - CI, gate netlist on transistors
    * - Current asleep, CLK stopped (pd_current)
      -
-     - 0.71
+     - 0.90
      -
      -
-     - 0.68
+     - 0.80
      -
      -
-     - 5.29
+     - 8.58
      -
      - uA
      - CI, extracted layout and gate netlist
@@ -799,7 +812,7 @@ given with their limits in the README, section 1.
      - 6
      -
      -
-     - 128
+     - 132
      -
      - nA
      - CI, extracted layout
@@ -817,7 +830,7 @@ given with their limits in the README, section 1.
      - CI, extracted layout
    * - First fine code after 1 ms and 100 ms asleep against the steady code (wake)
      -
-     - 0
+     - 1
      -
      -
      - 0
@@ -832,70 +845,70 @@ given with their limits in the README, section 1.
      - 0
      -
      -
-     - 0
-     -
-     -
      - 1
      -
+     -
+     - 0
+     -
      - codes
-     - signoff sim wake, extracted layout
+     - CI, extracted layout
    * - PD falling to the first VALID, one fine reading (wake)
      -
-     - 97.4
+     - 97.1
      -
      -
-     - 89.8
+     - 89.7
      -
      -
-     - 108.2
+     - 107.3
      -
      - us
      - CI, extracted layout
    * - Analog supply current over that reading (wake)
      -
-     - 14.6
+     - 14.8
      -
      -
-     - 11.4
+     - 11.5
      -
      -
-     - 19.8
+     - 20.3
      -
      - uA
-     - signoff sim wake, extracted layout
+     - CI, extracted layout
    * - Core within 1 % after a wake with START (restart)
+     - 3.26
      - 3.27
-     - 3.28
-     - 3.28
+     - 3.27
+     - 3.30
      - 3.31
-     - 3.31
-     - 3.54
+     - 3.60
      - 3.28
      - 3.29
+     - 3.30
+     - us
+     - CI, extracted layout, 10 samples
+   * - Core within 1 % after VDD browns out with its VDDSU, no START (restart)
+     - 1.72
+     - 1.85
+     - 2.06
+     - 3.41
+     - 3.53
+     - 3.72
+     - 3.09
      - 3.29
+     - 3.95
      - us
-     - signoff sim restart, extracted layout, 10 samples
-   * - Core within 1 % after VDD alone browns out, no START (restart)
-     -
-     - 1.04
-     -
-     -
-     - 2.73
-     -
-     -
-     - 1.76
-     -
-     - us
-     - signoff sim restart, extracted layout
+     - CI, extracted layout, 10 samples
    * - Setup slack of the logic, 5 % derate (logic_flow)
      -
      -
      -
      -
-     - 9.65
+     - 9.64
      -
      -
-     - 9.86
+     - 9.85
      -
      - ns
      - CI, routed layout
@@ -904,10 +917,10 @@ given with their limits in the README, section 1.
      -
      -
      -
-     - 0.398
+     - 0.394
      -
      -
-     - 0.139
+     - 0.138
      -
      - ns
      - CI, routed layout
@@ -919,12 +932,19 @@ always raises START, which restarts the core within 5 us (restart rows).
 The setup and hold slack stand in the slow and fast columns of the logic's
 own Liberty corners, which the flow script times.
 
+The line row steps VDD from 1.08 to 1.32 V with VDDD held at the corner's
+value, at the corner's own temperature. The line_range row steps VDD alone
+and VDD and VDDD together, as on a chip that feeds both from one rail, at
+the corner's temperature and at the far end of -40 to 125 C: 125 C at the
+slow corner, -40 C at the fast corner and both ends at tt. Its largest
+figure comes at 125 C with both supplies stepped, at every corner.
+
 The fine ramp and the capacitor move with the cap_cmim corner (plus and minus
 10 %), so the fine code range shifts between corners. The two-point trim
 removes that shift, and the fine code stays within 1 to 1022 at every corner
 with 3 sigma of mismatch (design notes, section 7.5). The supply current is
-the larger of the two ranges' averages at tt; 14.83 uA of it is the analog
-blocks and the crossing cells, and the logic's share comes from one short
+the larger of the two ranges' averages at tt; 15.09 uA of it is the analog
+blocks, the sense mux and the crossing cells, and the logic's share comes from one short
 conversion of its synthesised gate netlist on transistors, carried to the
 clock counts of the deck's conversions (design notes, section 7.6). The
 noise figures and the noise part of the error after trim are estimates from
@@ -937,7 +957,7 @@ section 12.1).
 -------------------
 
 The table below gives the figures of the remote channels from the CI run of
-``make test`` on a clean clone of commit 7a3307b. Every core is extracted
+``make test`` on a clean clone of commit 5e57661. Every core is extracted
 from its layout, the other blocks are on their schematics, and the lines
 are five RC sections of 2 mm of Metal2 each (benches/remote_line.inc).
 
@@ -953,43 +973,43 @@ are five RC sections of 2 mm of Metal2 each (benches/remote_line.inc).
      - Source
    * - Crossing moved by the core's VSS at -30 and +30 mV and a 30 mV step
        (ground_shift)
-     - 0.24
-     - 0.25
-     - 0.34
+     - 0.22
+     - 0.23
+     - 0.31
      - C
      - analog blocks, one remote core
    * - Crossing through the mux against the core wired straight, other
        lines at -30 mV, 0.2 V and 0.48 V (mux_leakage_shift)
      - 0.039
-     - 0.044
+     - 0.045
      - 0.037
      - C
      - analog blocks
    * - Crossing moved by the converter alone from -40 to 125 C
        (converter_temp_shift)
-     - 1.64
+     - 1.62
      - 0.73
-     - 3.58
+     - 3.54
      - C
      - sense mux, ramp generator, comparator
    * - Crossing moved by a 10 MHz aggressor through 10 fF (coupling_shift)
-     - 0.012
-     - 0.022
-     - 0.013
+     - 0.016
+     - 0.014
+     - 0.010
      - C
      - analog blocks, one remote core
    * - First fine code after CH 1 to 2, awake, against the second
        (channel_switch_up)
      - 0
-     - 1
-     - 1
+     - 0
+     - 0
      - codes
      - whole circuit, three cores
    * - First fine code after CH 2 to 1, asleep, against the second
        (channel_switch_down)
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
      - codes
      - whole circuit, three cores
    * - PD falling to the release, CH changed asleep (channel_switch_down)
@@ -999,16 +1019,16 @@ are five RC sections of 2 mm of Metal2 each (benches/remote_line.inc).
      - us
      - whole circuit, three cores
    * - Supply converting on channel 1, three cores asleep (remote_supply)
-     - 29.51
+     - 29.58
      -
      -
      - uA
      - analog blocks, four cores, logic's gate netlist
    * - Remote channel's error after trim with the die uniform, converter
        anywhere in -40 to 125 C (model_error)
-     - 2.09
-     - 1.55
-     - 3.81
+     - 2.21
+     - 1.57
+     - 3.92
      - C
      - model
 
@@ -1018,8 +1038,9 @@ the mirror's lv gates is taken from the diode leg, and the comparator's
 input loads the ramp more when hot (design notes, sections 16 and 17.1).
 converter_temp_shift and remote_trimmed_error therefore stay open at the
 fast corner, and converter_temp_shift at tt too. With the converter within
-40 C of the core, the model's bound is at most 1.62, 1.50 and 1.82 C at tt,
-slow and fast.
+40 C of the core, the model's bound is at most 1.48, 1.43 and 1.88 C at tt,
+slow and fast (the model on its own block runs of commit 5e57661, outside
+CI).
 
 5 Curves
 ========
@@ -1027,11 +1048,9 @@ slow and fast.
 ``make plots`` draws the pictures of this section from the runs of the last
 ``make test`` (build/signoff/thermometer), or from another signoff output
 folder given as RUN, and the note under each picture names the configuration
-and the commit of its run. The pictures in this revision come from the CI
-run of section 4.1, on a clean clone of commit 7a3307b, so the figures
-quoted beside them in the text of sections 5.1 to 5.5, which come from the
-run of commit 8aac9ad, can differ from the curves by the changes of
-README section 1.
+and the commit of its run. The pictures in this revision and the figures
+quoted beside them come from the CI run of section 4, on a clean clone of
+commit 5e57661.
 
 5.1 Transfer curves
 -------------------
@@ -1057,15 +1076,15 @@ lines are the bound that the trimmed_error rows judge, the systematic part
 plus 3 sigma of noise, taken as the largest of all the runs at each
 temperature. The model takes its
 parameters from runs of the blocks with the PTAT core extracted, in the CI
-run. doc/plot_error.py draws it. The run printed trimmed_error_c of 1.49 C at tt,
-1.67 C at slow and 1.55 C at fast, and 1.43 to 1.55 C over the ten samples
+run. doc/plot_error.py draws it. The run printed trimmed_error_c of 1.38 C at tt,
+1.43 C at slow and 1.58 C at fast, and 1.30 to 1.67 C over the ten samples
 at tt.
 
 Ten mismatch samples at each of the slow and fast corners, outside CI,
 are left out of the figure, since the CI run draws samples at tt only. At
-the slow corner they gave 1.17 to 1.78 C of bound (``signoff sim
-signoff/thermometer.toml model_error --corner slow --samples 10``), and at
-the fast corner 1.38 to 1.88 C. Three of the slow samples had first
+the slow corner they gave 1.40 to 1.77 C of bound (``signoff sim
+signoff/thermometer.toml model_error --corner slow --samples 10``, on the
+circuit of commit 5e57661), and at the fast corner 1.63 to 1.92 C. Three of the slow samples had first
 stopped in the model's noise step, where the comparator could not be
 balanced, until the noise deck shunted every node with 1e14 Ohm (design
 notes, section 12.7).
@@ -1144,16 +1163,16 @@ as ``make layout`` writes it. doc/plot_layout.py draws it.
 ============
 
 No row of the specification is open. Three of the project's own rows are,
-and signoff/pending lists them. pd_current reads 9.83 uA at the fast corner
+and signoff/pending lists them. pd_current reads 9.84 uA at the fast corner
 against its 2 uA, because the logic's cells leak 7.25 uA there with the
-clock stopped; even a logic that leaked nothing would leave 2.24 uA with the
+clock stopped; even a logic that leaked nothing would leave 2.59 uA with the
 clock running, so the row is out of reach without a switched logic supply
-(design notes, sections 13.7 and 18.8). It is met at tt (1.44 uA) and slow
-(1.21 uA). converter_temp_shift (1.64 C at tt and 3.58 C at fast against
-1 C) and remote_trimmed_error (3.81 C at fast against 2.5 C) are open for the
+(design notes, sections 13.7 and 18.8). It is met at tt (1.45 uA) and slow
+(1.22 uA). converter_temp_shift (1.62 C at tt and 3.54 C at fast against
+1 C) and remote_trimmed_error (3.92 C at fast against 2.5 C) are open for the
 ramp slope's temperature coefficient after three recorded attempts (design
-notes, section 16). The stretch row of the error after trim (1.5 C) is
-missed at every corner (1.52, 1.50 and 1.82 C). The flow's LVS of the
+notes, section 16). The stretch row of the error after trim (1.5 C) is met
+at tt and slow (1.38 and 1.43 C) and missed at fast (1.58 C). The flow's LVS of the
 control logic is not run, because the flow's make lvs fails as installed.
 The fast range's error after trim is not covered by the model. V_TEMP is not
 held while the IP sleeps, so every wake lasts 37 us before the first

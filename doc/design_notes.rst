@@ -604,12 +604,13 @@ copy of the core.
    error to 0.138 % at tt and 0.203 % at the fast corner, but the settling
    time at the slow corner grew to 6.1 us against the 5 us allowed.
 
-None of the three went into the circuit. The whole analog path meets the
-specification's line row at every corner in the line bench nevertheless
-(0.67, 0.68 and 0.80 C at tt, slow and fast on the extracted core, and at
-most 0.81 C over six mismatch samples at each corner), because the ramp's own small supply
-coefficient partly offsets the core's. The margin rests on that offset and
-is recorded here so that a change of the ramp generator is checked against
+None of the three went into the circuit. The replica source MPN was later
+made a whole pair unit, which cut the core's part by about a tenth
+(section 19). The whole analog path meets the specification's line row at
+every corner nevertheless, because the ramp's own small supply coefficient
+partly offsets the core's, and section 19 gives its figures with VDD
+alone and with both supplies. The margin rests on that offset and is
+recorded here so that a change of the ramp generator is checked against
 it.
 
 5 Reading noise
@@ -1798,8 +1799,11 @@ With VDDSU steady and no START, a dead loop restarted only through the
 pull-up gated by vcn, in 215 us at the slow corner. CS now sits between x
 and VDD instead of VDDSU. The two are one net in the analog top, so
 power-up is unchanged, and a VDD brownout couples x up as a power-up does:
-the restart takes 1.0 to 2.9 us from VDD's return to 1.08 V at the three
-corners (restart, extracted core). The startup bench's second core, which
+the restart took 1.0 to 2.9 us from VDD's return to 1.08 V at the three
+corners (restart, extracted core, with the bench holding the browning
+core's VDDSU steady). With VDDSU browning out beside VDD, as the analog top
+joins them, it takes 1.85, 3.53 and 3.29 us at tt, slow and fast (CI run of
+commit 5e57661). The startup bench's second core, which
 showed the pull-up alone, now sleeps with PD and wakes with no START, so
 that coupling cannot hide a dead pull-up.
 
@@ -2626,7 +2630,8 @@ against 2.71 and 3.15 us at 6 um.
 On the extracted core restart_time reads 3.28, 3.31 and 3.29 us at tt,
 slow and fast, and restart_time_mismatch 3.28, 3.54 and 3.29 us over ten
 samples at each corner (signoff sim restart). restart_time_brownout reads
-1.04, 2.73 and 1.76 us. The power-up is as before: core_settling reads
+1.04, 2.73 and 1.76 us, with the bench's VDDSU steady (section 13.5). The
+power-up is as before: core_settling reads
 1.76, 3.15 and 2.79 us and startup_idle_current 0.0035, 0.0000045 and
 0.54 nA (signoff sim startup), and 0.99 nA at the fast_wcs crossing
 outside CI (signoff sim benches/crossings.toml startup), as in section
@@ -2674,6 +2679,16 @@ for it. A cure lies in the ramp generator (a dump that holds fast_s near
 its ramp voltage, or a mirror gate that sees no step) or in the logic (a
 fast ramp discarded after a wake, about 20 us), and the row stands at its
 limit of one code at the fast corner.
+
+In the CI run of commit 5e57661 the row reads 0, 1 and 0 codes at tt, slow
+and fast, and the code that differs is one low: 127 against 128 at the
+slow corner. A copy of the wake deck at that corner, saving V_TEMP and the
+ramp, put the first fast crossing 12.77 us after its release against
+12.83 us for the next one. V_TEMP stood at 288.40 mV there against
+290.15 mV at the next crossing, since the fast crossing comes about 50 us
+after PD falls and V_TEMP still settles from 0 V; the first ramp ran
+0.27 mV behind the next one 5 us after the release, which took back part
+of it.
 
 18.7 Sleep current after the sleep settles
 ------------------------------------------
@@ -2764,3 +2779,126 @@ source stepping failing twice with KLU and two transient fallbacks of
 of the run are those of the single-bench runs. The bench was left on KLU
 for the CI run of this change; the operating point at tt is the place to
 look first when its time is cut.
+
+19 Supply steps over the temperature range
+==========================================
+
+The line bench steps VDD alone, with VDDD at the corner's value, at the
+corner's own temperature. A chip that feeds both supplies from one rail
+moves them together, and the shift grows toward 125 C at the slow
+process, which none of the three corners reaches. The line_range bench
+therefore steps VDD alone and both supplies together, at the corner's
+temperature and at the far end of -40 to 125 C (both ends at tt), and the
+row supply_shift_range holds the worst case. Before the fix it read 0.90,
+1.06 and 0.95 C at tt, slow and fast, each at 125 C with both supplies
+(signoff sim line_range on commit 7e89546, which added the bench to the
+circuit as it was, core extracted).
+
+19.1 Cause
+----------
+
+At ss and 125 C the fine crossing moved by 216.9 ns with both supplies,
+1.06 C at 204.2 ns/C. Scratch copies of the bench's deck with the core's
+schematic, which give the bench's figure within 0.2 ns, split it in
+three.
+
+1. V_TEMP rose by 1.02 mV, 184 ns. MN1's drain rose 8.8 mV: 5.0 mV through
+   vcn, because the replica source MPN (w=24u l=2.8u) carried 1.6 % more
+   current with 0.24 V more across it, and the rest through MNC1's finite
+   gain. The lv NMOS changes its current by about 0.014 % a millivolt of
+   drain voltage there almost whatever its length (3.3 % at l=20u and
+   2.7 % at l=60u from 0.29 to 0.52 V), and V_TEMP follows MN1 about 1.5
+   times, once through the copy of MP1's current and half again through
+   the loop.
+2. The ramp started 0.19 mV lower, 34 ns. 0.09 mV of it followed VDDD,
+   the reset switch's channel charge, which grows with its gate swing.
+   0.10 mV followed VDD: at the release the fine mirror's current first
+   lifts its drain node from the dump level, a V_SG above VSS, to its
+   running level, a fixed drop below VDD, about 7 fF over a swing that
+   grows with VDD.
+3. The comparator answered 3.3 ns sooner.
+
+19.2 Fix
+--------
+
+MPN is a whole pair unit (w=48u l=5.6u ng=4), drawn beside MPO in the top
+pair row. At ss and 125 C its current now rises 1.1 % for the step, vcn
+3.7 mV, and V_TEMP 0.192 % against 0.215 % (core_line scratch runs,
+schematic). A dummy switch of half the reset switch's width, on RST_N
+with drain and source on RAMP, takes back the switch's channel charge, so
+the crossing moves 5.1 ns with VDDD instead of 13.6 ns there. The part of
+the ramp's start that follows VDD stays. The table gives line_range after
+the fix, VDD alone and both supplies, from signoff sim runs of the bench
+with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 22 22 20
+
+   * - Corner
+     - Temperature
+     - VDD alone (C)
+     - VDD and VDDD (C)
+     - Before, both (C)
+   * - tt
+     - 27 C
+     - 0.609
+     - 0.639
+     - 0.787
+   * - tt
+     - -40 C
+     - 0.536
+     - 0.562
+     - 0.707
+   * - tt
+     - 125 C
+     - 0.696
+     - 0.731
+     - 0.904
+   * - slow
+     - -40 C
+     - 0.635
+     - 0.664
+     - 0.796
+   * - slow
+     - 125 C
+     - 0.895
+     - 0.918
+     - 1.062
+   * - fast
+     - 125 C
+     - 0.700
+     - 0.740
+     - 0.947
+   * - fast
+     - -40 C
+     - 0.473
+     - 0.501
+     - 0.656
+
+Four other changes were tried on scratch copies and left out. An hv
+cascode on the vcp replica's sink, gate on vcn, took the core's figure
+only from 0.192 to 0.186 % at ss and 125 C, while the replica current fell
+by 17 % and moved vcp and the pair's drain balance. hv devices for MNC1
+and its replica put vcn near 1.0 V and MPN in triode (0.6 to 2.4 %). A
+cascode on MN2's side, gate on vcn, had only 0.11 V across it with b at
+V_GS(MN2), so MN2's drain did not follow vcn (0.03 to 0.20 %, spread over
+the corners). A fine cascode of half the width cut the ramp's VDD part by
+a third but moves the fine leg's V_SD off the diode leg's.
+
+19.3 Other figures
+------------------
+
+In core_dc at tt, slow and fast the core alone now moves V_TEMP by 0.179,
+0.207 and 0.204 % (0.201, 0.233 and 0.235 % before), V_TEMP at 27 C is
+0.5 mV higher, and the residual after the 0 and 85 C trim is 0.771, 0.827
+and 0.935 C (0.735, 0.826 and 0.883 C). The core settles in 1.99, 3.40
+and 3.11 us against 1.76, 3.15 and 2.79 us (signoff run
+signoff/ptat_core.toml). With MPN moved the core is 194.0 by 218.2 um,
+42343 um2.
+
+With the new MPN the operating point at ss, -40 C and VDD 1.32 V failed
+gmin and source stepping under the line decks' shunt of 1e-14 S, and the
+transient fallback ran for over ten minutes without ending. Both line
+decks now take 1e-12 S, which converges at every temperature and supply
+they run and moves shift_c by 0.004 C at the fast corner.

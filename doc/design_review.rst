@@ -44,8 +44,8 @@ stands in signoff/pending.
      - All loop drains cascoded, cascode gates referred to VDD (PMOS) and
        to VSS (NMOS), NMOS mirror L of 20 um.
      - core_dc (core-only line at every corner, design notes section 4) and
-       line (shift_c 0.67 to 0.80 C at the three corners), met. The core
-       alone takes 0.20 to 0.24 % against its 0.06 % share (finding C1).
+       line (shift_c 0.61 to 0.70 C at the three corners), met. The core
+       alone takes 0.18 to 0.21 % against its 0.06 % share (finding C1).
    * - R3
      - A VDD-referred PMOS gate driven from VDDD leaks 0.28 uA when VDD is
        1.32 V and VDDD 1.08 V.
@@ -318,16 +318,17 @@ with its case and its cover.
      - Fix
      - Cover and state
    * - C1
-     - At the fast corner the core alone moves VTEMP by 0.22 % for VDD
+     - At the fast corner the core alone moved VTEMP by 0.22 % for VDD
        stepped from 1.08 to 1.32 V, against the 0.06 % share of the
        plan's line budget.
      - high
-     - None in the core: three attempts (design notes section 4) either
-       slowed the settling past 5 us or moved the figure little. The
-       ramp's own supply coefficient partly offsets the core's.
-     - line, shift_c 0.67, 0.68 and 0.80 C at tt, slow and fast on the extracted
-       core, and supply_shift_mismatch (six samples at tt), met. The
-       margin is recorded in design notes section 4.
+     - Three attempts (design notes section 4) either slowed the settling
+       past 5 us or moved the figure little. The replica source MPN, a
+       whole pair unit, takes it to 0.20 % (R-G). The ramp's own supply
+       coefficient partly offsets the core's.
+     - line, shift_c 0.61, 0.64 and 0.70 C at tt, slow and fast on the
+       extracted core, and supply_shift_mismatch (six samples at tt), met.
+       The margin is recorded in design notes sections 4 and 19.
    * - C2
      - A loop that stops with both supplies up, or whose VDDSU is up
        before VDD rises, restarts only through the leakage of the off
@@ -338,9 +339,9 @@ with its case and its cover.
      - startup, whose second core now sleeps and wakes with no START:
        restart_us 51 us at tt and 27 us at fast on the extracted core; at
        slow the pull-up alone takes longer than the run (215 us in a
-       scratch run of the earlier bench). A brownout of VDD alone now
-       couples x up through CS on VDD: restart_time_brownout 1.0 to 2.9 us
-       (restart). The idle current of VDDSU stays at most 0.56 nA over ten
+       scratch run of the earlier bench). A brownout of VDD, which takes
+       VDDSU with it in the analog top, couples x up through CS on VDD:
+       restart_time_brownout 1.85 to 3.53 us (restart). The idle current of VDDSU stays at most 0.56 nA over ten
        samples at fast and 0.99 nA at the fast_wcs crossing (design notes
        13.9).
    * - C3
@@ -500,7 +501,8 @@ Section 9.2 of the plan, remote sensing with four cores on one converter,
 was reviewed once by one fresh reviewer against the whole plan, the built
 netlists, the logic, the benches' run times and the kit's model cards,
 before any of it was built. Nothing was simulated in that review. The
-review of the power-down as built added the repairs R-A to R-F. Severity
+review of the power-down as built added the repairs R-A to R-F, and a
+supply run over the temperature range added R-G. Severity
 is as in section 5. The table gives each finding with the fix now in the
 design and the run that covers it. Figures come from signoff sim runs of
 the named bench on the extracted core with the other blocks on their
@@ -525,9 +527,9 @@ schematics, unless they say otherwise.
        GND_SEL, which the sense mux takes from the selected core's
        ground-sense line VSNSk (design notes 15.5).
      - ground_shift, -30 and +30 mV and a 30 mV step after the release:
-       0.240, 0.246 and 0.339 C at tt, slow and fast against 0.5 C, the
-       step alone 0.005 to 0.035 C, met. Planted fault plate_on_vss (the
-       plates back on the converter's VSS) fails it by 26.0 to 27.2 C.
+       0.220, 0.230 and 0.314 C at tt, slow and fast against 0.5 C, the
+       step alone 0.010 to 0.027 C, met. Planted fault plate_on_vss (the
+       plates back on the converter's VSS) fails it by 25.9 to 27.2 C.
    * - M2
      - At ff and 125 C three off lv switches leak about 1 nA each into the
        selected core's 157 kOhm, 0.39 C, most when another line sits near
@@ -540,7 +542,7 @@ schematics, unless they say otherwise.
        ramp and the comparator through the mux, with the other lines at
        VSS (design notes 15.1).
      - mux_leakage_shift, absolute against the core wired straight, the
-       other lines at -30 mV, 0.2 V and 0.48 V: 0.039, 0.044 and 0.036 C
+       other lines at -30 mV, 0.2 V and 0.48 V: 0.039, 0.045 and 0.037 C
        against 0.25 C, met.
    * - M3
      - A minimum-width Metal2 line beside a digital net couples about
@@ -552,7 +554,7 @@ schematics, unless they say otherwise.
        the datasheet's largest coupling from a switching net, 10 fF in
        all along the line (datasheet, section 3.5).
      - coupling_shift, a 10 MHz kit inverter on VDDD through 10 fF spread
-       along the selected line, against none: 0.016, 0.019 and 0.014 C
+       along the selected line, against none: 0.016, 0.014 and 0.010 C
        against 0.25 C, met.
    * - M4
      - Two wakes and four fine conversions a corner in one sequential
@@ -646,3 +648,10 @@ schematics, unless they say otherwise.
      - pd_current prints them at every corner, no row: the analog share
        settles to 0.65, 0.65 and 0.93 uA at tt, slow and fast (signoff
        sim runs before the sense mux, design notes 18.7).
+   * - R-G
+     - VDD and VDDD stepped together at ss, 125 C moved the fine crossing
+       1.06 C.
+     - high
+     - MPN a whole pair unit; half-width dummy reset switch (design notes
+       19).
+     - supply_shift_range 0.73, 0.92 and 0.74 C at tt, slow, fast, met.

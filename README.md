@@ -34,7 +34,7 @@ core's ground to the bottom plates of the ramp capacitor (GND_SEL), so that the 
 that core's ground. CH selects the channel, CODE_CH tags the code, and only the selected core is
 awake. Every analog block is transistors. The ramp generator, the comparator and the sense mux
 are schematics with estimated wire loads. The PTAT core is drawn by a gdstk script
-(`layout/ptat_core.py`, 195.0 by 218.2 um, 42550 um2, picture in `doc/ptat_core_layout.png`),
+(`layout/ptat_core.py`, 194.0 by 218.2 um, 42343 um2, picture in `doc/ptat_core_layout.png`),
 signed off on its own by `signoff/ptat_core.toml`, and simulated from its extracted netlist in
 every bench, the remote cores included. The datasheet, `doc/datasheet.rst`, gives the pins, the
 operation, the remote mode, the host's rules and the characteristics of each block.
@@ -43,7 +43,7 @@ operation, the remote mode, the host's rules and the characteristics of each blo
 
 The table gives each row of the specification, and the project's own rows, at each corner, from
 the CI run of `signoff run signoff/thermometer.toml` (`make test`) on a clean clone of commit
-7a3307b with an empty HOME, whose last line was SIGNOFF OPEN: every row that failed is listed in
+5e57661 with an empty HOME, whose last line was SIGNOFF OPEN: every row that failed is listed in
 signoff/pending. The source column names the bench and what it simulates. In the transistor
 benches every PTAT core is extracted from its layout (capacitance only), the other blocks are
 schematics (kit devices, junction areas from the models, cparasitic wire loads) and the control
@@ -58,61 +58,69 @@ bcs). Mismatch rows give the worst of their samples.
 | fast_monotonic, least fast code step per 15 C | at least 1 | 6 | 7 | 6 | fast_sweep, whole circuit | met |
 | conversion_typical, untrimmed fine reading at 27 C | at most 5 C | 0.18 C | | | conversion, whole circuit | met |
 | fine_sensitivity, least fine slope | at least 1.5 codes/C | 1.80 | 1.97 | 1.64 | fine_span, whole circuit | met |
-| fine_code_min | at least 1 | 475 | 523 | 424 | fine_span, whole circuit | met |
-| fine_code_max | at most 1022 | 777 | 854 | 699 | fine_span, whole circuit | met |
-| trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | 1.52 C | 1.50 C | 1.82 C | model_error, model | met |
+| fine_code_min | at least 1 | 476 | 524 | 425 | fine_span, whole circuit | met |
+| fine_code_max | at most 1022 | 778 | 855 | 700 | fine_span, whole circuit | met |
+| trimmed_error, fine error after the 0 and 85 C trim | at most 2.5 C | 1.38 C | 1.43 C | 1.58 C | model_error, model | met |
 | trimmed_error_mismatch, ten samples, every sample | at most 2.5 C | 1.67 C | | | model_error, model | met |
-| trimmed_error_stretch | at most 1.5 C | 1.52 C | 1.50 C | 1.82 C | model_error, model | printed (stretch), missed at every corner |
+| trimmed_error_stretch | at most 1.5 C | 1.38 C | 1.43 C | 1.58 C | model_error, model | printed (stretch), met at tt and slow, missed at fast |
 | model_agreement, model against transistor fast codes | at most 1 code | 1 | 1 | 1 | model_fit, model and whole circuit | met |
-| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 4.90 codes | | | conversion, whole circuit | printed (stretch) |
-| supply_shift, fine crossing moved by 1.08 to 1.32 V | at most 1 C | 0.68 C | 0.70 C | 0.83 C | line, analog blocks | met |
-| supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.69 C | | | line, analog blocks | met |
-| supply_current, larger of the two ranges | at most 40 uA | 30.17 uA | | | conversion, with the logic's gate netlist on transistors | met |
-| core_settling | at most 5 us | 1.76 us | 3.15 us | 2.79 us | startup, extracted core | met |
-| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 1.82 us | 3.22 us | 3.05 us | startup, extracted core | met |
-| startup_idle_current | at most 1 nA | 0.0035 nA | 0.0000045 nA | 0.54 nA | startup, extracted core | met |
-| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0039 nA | 0.0000046 nA | 0.63 nA | startup, extracted core | met |
+| untrimmed_spread, sigma of the fine code at 27 C, 12 samples | report | 5.40 codes | | | conversion, whole circuit | printed (stretch) |
+| supply_shift, fine crossing moved by VDD 1.08 to 1.32 V, VDDD at the corner's value, at the corner's temperature | at most 1 C | 0.61 C | 0.64 C | 0.70 C | line, analog blocks | met |
+| supply_shift_range, the same with VDD alone and with VDD and VDDD together, at the corner's temperature and at -40 or 125 C, the far end (both at tt), worst (project) | at most 1 C | 0.73 C | 0.92 C | 0.74 C | line_range, analog blocks | met |
+| supply_shift_mismatch, six samples, every sample (project) | at most 1 C | 0.62 C | | | line, analog blocks | met |
+| supply_current, larger of the two ranges | at most 40 uA | 30.24 uA | | | conversion, with the logic's gate netlist on transistors | met |
+| core_settling | at most 5 us | 1.99 us | 3.40 us | 3.11 us | startup, extracted core | met |
+| core_settling_mismatch, ten samples, every sample (project) | at most 5 us | 2.03 us | 3.44 us | 3.56 us | startup, extracted core | met |
+| startup_idle_current | at most 1 nA | 0.0030 nA | 0.0000046 nA | 0.51 nA | startup, extracted core | met |
+| startup_idle_mismatch, ten samples, every sample (project) | at most 1 nA | 0.0034 nA | 0.0000045 nA | 0.56 nA | startup, extracted core | met |
 | code_spread, three fine codes after the power-up wait (project) | at most 1 code | 0 | 0 | 0 | powerup, whole circuit | met |
 | reading_noise, one reading from 1 Hz, .noise estimate (project) | at most 0.14 C rms | 0.120 | 0.106 | 0.138 | noise, analog blocks | met |
 | flicker_noise, 1 Hz to 10 kHz, .noise estimate (project) | at most 0.1 C rms | 0.071 | 0.066 | 0.076 | noise, analog blocks | met |
-| pd_current, asleep with CLK at 10 MHz and IREF running (project) | at most 2 uA | 1.44 uA | 1.21 uA | 9.83 uA | pd_current, analog top and the logic's gate netlist on transistors | met at tt and slow; open at fast (signoff/pending) |
+| pd_current, asleep with CLK at 10 MHz and IREF running (project) | at most 2 uA | 1.45 uA | 1.22 uA | 9.84 uA | pd_current, analog top and the logic's gate netlist on transistors | met at tt and slow; open at fast (signoff/pending) |
 | wake_time, PD falling to the first ramp release (project) | at most 40 us | 37.0 us | 37.0 us | 37.0 us | wake, whole circuit | met |
-| wake_code_spread, first fine code after 1 ms and 100 ms asleep (project) | at most 1 code | 0 | 0 | 1 | wake, whole circuit | met |
+| wake_code_spread, first fine code after 1 ms and 100 ms asleep (project) | at most 1 code | 1 | 0 | 0 | wake, whole circuit | met |
 | wake_fast_code_spread, first fast code after 100 us asleep (project) | at most 1 code | 0 | 1 | 0 | wake, whole circuit | met |
-| restart_time, dead loop woken with START (project) | at most 5 us | 3.28 us | 3.31 us | 3.29 us | restart, extracted core | met |
-| restart_time_mismatch, ten samples, every sample (project) | at most 5 us | 3.28 us | 3.54 us | 3.29 us | restart, extracted core | met |
-| restart_time_brownout, VDD alone to 0 V for 50 us, no START (project) | at most 50 us | 1.04 us | 2.73 us | 1.76 us | restart, extracted core | met |
-| ground_shift, remote core's VSS at -30 and +30 mV and stepped by 30 mV (project) | at most 0.5 C | 0.24 C | 0.25 C | 0.34 C | ground_shift, analog blocks and a remote core | met |
-| mux_leakage_shift, through the mux against the core wired straight (project) | at most 0.25 C | 0.039 C | 0.044 C | 0.037 C | mux_leakage_shift, analog blocks | met |
-| converter_temp_shift, converter alone from -40 to 125 C (project) | at most 1 C | 1.64 C | 0.73 C | 3.58 C | converter_temp_shift, analog blocks | met at slow; open at tt and fast (signoff/pending) |
-| coupling_shift, 10 MHz aggressor through 10 fF on the V_TEMP line (project) | at most 0.25 C | 0.012 C | 0.022 C | 0.013 C | coupling_shift, analog blocks and a remote core | met |
-| channel_switch_spread, first code after CH 1 (-30 mV) to 2 (+30 mV) awake (project) | at most 1 code | 0 | 1 | 1 | channel_switch_up, whole circuit, three cores | met |
-| channel_switch_spread_back, first code after CH 2 to 1 asleep (project) | at most 1 code | 0 | 0 | 1 | channel_switch_down, whole circuit, three cores | met |
+| restart_time, dead loop woken with START (project) | at most 5 us | 3.27 us | 3.31 us | 3.29 us | restart, extracted core | met |
+| restart_time_mismatch, ten samples, every sample (project) | at most 5 us | 3.27 us | 3.60 us | 3.30 us | restart, extracted core | met |
+| restart_time_brownout, VDD, and VDDSU with it, to 0 V for 50 us, no START (project) | at most 50 us | 1.85 us | 3.53 us | 3.29 us | restart, extracted core | met |
+| ground_shift, remote core's VSS at -30 and +30 mV and stepped by 30 mV (project) | at most 0.5 C | 0.22 C | 0.23 C | 0.31 C | ground_shift, analog blocks and a remote core | met |
+| mux_leakage_shift, through the mux against the core wired straight (project) | at most 0.25 C | 0.039 C | 0.045 C | 0.037 C | mux_leakage_shift, analog blocks | met |
+| converter_temp_shift, converter alone from -40 to 125 C (project) | at most 1 C | 1.62 C | 0.73 C | 3.54 C | converter_temp_shift, analog blocks | met at slow; open at tt and fast (signoff/pending) |
+| coupling_shift, 10 MHz aggressor through 10 fF on the V_TEMP line (project) | at most 0.25 C | 0.016 C | 0.014 C | 0.010 C | coupling_shift, analog blocks and a remote core | met |
+| channel_switch_spread, first code after CH 1 (-30 mV) to 2 (+30 mV) awake (project) | at most 1 code | 0 | 0 | 0 | channel_switch_up, whole circuit, three cores | met |
+| channel_switch_spread_back, first code after CH 2 to 1 asleep (project) | at most 1 code | 1 | 0 | 0 | channel_switch_down, whole circuit, three cores | met |
 | channel_tag_up and channel_tag_down, CODE_CH of those codes (project) | 2 and 1 | 2, 1 | 2, 1 | 2, 1 | channel_switch_up and _down, whole circuit | met |
 | wake_time_channel, PD falling to the release with CH changed asleep (project) | at most 40 us | 37.05 us | 37.05 us | 37.05 us | channel_switch_down, whole circuit | met |
-| remote_supply_current, converting on channel 1 with three cores asleep (project) | at most 40 uA | 29.51 uA | | | remote_supply, analog blocks, four cores and the logic's gate netlist | met |
-| remote_trimmed_error, remote core trimmed uniform, converter anywhere in -40 to 125 C (project) | at most 2.5 C | 2.09 C | 1.55 C | 3.81 C | model_error, model | met at tt and slow; open at fast (signoff/pending) |
+| remote_supply_current, converting on channel 1 with three cores asleep (project) | at most 40 uA | 29.58 uA | | | remote_supply, analog blocks, four cores and the logic's gate netlist | met |
+| remote_trimmed_error, remote core trimmed uniform, converter anywhere in -40 to 125 C (project) | at most 2.5 C | 2.21 C | 1.57 C | 3.92 C | model_error, model | met at tt and slow; open at fast (signoff/pending) |
 | logic_bench, failed checks | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic_sim, RTL in Icarus | met |
 | logic_routed, violations after the stock flow | 0 | 0 | | | logic_flow, routed layout | met |
 | logic_setup_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 9.64 ns | | | logic_flow, routed layout | met |
 | logic_hold_slack, worst of the slow and fast corners, 5 % derate | at least 0 ns | 0.138 ns | | | logic_flow, routed layout | met |
 
-Several rows of one code sit at their limit at one corner (wake_code_spread at fast,
-wake_fast_code_spread at slow, and the two channel-switch rows at slow or fast). They are met,
-with no margin. On the fast range the first fast ramp after a wake runs about 0.3 % slow while
-the ramp mirror's gate settles from the long reset (design notes, section 18.6).
+The supply rows step VDD from 1.08 to 1.32 V with VDDD held at the corner's value, and
+supply_shift_range also steps VDD and VDDD together, as on a chip that feeds both from one
+rail. supply_shift is taken at the corner's own temperature; supply_shift_range at that
+temperature and at the far end of -40 to 125 C (125 C at slow, -40 C at fast, both ends at tt).
+Its worst case is 125 C with both supplies stepped at every corner (line_range).
+
+Several rows of one code sit at their limit at one corner (wake_code_spread and
+channel_switch_spread_back at tt, wake_fast_code_spread at slow). They are met, with no
+margin. On the fast range the first crossing after a wake comes about 50 us after PD falls,
+while V_TEMP still settles from 0 V; at the slow corner it stood 1.75 mV low there, and the first
+fast code read 127 against 128 (design notes, section 18.6).
 
 The slack rows stand in the tt column because the flow script times both corners itself: the
 setup slack is 9.64 ns at the slow corner and 9.85 ns at the fast one, the hold slack 0.394 ns
 and 0.138 ns, and the clock gate's enable is timed as a clock gating check with 98.3 and 99.2 ns
-of setup slack (logic_flow). The drawn core takes 42550 um2 (`signoff run
+of setup slack (logic_flow). The drawn core takes 42343 um2 (`signoff run
 signoff/ptat_core.toml`, which also runs its DRC, LVS and the startup bench at the three
 corners, and ends SIGNOFF PASS). The logic takes 305 cells of 5109 um2, one of them the kit
 clock gate, in a core of 10239 um2; the channel registers, the settled flag and the per-core
 sleep and wake lines doubled it (design notes, section 14.7).
 
-Of the 30.17 uA of supply_current, 15.02 uA is the analog blocks, the sense mux and the crossing
+Of the 30.24 uA of supply_current, 15.09 uA is the analog blocks, the sense mux and the crossing
 cells, from the conversion deck, and 15.14 uA is the control logic, which the deck's post adds
 from the flow's synthesised gate netlist on the kit's transistors. The post does not simulate
 the whole conversions on transistors, since the gate netlist costs 75 to 120 s of one core per
@@ -120,33 +128,33 @@ microsecond. It runs one short conversion of the gate netlist, takes the charge 
 each phase, and carries it to the clock counts of the deck's conversions (design notes, section
 7.6). The mismatch samples of the bench skip the post, since they judge only the code's spread.
 Converting on remote channel 1 with the three other cores asleep, the analog blocks and four
-cores draw 14.34 uA, and remote_supply_current reads 29.51 uA with the same logic share.
+cores draw 14.44 uA, and remote_supply_current reads 29.58 uA with the same logic share.
 
-Asleep, the thermometer draws 1.44 uA at tt and 1.21 uA at slow. At the fast corner the logic's
-cells leak 7.25 uA with CLK stopped, so pd_current reads 9.83 uA there against its 2 uA; the row
+Asleep, the thermometer draws 1.45 uA at tt and 1.22 uA at slow. At the fast corner the logic's
+cells leak 7.25 uA with CLK stopped, so pd_current reads 9.84 uA there against its 2 uA; the row
 stays open in signoff/pending (design notes, sections 13.7, 14.7 and 18.8). Even a logic that
-leaked nothing would leave the row at 2.24 uA at fast with CLK running, so the row is out of
-reach without a switched logic supply. The wake takes 37.0 us from PD's fall to the first ramp
+leaked nothing would leave the row at 2.59 uA at fast with CLK running (the analog share of
+1.42 uA and the 1.17 uA that the running clock costs the logic), so the row is out of reach
+without a switched logic supply. The wake takes 37.0 us from PD's fall to the first ramp
 release at every corner. V_TEMP is not held while asleep; it settles from 0 V during the wake
 and the ramp's first 42 us (design notes, section 13.1).
 
 On a remote channel the converter's own temperature reaches the code through the fine ramp's
 slope, which falls with temperature as the lv mirror gates' tunnelling current is taken from the
 diode leg and the comparator's input loads the ramp more when hot (design notes, sections 16 and
-17.1). converter_temp_shift therefore reads 1.64 C at tt and 3.58 C at fast against 1 C, and the
-model's remote_trimmed_error 3.81 C at fast against 2.5 C. Both stay open in signoff/pending
+17.1). converter_temp_shift therefore reads 1.62 C at tt and 3.54 C at fast against 1 C, and the
+model's remote_trimmed_error 3.92 C at fast against 2.5 C. Both stay open in signoff/pending
 after three recorded attempts at the ramp mirror. With the converter within 40 C of the core the
-model's bound is at most 1.62, 1.50 and 1.82 C at tt, slow and fast, and within 60 C at most
-2.14 C at fast (the model of `model/thermometer_model.py` evaluated on the block runs of the
-CI run's model_error bench, outside signoff).
+model's bound is at most 1.48, 1.43 and 1.88 C at tt, slow and fast, and within 60 C at most
+2.28 C at fast (the model of `model/thermometer_model.py` on its own block runs of the same
+commit, from a scratch command bench in `signoff sim`, outside CI).
 
 The noise part of the trimmed error is an estimate: ngspice has no periodic noise analysis, so
 it comes from .noise of the three blocks at the corner's own temperature, with ten years of
 flicker wander between trim and reading (design notes, section 12.2). The model takes the error
 on a 0.1 C grid, which at the fast corner sees a tooth of the quantisation's sawtooth that the
-earlier whole-degree grid missed (design notes, section 12.8). The stretch row of 1.5 C is
-missed at every corner, by 0.02 C at tt and 0.004 C at slow, since the shorter fast units of
-the ramp mirror (design notes, section 16.2).
+earlier whole-degree grid missed (design notes, section 12.8). The stretch row of 1.5 C is met
+at tt and slow and missed at fast by 0.08 C.
 
 `signoff/pending`, which CI prints, holds three rows: pd_current at the fast corner, and
 converter_temp_shift and remote_trimmed_error, whose cause is the ramp slope's temperature
@@ -204,14 +212,15 @@ means that everything that failed is on the pending list.
 | `make layout` | writes the PTAT core's GDS, build/layout/ptat_core.gds |
 | `make plots` | draws the datasheet pictures from the runs of the last `make test` (or `RUN=FOLDER`, another signoff output folder), the block diagram and the core's layout picture |
 
-The whole `.ci/run` took 49 minutes 36 seconds on 8 cores, with 309 minutes of CPU (user), in
-its run on a clean clone of commit 7a3307b with an empty HOME and no TERM, with the package
-installation. It ended signoff/ptat_core.toml with SIGNOFF PASS and signoff/thermometer.toml with
-SIGNOFF OPEN, the three rows of signoff/pending open and every planted fault caught. The run
-misses the aim of 30 minutes: the remote benches added about 85 CPU-minutes, the two gate-netlist
-posts (conversion and remote_supply) take about 10 minutes each on one core, and
-converter_temp_shift takes 16 minutes at tt (design notes, section 17.6). The run of commit
-8aac9ad, before the remote channels, took 29 minutes 1 second.
+The whole `.ci/run` took 54 minutes 2 seconds on 8 cores in its run on a clean clone of commit
+5e57661 with an empty HOME and no TERM, with the package installation; its benches' own CPU time
+sums to 332.9 minutes (table below). It ended signoff/ptat_core.toml with SIGNOFF PASS and
+signoff/thermometer.toml with SIGNOFF OPEN, the three rows of signoff/pending open and every
+planted fault caught. The run misses the aim of 30 minutes: the remote benches take about 83
+CPU-minutes, the two gate-netlist posts (conversion and remote_supply) about 10 minutes each on
+one core, and line_range 9 minutes. converter_temp_shift took 8.7 minutes at tt, three of its
+operating points coming from the transient fallback (design notes, section 17.6). The run of
+commit 8aac9ad, before the remote channels, took 29 minutes 1 second.
 
 Every deck ends its control block with ngspice's rusage, which in this build prints elapsed
 time, and with `benches/cpu_time.py`, which prints the ngspice process's own CPU time, so that a
@@ -224,34 +233,35 @@ count in conversion and remote_supply. Fault reruns stand in rows of their own.
 
 | Bench | tt | slow | fast | tt samples | slow samples | fast samples | Total | Longest run, wall |
 |---|---|---|---|---|---|---|---|---|
-| channel_switch_down | 6.0 | 5.8 | 5.8 |  |  |  | 17.6 | 6.0 |
-| channel_switch_up | 5.8 | 5.6 | 5.8 |  |  |  | 17.2 | 5.9 |
-| conversion | 11.8 |  |  | 15.5 (12 runs) |  |  | 27.3 | 11.9 |
-| converter_temp_shift | 16.1 | 2.3 | 1.9 |  |  |  | 20.3 | 16.1 |
-| coupling_shift | 3.4 | 2.9 | 3.8 |  |  |  | 10.1 | 3.8 |
-| fast_sweep | 7.0 | 7.8 | 5.4 |  |  |  | 20.1 | 5.9 |
-| fine_span | 12.1 | 12.5 | 9.3 |  |  |  | 33.8 | 8.8 |
-| ground_shift | 0.9 | 0.8 | 1.0 |  |  |  | 2.7 | 1.0 |
-| line | 1.0 | 0.9 | 1.1 | 6.4 (6 runs) |  |  | 9.4 | 1.2 |
-| logic_flow | 1.7 wall |  |  |  |  |  | 1.7 | 1.7 |
+| channel_switch_down | 7.0 | 6.5 | 7.2 |  |  |  | 20.7 | 7.3 |
+| channel_switch_up | 6.7 | 6.4 | 7.0 |  |  |  | 20.1 | 7.1 |
+| conversion | 13.4 |  |  | 15.8 (12 runs) |  |  | 29.2 | 13.2 |
+| converter_temp_shift | 8.7 | 2.2 | 1.8 |  |  |  | 12.7 | 8.8 |
+| coupling_shift | 3.4 | 2.8 | 3.5 |  |  |  | 9.7 | 3.5 |
+| fast_sweep | 9.7 | 10.8 | 6.4 |  |  |  | 27.0 | 9.6 |
+| fine_span | 12.5 | 14.9 | 12.9 |  |  |  | 40.4 | 10.4 |
+| ground_shift | 1.0 | 0.8 | 1.0 |  |  |  | 2.9 | 1.0 |
+| line | 1.1 | 1.0 | 1.2 | 5.9 (6 runs) |  |  | 9.2 | 1.4 |
+| line_range | 5.0 | 2.2 | 1.8 |  |  |  | 9.0 | 5.1 |
+| logic_flow | 1.5 wall |  |  |  |  |  | 1.5 | 1.5 |
 | logic_sim | 0.1 wall |  |  |  |  |  | 0.1 | 0.1 |
-| model_error | 1.5 | 1.5 | 1.7 | 14.6 (10 runs) |  |  | 19.3 | 1.3 |
-| model_fit | 7.9 | 8.7 | 6.6 |  |  |  | 23.2 | 1.4 |
-| mux_leakage_shift | 1.3 | 1.2 | 1.5 |  |  |  | 4.0 | 1.5 |
+| model_error | 1.8 | 1.6 | 1.6 | 15.7 (10 runs) |  |  | 20.7 | 1.5 |
+| model_fit | 9.1 | 9.7 | 6.1 |  |  |  | 24.9 | 2.5 |
+| mux_leakage_shift | 1.3 | 1.2 | 1.6 |  |  |  | 4.1 | 1.6 |
 | noise | 0.1 | 0.1 | 0.1 |  |  |  | 0.3 | 0.1 |
-| pd_current | 8.3 | 8.3 | 8.6 |  |  |  | 25.2 | 8.6 |
-| powerup | 3.4 | 3.2 | 3.9 |  |  |  | 10.5 | 3.9 |
-| remote_supply | 12.0 |  |  |  |  |  | 12.0 | 11.3 |
-| restart | 0.3 | 0.2 | 0.2 | 2.5 (10 runs) | 2.5 (10 runs) | 2.4 (10 runs) | 8.2 | 0.3 |
-| startup | 0.6 | 1.0 | 0.5 | 4.7 (10 runs) | 4.9 (10 runs) | 4.5 (10 runs) | 16.2 | 1.1 |
-| wake | 5.3 | 5.7 | 5.5 |  |  |  | 16.6 | 5.8 |
+| pd_current | 8.1 | 7.8 | 7.9 |  |  |  | 23.8 | 8.1 |
+| powerup | 3.6 | 3.1 | 3.9 |  |  |  | 10.6 | 3.9 |
+| remote_supply | 12.9 |  |  |  |  |  | 12.9 | 12.2 |
+| restart | 0.4 | 0.3 | 0.2 | 2.3 (10 runs) | 2.3 (10 runs) | 2.1 (10 runs) | 7.5 | 0.4 |
+| startup | 0.7 | 1.0 | 0.5 | 5.4 (10 runs) | 5.9 (10 runs) | 5.7 (10 runs) | 19.2 | 1.1 |
+| wake | 4.8 | 5.2 | 5.0 |  |  |  | 15.0 | 5.2 |
 | logic_sim, faults/count_latency/run | 0.1 wall |  |  |  |  |  | 0.1 | 0.1 |
-| ground_shift, faults/plate_on_vss/run | 0.9 | 0.8 | 1.1 |  |  |  | 2.8 | 1.1 |
-| model_error, faults/reset_switch_lv/run | 1.5 | 1.6 | 1.7 |  |  |  | 4.8 | 0.2 |
-| restart, faults/start_unconnected/run | 0.4 | 0.6 | 0.2 |  |  |  | 1.2 | 0.6 |
-| startup, faults/startup_lv_pullup/run | 0.4 | 0.5 | 0.5 |  |  |  | 1.4 | 0.5 |
+| ground_shift, faults/plate_on_vss/run | 1.2 | 1.0 | 1.4 |  |  |  | 3.6 | 1.4 |
+| model_error, faults/reset_switch_lv/run | 1.7 | 1.6 | 1.6 |  |  |  | 4.9 | 0.3 |
+| restart, faults/start_unconnected/run | 0.6 | 0.5 | 0.2 |  |  |  | 1.3 | 0.6 |
+| startup, faults/startup_lv_pullup/run | 0.5 | 0.7 | 0.6 |  |  |  | 1.7 | 0.7 |
 
-CPU minutes in all: 306.1, from each ngspice run's own CPU time, and wall time where a command runs no ngspice
+CPU minutes in all: 332.9, from each ngspice run's own CPU time, and wall time where a command runs no ngspice
 
 ## 4 Files
 
@@ -264,7 +274,7 @@ The files of the project are laid out as follows.
 | `rtl/` | the control logic thermometer_ctrl, its d_cosim wrapper, and kit_models.py, which copies the kit's clock gate model for Icarus |
 | `model/` | the error model (thermometer_model.py), its block runs and decks, and the model_error and model_fit benches |
 | `flow/` | the stock OpenROAD flow's configuration, SDC, run script and timing script of the control logic |
-| `benches/` | ngspice decks (conversion, powerup, wake, pd_current, restart, line, startup, core_dc, ramp_start, noise, single_conversion, logic_supply, capacitance, and the remote channels' ground_shift, mux_leakage_shift, converter_temp_shift, coupling_shift, channel_switch_up, channel_switch_down and remote_supply), their shared parts (bench_top.inc, channel_zero.inc, channel_switch.inc, and remote_line.inc with the 2 mm Metal2 line and a remote core), the temperature-sweep runner sweep.py, the noise runner noise.py, cpu_time.py, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py, the crossed corners crossings.toml and the capacitance bench's configuration capacitance.toml, both outside CI |
+| `benches/` | ngspice decks (conversion, powerup, wake, pd_current, restart, line, line_range, startup, core_dc, ramp_start, noise, single_conversion, logic_supply, capacitance, and the remote channels' ground_shift, mux_leakage_shift, converter_temp_shift, coupling_shift, channel_switch_up, channel_switch_down and remote_supply), their shared parts (bench_top.inc, line_top.inc, channel_zero.inc, channel_switch.inc, and remote_line.inc with the 2 mm Metal2 line and a remote core), the temperature-sweep runner sweep.py, the noise runner noise.py, cpu_time.py, the gate netlist's typer gate_netlist.py, the conversion bench's post logic_supply.py, the crossed corners crossings.toml and the capacitance bench's configuration capacitance.toml, both outside CI |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the sweep runner, the noise runner, the rule check, the model, the flow script's report reading, the gate netlist's typer, the logic's supply post and the plot scripts' readers, the logic benches, planted faults and hand-written test cases |
 | `doc/` | datasheet, design review table, design notes, the datasheet pictures with their scripts, and bench_times.py, which reads each bench's time from a signoff output folder |
