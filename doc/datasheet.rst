@@ -232,9 +232,9 @@ release, 47 to 55 us after PD falls, while V_TEMP still settles from 0 V.
 The first fast code after 100 us asleep equals the next one at tt and at
 the fast corner and reads one code below it at the slow corner, 127
 against 128, because V_TEMP stood 1.75 mV below its value at the next
-crossing, which came 62 ns earlier after its release (wake bench in the
-CI run of section 4, V_TEMP from a copy of its deck, design notes section
-18.6).
+crossing, so the first crossing came 62 ns sooner after its release than
+the next one (wake bench in the CI run of section 4, V_TEMP from a copy of
+its deck, design notes section 18.6).
 
 One fine reading from PD's fall to VALID takes 37 us plus the conversion,
 89.7 us at the slow corner and 97.1 us at tt at the temperatures of the

@@ -337,11 +337,12 @@ with its case and its cover.
      - MS2 is a stack of four hv PMOS from VDDSU to x, gated by vcn, so
        that a dead loop pulls x up (design notes sections 1.12 and 8.1).
      - startup, whose second core now sleeps and wakes with no START:
-       restart_us 51 us at tt and 27 us at fast on the extracted core; at
+       restart_us 50 us at tt and 27 us at fast on the extracted core; at
        slow the pull-up alone takes longer than the run (215 us in a
        scratch run of the earlier bench). A brownout of VDD, which takes
        VDDSU with it in the analog top, couples x up through CS on VDD:
-       restart_time_brownout 1.85 to 3.53 us (restart). The idle current of VDDSU stays at most 0.56 nA over ten
+       restart_time_brownout 1.85 to 3.53 us (restart). The idle current
+       of VDDSU stays at most 0.56 nA over ten
        samples at fast and 0.99 nA at the fast_wcs crossing (design notes
        13.9).
    * - C3
